@@ -1,0 +1,1 @@
+"""Duet dual-band LNA: production tools."""

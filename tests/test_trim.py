@@ -1,0 +1,432 @@
+"""Tests of the production trim: reading, windows, parabola minimum, search.
+
+Every sweep is synthesised here with a minimum known analytically and
+written to tmp_path with scikit-rf, the way a network analyser file reads.
+"""
+
+import numpy as np
+import pytest
+import skrf
+
+from duet.trim import (CODES, WINDOWS, TrimError, parabola_minimum, read_s11,
+                       s11_minimum, search, trim_bank)
+
+LOW_CENTRE, HIGH_CENTRE = 2.45e9, 5.25e9
+UNITS = {"Hz": 1.0, "MHz": 1e6, "GHz": 1e9}
+
+
+# --- synthetic sweeps ------------------------------------------------------
+
+def linear(band, n=201):
+    """An analyser's linear sweep over the band's window (201 points: 0.16% steps)."""
+    return np.linspace(*WINDOWS[band], n)
+
+
+def geometric(lo, hi, ratio):
+    """A sweep from lo to hi with every step `ratio` of frequency or finer."""
+    n = int(np.ceil(np.log(hi / lo) / np.log1p(ratio)))
+    return lo * (hi / lo) ** (np.arange(n + 1) / n)
+
+
+def series_rlc(f, f0, r=70.0, l=4e-9):
+    """S11 of a series RLC to ground in 50 ohm: |S11| is least exactly at f0."""
+    w, c = 2 * np.pi * f, 1 / ((2 * np.pi * f0) ** 2 * l)
+    z = r + 1j * (w * l - 1 / (w * c))
+    return (z - 50) / (z + 50)
+
+
+def parabolic(f, f0, depth=-30.0):
+    """S11 whose dB magnitude is exactly a parabola with its vertex at f0."""
+    return 10 ** ((depth + 0.1 * (100 * (f - f0) / f0) ** 2) / 20) * np.exp(0.3j)
+
+
+def two_dips(f, deep, shallow):
+    """|S11| with a -30 dB dip at `deep` and a -20 dB one at `shallow`."""
+    db = np.minimum(-30 + 0.1 * (100 * (f - deep) / deep) ** 2,
+                    -20 + 0.1 * (100 * (f - shallow) / shallow) ** 2)
+    return 10 ** (db / 20) + 0j
+
+
+def write(path, f, s11, form="ri", unit="GHz", s22=None):
+    """Write S11 (and for a .s2p path, S21/S12/S22) as a Touchstone file."""
+    if path.suffix == ".s2p":
+        s = np.empty((len(f), 2, 2), complex)
+        s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1] = s11, 0.01, 3.0, s22
+    else:
+        s = s11.reshape(-1, 1, 1)
+    net = skrf.Network(frequency=skrf.Frequency.from_f(f / UNITS[unit], unit=unit),
+                       s=s, z0=50, name=path.stem)
+    net.write_touchstone(path.stem, dir=path.parent, form=form)
+    return path
+
+
+def step(f, at):
+    """The sweep step near frequency `at`."""
+    i = int(np.argmin(abs(f - at)))
+    return f[i + 1] - f[i]
+
+
+# --- the parabola minimum -------------------------------------------------
+
+@pytest.mark.parametrize("band, f0", [("low", 2.4123e9), ("low", 2.7001e9),
+                                      ("high", 5.1777e9), ("high", 4.9e9)])
+@pytest.mark.parametrize("sweep", ["linear", "geometric"])
+def test_parabola_is_exact_on_a_parabola(tmp_path, band, f0, sweep):
+    f = linear(band) if sweep == "linear" else geometric(*WINDOWS[band], 0.0015)
+    path = write(tmp_path / "p.s1p", f, parabolic(f, f0))
+    freq, edge = s11_minimum(path, band)
+    assert edge is None
+    assert freq == pytest.approx(f0, abs=1e-4 * step(f, f0))
+
+
+@pytest.mark.parametrize("band, f0", [("low", LOW_CENTRE), ("high", HIGH_CENTRE)])
+@pytest.mark.parametrize("offset", [0.0, 0.13, 0.25, 0.5, 0.81])
+def test_rlc_minimum_within_a_small_fraction_of_a_step(tmp_path, band, f0, offset):
+    f = linear(band)
+    f0 = f[np.searchsorted(f, f0)] + offset * step(f, f0)
+    path = write(tmp_path / "rlc.s1p", f, series_rlc(f, f0))
+    freq, edge = s11_minimum(path, band)
+    assert edge is None
+    assert abs(freq - f0) < 0.05 * step(f, f0)
+    # the three lowest points alone are not the answer between two samples
+    if 0.2 < offset < 0.8:
+        assert np.min(abs(f - freq)) > 0.1 * step(f, f0)
+
+
+def test_parabola_minimum_on_uneven_samples():
+    x = np.array([1.0, 2.0, 2.5, 4.0, 7.0])
+    y = (x - 2.3) ** 2
+    assert parabola_minimum(x, y) == (pytest.approx(2.3, abs=1e-12), None)
+    assert parabola_minimum(x, -x) == (None, "high")
+    assert parabola_minimum(x, x) == (None, "low")
+
+
+@pytest.mark.parametrize("band, a, b", [("low", 2.3e9, 2.7e9), ("high", 4.9e9, 5.8e9)])
+@pytest.mark.parametrize("deep_first", [True, False])
+def test_two_dips_of_different_depth_the_deeper_wins(tmp_path, band, a, b, deep_first):
+    deep, shallow = (a, b) if deep_first else (b, a)
+    f = linear(band)
+    path = write(tmp_path / "two.s1p", f, two_dips(f, deep, shallow))
+    freq, edge = s11_minimum(path, band)
+    assert edge is None
+    assert freq == pytest.approx(deep, abs=1e-3 * step(f, deep))
+
+
+@pytest.mark.parametrize("form", ["ri", "ma", "db"])
+@pytest.mark.parametrize("unit", ["Hz", "MHz", "GHz"])
+def test_touchstone_forms_and_units(tmp_path, form, unit):
+    f = linear("low")
+    path = write(tmp_path / "x.s1p", f, parabolic(f, 2.5e9), form=form, unit=unit)
+    assert s11_minimum(path, "low")[0] == pytest.approx(2.5e9, abs=1e-3 * step(f, 2.5e9))
+
+
+def test_s2p_takes_s11(tmp_path):
+    f = linear("high")
+    path = write(tmp_path / "two_port.s2p", f, parabolic(f, 5.1e9),
+                 s22=parabolic(f, 5.6e9, depth=-40))
+    fr, s11 = read_s11(path)
+    assert np.allclose(fr, f) and np.allclose(s11, parabolic(f, 5.1e9))
+    assert s11_minimum(path, "high")[0] == pytest.approx(5.1e9, abs=1e-3 * step(f, 5.1e9))
+
+
+def test_bands_are_independent_of_the_order_read(tmp_path):
+    lo_f, hi_f = linear("low", 201), linear("high", 301)
+    low = write(tmp_path / "low.s1p", lo_f, parabolic(lo_f, 2.41e9))
+    high = write(tmp_path / "high.s1p", hi_f, parabolic(hi_f, 5.31e9))
+    first = [s11_minimum(high, "high"), s11_minimum(low, "low")]
+    second = [s11_minimum(low, "low"), s11_minimum(high, "high")]
+    assert first == second[::-1]
+    assert first[0][0] == pytest.approx(5.31e9, rel=1e-7)
+    assert first[1][0] == pytest.approx(2.41e9, rel=1e-7)
+
+
+# --- windows: edges, truncation, step -------------------------------------
+
+@pytest.mark.parametrize("band, f0, edge", [("low", 2.0e9, "low"), ("low", 3.1e9, "high"),
+                                            ("high", 4.3e9, "low"), ("high", 6.5e9, "high")])
+def test_minimum_beyond_the_window_is_out_of_window(tmp_path, band, f0, edge):
+    f = linear(band)
+    path = write(tmp_path / "edge.s1p", f, series_rlc(f, f0))
+    assert s11_minimum(path, band) == (None, edge)
+
+
+@pytest.mark.parametrize("band, f0, edge", [("low", 2.10e9, "low"), ("low", 2.88e9, "high"),
+                                            ("high", 4.5e9, "low"), ("high", 6.2e9, "high")])
+def test_wider_sweep_is_cut_to_the_window(tmp_path, band, f0, edge):
+    """The true dip lies in the sweep but outside the window: out of window."""
+    lo, hi = WINDOWS[band]
+    f = geometric(0.9 * lo, 1.1 * hi, 0.0018)
+    path = write(tmp_path / "wide.s1p", f, parabolic(f, f0))
+    assert s11_minimum(path, band) == (None, edge)
+    inside = write(tmp_path / "inside.s1p", f, parabolic(f, 0.6 * lo + 0.4 * hi))
+    assert s11_minimum(inside, band)[0] == pytest.approx(0.6 * lo + 0.4 * hi, rel=1e-7)
+
+
+@pytest.mark.parametrize("band", ["low", "high"])
+@pytest.mark.parametrize("cut", ["last", "first"])
+@pytest.mark.parametrize("points", [1, 5])
+def test_truncated_file_fails(tmp_path, band, cut, points):
+    """A file missing its last (or first) points, even one on a fine sweep."""
+    f = linear(band, 801)
+    full = write(tmp_path / "full.s1p", f, parabolic(f, np.mean(WINDOWS[band])))
+    lines = full.read_text().splitlines()
+    head = [i for i, line in enumerate(lines) if line.startswith(("!", "#"))]
+    data = lines[max(head) + 1:]
+    data = data[:-points] if cut == "last" else data[points:]
+    path = tmp_path / "truncated.s1p"
+    path.write_text("\n".join(lines[:max(head) + 1] + data) + "\n")
+    with pytest.raises(TrimError, match="truncated.s1p.*truncated"):
+        s11_minimum(path, band)
+
+
+@pytest.mark.parametrize("band", ["low", "high"])
+@pytest.mark.parametrize("short, ok", [(0.4, True), (0.6, False)])
+def test_sweep_must_reach_each_edge_within_half_a_step(tmp_path, band, short, ok):
+    lo, hi = WINDOWS[band]
+    d = (hi - lo) / 400
+    for f in (np.arange(401) * d + lo + short * d,      # starts late
+              np.arange(401) * d + lo - short * d):     # ends early
+        path = write(tmp_path / "s.s1p", f, parabolic(f, np.mean(WINDOWS[band])))
+        if ok:
+            assert s11_minimum(path, band)[0] == pytest.approx(np.mean(WINDOWS[band]), rel=1e-7)
+        else:
+            with pytest.raises(TrimError, match="truncated"):
+                s11_minimum(path, band)
+
+
+@pytest.mark.parametrize("band", ["low", "high"])
+def test_step_of_0p2_percent_passes_and_coarser_fails(tmp_path, band):
+    centre = np.mean(WINDOWS[band])
+    fine = geometric(*WINDOWS[band], 0.002)
+    assert s11_minimum(write(tmp_path / "a.s1p", fine, parabolic(fine, centre)), band)[0] \
+        == pytest.approx(centre, rel=1e-7)
+    coarse = geometric(*WINDOWS[band], 0.0025)
+    with pytest.raises(TrimError, match="coarser than 0.2%"):
+        s11_minimum(write(tmp_path / "b.s1p", coarse, parabolic(coarse, centre)), band)
+    gap = np.delete(geometric(*WINDOWS[band], 0.0015), 100)  # one point missing: 0.3%
+    with pytest.raises(TrimError, match="coarser than 0.2%"):
+        s11_minimum(write(tmp_path / "c.s1p", gap, parabolic(gap, centre)), band)
+
+
+@pytest.mark.parametrize("given, asked", [("low", "high"), ("high", "low")])
+def test_wrong_band_is_caught(tmp_path, given, asked):
+    f = linear(given)
+    path = write(tmp_path / "band.s1p", f, series_rlc(f, np.mean(WINDOWS[given])))
+    with pytest.raises(TrimError, match=f"band.s1p.*{asked} window"):
+        s11_minimum(path, asked)
+
+
+# --- bad files --------------------------------------------------------------
+
+def data_lines(tmp_path):
+    f = linear("low")
+    lines = write(tmp_path / "good.s1p", f, parabolic(f, 2.5e9)).read_text().splitlines()
+    return lines[:4], lines[4:]
+
+
+@pytest.mark.parametrize("damage", ["junk", "word", "nan", "swapped", "repeated",
+                                    "short line", "empty", "header only"])
+def test_garbled_file_fails_naming_it(tmp_path, damage):
+    head, data = data_lines(tmp_path)
+    if damage == "junk":
+        text = "this is not a sweep\n\x00\x01 at all\n"
+    elif damage == "word":
+        data[50] = data[50].replace(" ", " abc ", 1)
+    elif damage == "nan":
+        cols = data[50].split()
+        data[50] = " ".join([cols[0], "nan", cols[2]])
+    elif damage == "swapped":
+        data[50], data[51] = data[51], data[50]
+    elif damage == "repeated":
+        data.insert(50, data[50])
+    elif damage == "short line":
+        data[-1] = data[-1].split()[0]
+    elif damage == "empty":
+        text = ""
+    elif damage == "header only":
+        data = []
+    if damage not in ("junk", "empty"):
+        text = "\n".join(head + data) + "\n"
+    path = tmp_path / "damaged_sweep.s1p"
+    path.write_text(text)
+    with pytest.raises(TrimError, match="damaged_sweep.s1p"):
+        s11_minimum(path, "low")
+
+
+def test_missing_file_and_wrong_kind_fail(tmp_path):
+    with pytest.raises(TrimError, match="nowhere.s1p"):
+        read_s11(tmp_path / "nowhere.s1p")
+    f = linear("low")
+    text = write(tmp_path / "good.s1p", f, parabolic(f, 2.5e9)).read_text()
+    (tmp_path / "sweep.csv").write_text(text)
+    with pytest.raises(TrimError, match="sweep.csv"):
+        read_s11(tmp_path / "sweep.csv")
+    assert issubclass(TrimError, ValueError)
+
+
+# --- one bank ----------------------------------------------------------------
+
+@pytest.mark.parametrize("start", range(CODES))
+def test_bank_finds_the_nearest_code_in_few_sweeps(start):
+    centre, per_code = 2.45e9, 37e6
+    for x in np.arange(0.05, CODES - 1, 0.3):     # code at which the centre lies
+        probes = []
+
+        def minimum_at(code):
+            probes.append(code)
+            return centre - (code - x) * per_code, None
+        assert trim_bank(minimum_at, centre, start, "bank") == round(x)
+        assert len(set(probes)) <= 6
+
+
+def test_bank_passes_over_out_of_window_codes():
+    """Code 7 is 350 MHz above the centre, code 8 below the window: keep 7,
+    although the window edge (300 MHz below) would be nearer; and mirrored."""
+    table = {c: (None, "high") if c < 7 else (None, "low") for c in range(CODES)}
+    table[7] = (2.80e9, None)
+    assert trim_bank(table.__getitem__, 2.45e9, 8, "bank") == 7
+    mirror = {c: (None, "high") if c < 8 else (None, "low") for c in range(CODES)}
+    mirror[8] = (2.16e9, None)   # 290 MHz below the centre, in window: keep 8
+    assert trim_bank(mirror.__getitem__, 2.45e9, 8, "bank") == 8
+    table[7], table[6] = (None, "high"), (2.80e9, None)
+    with pytest.raises(TrimError, match="out of window"):
+        trim_bank(table.__getitem__, 2.45e9, 8, "bank")
+
+
+@pytest.mark.parametrize("side, code", [("above", 15), ("below", 0)])
+def test_bank_that_cannot_bracket_the_centre_fails(side, code):
+    shift = 1 if side == "above" else -1
+
+    def minimum_at(c):
+        return 2.45e9 + shift * (100e6 + (15 - c) * 10e6), None
+    with pytest.raises(TrimError, match=f"sec.*code {code} leaves the minimum {side}"):
+        trim_bank(minimum_at, 2.45e9, 8, "sec")
+
+
+# --- the search over a synthetic device ---------------------------------------
+
+class Device:
+    """A synthetic DUT: the notch frequency of each band as a function of the
+    codes, written as a series-RLC sweep of that band; records each sweep."""
+
+    def __init__(self, tmp_path, low, high, grids=None, swapped=False):
+        self.dir, self.notch, self.calls = tmp_path, {"low": low, "high": high}, []
+        self.grids = grids or {"low": linear("low"), "high": linear("high")}
+        self.swapped = swapped
+
+    def __call__(self, band, sec, gs):
+        self.calls.append((band, sec, gs))
+        grid_band = {"low": "high", "high": "low"}[band] if self.swapped else band
+        f = self.grids[grid_band]
+        path = self.dir / f"{band}_sec{sec}_gs{gs}.s1p"
+        f0 = max(self.notch[band](sec, gs), 1e8)   # far below both windows
+        return write(path, f, series_rlc(f, f0))
+
+
+def linear_device(sec_at, gs_at, d_low=50e6, d_high=100e6):
+    """Minima falling linearly with the codes, each code moving the other band
+    a third as much; the low centre is met at sec = sec_at when gs = gs_at,
+    and the high one at gs = gs_at when sec = sec_at."""
+    def low(sec, gs):
+        return LOW_CENTRE - d_low * (sec - sec_at + (gs - gs_at) / 3)
+
+    def high(sec, gs):
+        return HIGH_CENTRE - d_high * (gs - gs_at + (sec - sec_at) / 3)
+    return low, high
+
+
+def nearest_code(f, centre, band):
+    """Brute force over the bank: the in-window code nearest the centre."""
+    lo, hi = WINDOWS[band]
+    return min((c for c in range(CODES) if lo < f(c) < hi), key=lambda c: abs(f(c) - centre))
+
+
+@pytest.mark.parametrize("sec_at, gs_at, expected", [
+    (3.2, 12.2, (3, 12)),      # sec moves twice: 5 after round 1, then 3
+    (12.3, 3.3, (12, 3)),      # the same mirrored
+    (8.1, 7.9, (8, 8)),
+    (0.2, 14.6, (0, 15)),      # at the ends of both banks
+    (14.8, 0.4, (15, 0)),
+])
+def test_search_returns_the_right_codes(tmp_path, sec_at, gs_at, expected):
+    low, high = linear_device(sec_at, gs_at)
+    device = Device(tmp_path, low, high)
+    trim = search(device)
+    assert (trim.sec, trim.gs) == expected
+    # a fixed point of the coordinate search: each code nearest for the other
+    assert trim.sec == nearest_code(lambda c: low(c, trim.gs), LOW_CENTRE, "low")
+    assert trim.gs == nearest_code(lambda c: high(trim.sec, c), HIGH_CENTRE, "high")
+    step_low, step_high = step(linear("low"), 2.45e9), step(linear("high"), 5.25e9)
+    assert abs(trim.low_minimum - low(trim.sec, trim.gs)) < 0.05 * step_low
+    assert abs(trim.high_minimum - high(trim.sec, trim.gs)) < 0.05 * step_high
+    # cached: no sweep taken twice; few sweeps: at most 4 rounds of 2 banks
+    assert trim.sweeps == len(device.calls) == len(set(device.calls))
+    assert trim.sweeps <= 24
+    assert {band for band, _, _ in device.calls} == {"low", "high"}
+
+
+def test_search_sweeps_each_band_with_its_own_bank(tmp_path):
+    low, high = linear_device(3.2, 12.2)
+    device = Device(tmp_path, low, high)
+    search(device)
+    runs = []                   # consecutive sweeps of one band: one bank trim
+    for band, sec, gs in device.calls:
+        if not runs or runs[-1][0] != band:
+            runs.append((band, []))
+        runs[-1][1].append((sec, gs))
+    assert device.calls[0] == ("low", 8, 8)
+    assert [band for band, _ in runs] == ["low", "high"] * (len(runs) // 2)
+    low_run, high_run = runs[0][1], runs[1][1]
+    assert {gs for _, gs in low_run} == {8}           # sec trimmed, gs held
+    assert {sec for sec, _ in high_run} == {5}        # gs trimmed, sec held at
+    assert len(low_run) <= 6 and len(high_run) <= 6  # ... the low band's result
+
+
+def test_search_passes_over_out_of_window_codes(tmp_path):
+    """400 MHz a code on the low band: mid-scale and most sec codes put the
+    low minimum outside its window, as do many gs codes on the high band."""
+    low, high = linear_device(2.2, 13.3, d_low=400e6, d_high=500e6)
+    assert low(8, 8) < WINDOWS["low"][0] and high(2, 8) > WINDOWS["high"][1]
+    device = Device(tmp_path, low, high)
+    trim = search(device)
+    assert (trim.sec, trim.gs) == (2, 13)
+    assert trim.sweeps == len(set(device.calls))
+
+
+@pytest.mark.parametrize("grids", ["low coarse, high fine", "low fine, high coarse"])
+def test_search_with_unequal_sweeps(tmp_path, grids):
+    """Sweeps of different lengths and spacings, wider than their windows."""
+    wide = {b: geometric(0.95 * WINDOWS[b][0], 1.05 * WINDOWS[b][1], 0.0019) for b in WINDOWS}
+    fine = {b: linear(b, 1001) for b in WINDOWS}
+    pick = {"low": wide["low"], "high": fine["high"]} if grids.startswith("low coarse") \
+        else {"low": fine["low"], "high": wide["high"]}
+    low, high = linear_device(5.6, 10.4)
+    trim = search(Device(tmp_path, low, high, grids=pick))
+    assert (trim.sec, trim.gs) == (6, 10)
+
+
+@pytest.mark.parametrize("band, sec_at, gs_at, why", [
+    ("low", 17.5, 8.0, "sec.*code 15 leaves the minimum above 2.45 GHz"),
+    ("low", -2.5, 8.0, "sec.*code 0 leaves the minimum below 2.45 GHz"),
+    ("high", 8.0, 16.9, "gs.*code 15 leaves the minimum above 5.25 GHz"),
+    ("high", 8.0, -1.8, "gs.*code 0 leaves the minimum below 5.25 GHz"),
+])
+def test_search_fails_when_a_centre_is_out_of_reach(tmp_path, band, sec_at, gs_at, why):
+    low, high = linear_device(sec_at, gs_at, d_low=20e6, d_high=40e6)
+    with pytest.raises(TrimError, match=f"{band} band.*{why}"):
+        search(Device(tmp_path, low, high))
+
+
+def test_search_catches_swapped_bands(tmp_path):
+    low, high = linear_device(6.2, 9.1)
+    with pytest.raises(TrimError, match="low band sweep at sec=8 gs=8.*low window"):
+        search(Device(tmp_path, low, high, swapped=True))
+
+
+def test_search_passes_on_read_errors(tmp_path):
+    def sweep(band, sec, gs):
+        path = tmp_path / f"{band}_{sec}_{gs}.s1p"
+        path.write_text("# GHz S RI R 50\n2.15 0.1\n")
+        return path
+    with pytest.raises(TrimError, match=r"low_8_8\.s1p"):
+        search(sweep)
