@@ -1,4 +1,4 @@
-* stability bench of the dual-band LNA
+* Duet LNA stability bench
 * ----------------------------------------------------------------------------
 * stability.sp  Rollett K and |D| from 0.1 to 20 GHz
 * ----------------------------------------------------------------------------

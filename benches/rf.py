@@ -1,0 +1,249 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# rf.py  production trim, then match, gain, noise and supply
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from duet import measure, trim  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Conditions
+# ----------------------------------------------------------------------------
+
+# Production trim runs at the test floor's supply and temperature; the part
+# then keeps its codes at every supply and temperature it meets.
+TRIM_VDD = 1.2
+TRIM_TEMP = 27
+
+CENTRE = {"low": 2.45e9, "high": 5.25e9}
+BAND = {"low": (2.40e9, 2.50e9), "high": (5.15e9, 5.35e9)}
+BAND_STATE = {"low": 1, "high": 0}
+WINDOW_POINTS = 176     # 0.19% steps at the bottom of each window
+BAND_POINTS = 41
+NOISE_POINTS = 11       # 2.45 GHz falls on the low band's sweep
+MIN_CORE_MA = 1.0
+
+
+class SimulationError(RuntimeError):
+    """ngspice stopped, or reported an error."""
+
+
+# ----------------------------------------------------------------------------
+# ngspice in pipe mode
+# ----------------------------------------------------------------------------
+
+class Ngspice:
+    """One ngspice process that keeps its mismatch draw across analyses."""
+
+    def __init__(self, deck, workdir):
+        self.process = subprocess.Popen(
+            ["ngspice", "-p"], cwd=workdir, text=True,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.marks = 0
+        self.run(f"source {deck}")
+
+    def run(self, *commands):
+        self.marks += 1
+        mark = f"@@end{self.marks}"
+        self.process.stdin.write("\n".join(commands) + f"\necho {mark}\n")
+        self.process.stdin.flush()
+        output = []
+        for line in self.process.stdout:
+            if line.strip() == mark:
+                errors = [text for text in output if re.search(r"\berror\b", text, re.I)]
+                if errors:
+                    raise SimulationError("".join(errors[:5]))
+                return output
+            output.append(line)
+        raise SimulationError("ngspice ended: " + "".join(output[-10:]))
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        self.process.wait()
+
+
+def write_deck(path, header, netlist, vdd=None, temp=None):
+    """A deck of the LNA in its bench, optionally at another supply or temperature."""
+    text = Path(header).read_text()
+    for pattern, line, value in ((r"^\.temp\s.*$", ".temp {}", temp),
+                                 (r"^\.param\s+vdd\s*=.*$", ".param vdd={}", vdd)):
+        if not re.search(pattern, text, re.M):
+            raise SimulationError(f"{header}: no line matching {pattern}")
+        if value is not None:
+            text = re.sub(pattern, line.format(value), text, flags=re.M)
+    path.write_text(
+        "* duet rf bench\n" + text + "\n"
+        f".include {netlist}\n"
+        f".include {ROOT / 'circuit' / 'duet_lna.sp'}\n"
+        f".include {ROOT / 'benches' / 'fixture.sp'}\n"
+        ".param band=1 sec=8 gs=8\n"
+        "Vin     src    0      dc 0 ac 1\n"
+        "Rin     src    rf_in  50 noisy=0\n"
+        ".end\n")
+
+
+def write_spiceinit(workdir):
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    models = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for name in models:
+        if not (osdi / name).is_file():
+            raise SimulationError(f"{osdi / name} is missing")
+        lines.append(f"osdi {osdi / name}")
+    (workdir / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Bench steps
+# ----------------------------------------------------------------------------
+
+class Bench:
+    def __init__(self, sim, vdd, workdir):
+        self.sim, self.vdd, self.workdir = sim, vdd, workdir
+        self.noise_runs = 0
+
+    def set_codes(self, band, sec, gs):
+        commands = [f"alter vband dc={self.vdd * BAND_STATE[band]}"]
+        for bit in range(4):
+            commands.append(f"alter vsec{bit} dc={self.vdd * (sec >> bit & 1)}")
+            commands.append(f"alter vgs{bit} dc={self.vdd * (gs >> bit & 1)}")
+        self.sim.run(*commands)
+
+    def ac(self, name, points, low, high, *vectors):
+        data = self.workdir / f"{name}.txt"
+        self.sim.run(f"ac lin {points} {low} {high}",
+                     "let s11 = 2*v(rf_in)-1",
+                     "let gain = v(rf_out)/v(rf_in)",
+                     f"wrdata {data} {' '.join(vectors)}")
+        return measure.read_wrdata(data, len(vectors))
+
+    def window_sweep(self, band, sec, gs):
+        """Touchstone file of S11 over the band's trim window."""
+        self.set_codes(band, sec, gs)
+        low, high = trim.WINDOWS[band]
+        freq, (s11,) = self.ac(f"window_{band}", WINDOW_POINTS, low, high, "s11")
+        path = self.workdir / f"{band}_sec{sec}_gs{gs}.s1p"
+        network = skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"),
+                               s=s11.reshape(-1, 1, 1), z0=50)
+        network.write_touchstone(str(path.with_suffix("")))
+        return path
+
+    def minimum_error(self, band, sec, gs):
+        frequency, edge = trim.s11_minimum(self.window_sweep(band, sec, gs), band)
+        if edge:
+            return None
+        return measure.error_pct(frequency, CENTRE[band])
+
+    def noise(self, low, high):
+        self.noise_runs += 1
+        data = self.workdir / f"noise{self.noise_runs}.txt"
+        self.sim.run(f"noise v(rf_out) vin lin {NOISE_POINTS} {low} {high}",
+                     "setplot previous",
+                     f"wrdata {data} inoise_spectrum")
+        freq, (noise,) = measure.read_wrdata(data, 1, complex_values=False)
+        return freq, measure.noise_figure_db(noise)
+
+    def supply_gain_db(self, frequency):
+        self.sim.run("alter vin acmag=0", "alter vsup acmag=1")
+        freq, (out,) = self.ac("supply", 1, frequency, frequency, "v(rf_out)")
+        self.sim.run("alter vin acmag=1", "alter vsup acmag=0")
+        return float(measure.db(out[0]))
+
+    def operating_point(self):
+        """gm, drain current and Vds of M1."""
+        lines = self.sim.run(
+            "op",
+            "let op_gm = @n.xdut.xcore.xamp.xm1.nsg13_lv_nmos[gm]",
+            "let op_id = @n.xdut.xcore.xamp.xm1.nsg13_lv_nmos[ids]",
+            "let op_vds = v(xdut.xcore.xamp.mid)-v(xdut.src)",
+            'echo "operating point $&op_gm $&op_id $&op_vds"')
+        for line in lines:
+            if line.startswith("operating point "):
+                return [float(value) for value in line.split()[2:]]
+        raise SimulationError("operating point of M1 not printed:\n" + "".join(lines))
+
+
+def after_trim(bench, band, sec, gs):
+    """Figures of one band in its own band state, at the trimmed codes."""
+    figures = {}
+    low, high = BAND[band]
+    error = bench.minimum_error(band, sec, gs)
+    if error is not None:
+        figures[f"trim_err_{band}_pct"] = error
+
+    freq, (s11, gain) = bench.ac(f"band_{band}", BAND_POINTS, low, high, "s11", "gain")
+    figures[f"s11_{band}_max_db"] = measure.band_max(freq, measure.db(s11), low, high)[0]
+    figures[f"gain_{band}_min_db"] = measure.band_min(freq, measure.db(gain), low, high)[0]
+
+    freq, nf = bench.noise(low, high)
+    figures[f"nf_{band}_max_db"] = measure.band_max(freq, nf, low, high)[0]
+    if band == "low":
+        figures["nf_245_db"] = float(measure.at_frequency(freq, nf, CENTRE["low"]))
+
+    centre = CENTRE[band]
+    freq, (gain,) = bench.ac(f"centre_{band}", 1, centre, centre, "gain")
+    figures[f"supply_{band}_db"] = float(measure.db(gain[0])) - bench.supply_gain_db(centre)
+    return figures
+
+
+def main():
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    write_spiceinit(workdir)
+
+    # trim search at the test floor's conditions
+    trim_deck = workdir / "trim.sp"
+    write_deck(trim_deck, header, netlist, vdd=TRIM_VDD, temp=TRIM_TEMP)
+    sim = Ngspice(trim_deck, workdir)
+    result = trim.search(Bench(sim, TRIM_VDD, workdir).window_sweep)
+    sim.close()
+    figures = {"trim_sec_code": result.sec, "trim_gs_code": result.gs,
+               "trim_sweeps": result.sweeps}
+
+    # the part at the corner's own supply and temperature
+    corner_deck = workdir / "corner.sp"
+    write_deck(corner_deck, header, netlist)
+    sim = Ngspice(corner_deck, workdir)
+    bench = Bench(sim, vdd, workdir)
+
+    bench.set_codes("low", 8, 8)
+    gm, current, vds = bench.operating_point()
+    if current * 1e3 < MIN_CORE_MA:
+        raise SimulationError(f"M1 carries {current * 1e3:.3f} mA: the bias did not start")
+    figures.update(gm1_ms=gm * 1e3, id1_ma=current * 1e3, gm_over_id1=gm / current,
+                   vds1_v=vds)
+
+    for band in ("low", "high"):
+        error = bench.minimum_error(band, 8, 8)
+        if error is not None:
+            figures[f"untrimmed_err_{band}_pct"] = error
+        figures.update(after_trim(bench, band, result.sec, result.gs))
+    sim.close()
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for band in ("low", "high"):
+        for kind in ("trim", "untrimmed"):
+            if f"{kind}_err_{band}_pct" not in figures:
+                print(f"{kind}_err_{band}_pct: the S11 minimum lies on a window edge")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, trim.TrimError, measure.MeasureError) as error:
+        print(f"rf bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
