@@ -124,7 +124,7 @@ class Bench:
     def ac(self, name, points, low, high, *vectors):
         data = self.workdir / f"{name}.txt"
         self.sim.run(f"ac lin {points} {low} {high}",
-                     "let s11 = 2*v(rf_in)-1",
+                     "let s11 = 2*v(rf_in)-1",  # 1 V source behind 50 ohm
                      "let gain = v(rf_out)/v(rf_in)",
                      f"wrdata {data} {' '.join(vectors)}")
         return measure.read_wrdata(data, len(vectors))

@@ -2,6 +2,8 @@
 # measure.py  RF figures from ngspice sweep data
 # ----------------------------------------------------------------------------
 
+import warnings
+
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
@@ -21,7 +23,9 @@ def read_wrdata(path, vectors, complex_values=True):
     """
     width = 3 if complex_values else 2
     try:
-        data = np.loadtxt(path, ndmin=2)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")  # an empty file is reported below
+            data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"{path}: cannot read: {error}") from error
     if data.shape[1] != width * vectors or data.shape[0] < 1:
@@ -72,11 +76,6 @@ def at_frequency(freq, values, target):
     if abs(freq[k] - target) > 1e-6 * target:
         raise MeasureError(f"{target:.6g} Hz is not a point of the sweep")
     return values[k]
-
-
-def s11_from_port(v_port, source_emf=1.0):
-    """S11 at a node driven by a source of EMF source_emf behind 50 ohm."""
-    return 2 * np.asarray(v_port) / source_emf - 1
 
 
 def noise_figure_db(input_noise):

@@ -1,14 +1,6 @@
-"""Production trim of the Duet input match.
-
-Two 4-bit capacitor banks set the input match: the "sec" code moves mainly the
-2.45 GHz S11 minimum, the "gs" code mainly the 5.25 GHz one, each also the
-other band's by about a third as much.  Code 0 is the least capacitance, so
-the highest frequency; raising a code lowers both minima monotonically.
-
-The procedure: read each S11 sweep (Touchstone), keep its band's window,
-locate the |S11| minimum by a parabola through the three lowest points, and
-trim the banks by a coordinate search starting from mid-scale.
-"""
+# ----------------------------------------------------------------------------
+# trim.py  production trim of the dual-resonant input match
+# ----------------------------------------------------------------------------
 
 import warnings
 from typing import NamedTuple

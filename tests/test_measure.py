@@ -98,13 +98,6 @@ def test_value_at_a_swept_frequency():
 # Conversions
 # ----------------------------------------------------------------------------
 
-def test_s11_of_known_loads():
-    # 50 ohm source of EMF 1 into a load Z: v = Z / (Z + 50)
-    for load, expected in ((50.0, 0.0), (150.0, 0.5), (50.0 / 3, -0.5), (1e12, 1.0)):
-        v = load / (load + 50.0)
-        assert measure.s11_from_port(v) == pytest.approx(expected, abs=1e-9)
-
-
 def test_noise_figure_of_known_noise():
     source = np.sqrt(4 * 1.380649e-23 * 290 * 50)
     # as much input-referred noise as the source: 3.01 dB

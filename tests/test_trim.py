@@ -1,8 +1,6 @@
-"""Tests of the production trim: reading, windows, parabola minimum, search.
-
-Every sweep is synthesised here with a minimum known analytically and
-written to tmp_path with scikit-rf, the way a network analyser file reads.
-"""
+# ----------------------------------------------------------------------------
+# test_trim.py  production trim: sweeps, windows, minimum, search
+# ----------------------------------------------------------------------------
 
 import numpy as np
 import pytest
@@ -15,7 +13,9 @@ LOW_CENTRE, HIGH_CENTRE = 2.45e9, 5.25e9
 UNITS = {"Hz": 1.0, "MHz": 1e6, "GHz": 1e9}
 
 
-# --- synthetic sweeps ------------------------------------------------------
+# ----------------------------------------------------------------------------
+# Synthetic sweeps
+# ----------------------------------------------------------------------------
 
 def linear(band, n=201):
     """An analyser's linear sweep over the band's window (201 points: 0.16% steps)."""
@@ -66,7 +66,9 @@ def step(f, at):
     return f[i + 1] - f[i]
 
 
-# --- the parabola minimum -------------------------------------------------
+# ----------------------------------------------------------------------------
+# The parabola minimum
+# ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("band, f0", [("low", 2.4123e9), ("low", 2.7001e9),
                                       ("high", 5.1777e9), ("high", 4.9e9)])
@@ -140,7 +142,9 @@ def test_bands_are_independent_of_the_order_read(tmp_path):
     assert first[1][0] == pytest.approx(2.41e9, rel=1e-7)
 
 
-# --- windows: edges, truncation, step -------------------------------------
+# ----------------------------------------------------------------------------
+# Windows: edges, truncation, step
+# ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("band, f0, edge", [("low", 2.0e9, "low"), ("low", 3.1e9, "high"),
                                             ("high", 4.3e9, "low"), ("high", 6.5e9, "high")])
@@ -216,7 +220,9 @@ def test_wrong_band_is_caught(tmp_path, given, asked):
         s11_minimum(path, asked)
 
 
-# --- bad files --------------------------------------------------------------
+# ----------------------------------------------------------------------------
+# Bad files
+# ----------------------------------------------------------------------------
 
 def data_lines(tmp_path):
     f = linear("low")
@@ -264,7 +270,9 @@ def test_missing_file_and_wrong_kind_fail(tmp_path):
     assert issubclass(TrimError, ValueError)
 
 
-# --- one bank ----------------------------------------------------------------
+# ----------------------------------------------------------------------------
+# One bank
+# ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("start", range(CODES))
 def test_bank_finds_the_nearest_code_in_few_sweeps(start):
@@ -303,7 +311,9 @@ def test_bank_that_cannot_bracket_the_centre_fails(side, code):
         trim_bank(minimum_at, 2.45e9, 8, "sec")
 
 
-# --- the search over a synthetic device ---------------------------------------
+# ----------------------------------------------------------------------------
+# The search over a synthetic device
+# ----------------------------------------------------------------------------
 
 class Device:
     """A synthetic DUT: the notch frequency of each band as a function of the

@@ -1,0 +1,81 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  review findings and the runs that cover them
+.. ----------------------------------------------------------------------------
+
+Design review
+=============
+
+1. Findings on the plan
+-----------------------
+
+The plan was reviewed against the specification and the locked limits before any circuit existed, by hand analysis of lumped networks. Each finding below was fixed in the plan and is covered by a test or a run of this project, as the table shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - 4.5 mA at 0.1-0.2 mA/um gives only 20-36 mS in M1, so gm Ls / Cgs is 14 ohm and the high-band S11 reaches -7.6 dB.
+     - Blocks s11_high and nf_low
+     - M1 of 280 um near 20 uA/um, gm 55-65 mS, with its Cgs and Miller share counted in the gate-source total.
+     - The rf bench prints gm1_ms, gm_over_id1, id1_ma and vds1_v at every corner and sample (tt: 63.6 mS, 10.4 /V, 6.10 mA).
+   * - R2
+     - Centred on the quartic's roots, the pad and DC block pull the high-band S11 minimum 8.6-10.9% up, out of the trim range.
+     - Blocks trim_high and model_high
+     - 10 pF DC block; nominal values centred on the whole lumped network, including pad and coil losses.
+     - The rf bench's untrimmed errors at code 8 (untrimmed_low and untrimmed_high rows). The model's refinement is listed as pending with the model.
+   * - R3
+     - The secondary's loss is reflected as 35-40 ohm at 2.45 GHz, so the noise figure binds at the 2.50 GHz band edge, 4.8-5.0 dB at ss_hot.
+     - Margin on nf_low
+     - Losses restated per band, noise figure budgeted at the band edges, gm raised, Lg kept at 3-3.5 nH, trim_sec MSB at 12 ohm or less.
+     - The nf_low and nf_high rows take the worst noise figure over each whole band at every corner (worst 3.68 dB at ss_hot).
+   * - R4
+     - Switching BAND moves the 5.25 GHz minimum by 1.8-6.5%, so a trim with one sweep state leaves a band trimmed in the wrong state.
+     - Blocks trim_high and model_high
+     - Each band is swept, trimmed and judged in its own band state.
+     - The rf bench sweeps the low window with BAND = 1 and the high window with BAND = 0, in the trim search and in every after-trim figure; tests/test_trim.py checks that each band is trimmed with its own bank.
+   * - R5
+     - At ff_cold and at the code extremes the minima leave a band-wide window, so the search aborts or extrapolates a false minimum.
+     - Blocks every rf row at ff_cold and ss_hot
+     - Windows of 2.15-2.85 GHz and 4.6-6.1 GHz at 0.2% steps or finer; a minimum on a window edge is passed over; truncated or garbled sweeps and unreachable centres fail.
+     - tests/test_trim.py (edges, truncation, garbled files, unreachable centres, unequal sweeps in both orders) and the trim rows at four corners with ten mismatch samples.
+   * - R6
+     - Supply ripple reaches RF_OUT through LL and is lifted by the tank; damping in series with the decap leaves only 21 dB at ss_hot.
+     - Margin on supply_low
+     - At least 100 pF with at most 0.5 ohm in series, and the damping in a separate R-C leg.
+     - The supply_low and supply_high rows at every corner (worst 36.3 dB) and the stability bench down to 0.1 GHz, which sees the feed resonance.
+   * - R7
+     - An M2 as wide as M1 puts 186 fF on the output and detunes the tank to 4.4 GHz; an M2 sized for density alone leaves Vds1 near 0.2 V at ss_cold.
+     - Margin on gain_high and headroom
+     - LL of 2.7-3.0 nH, an output-node budget, M2 of about 100 um with its gate on VDD, Vds1 of 0.3 V or more at ss_cold.
+     - The rf bench prints vds1_v at every corner (least 0.354 V at ss_hot), and gain_high at every corner.
+
+2. Findings of the second review
+--------------------------------
+
+A second reading of the plan and the specification gave two more cases. Both held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A bench that trims again at each corner's temperature and supply hides the drift of a part whose codes were set once at test. A 2% drift after trim would pass every row.
+     - Hides misses of trim_low, trim_high, S11 and noise rows
+     - The rf bench runs the trim search at 1.2 V and 27 C, with the corner's process and the sample's mismatch, and holds those codes for every after-trim figure at the corner's own supply and temperature.
+     - The trim and after-trim rows of the rf bench. The case is real: trim_high reads 2.08% at ss_cold in one sample and is listed in the pending file.
+   * - S2
+     - The rows that the specification requires on the extracted core are judged on the schematic, because the only configuration is of kind models.
+     - Hides extraction losses in S11, gain, noise and supply rows
+     - A configuration of kind analog for the drawn duet_core, with DRC and LVS, in which the rf bench simulates the extracted core inside duet_lna against the same rows at every corner.
+     - Not built yet: the core is not drawn. Listed in the pending file as analog_configuration.

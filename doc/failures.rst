@@ -1,0 +1,44 @@
+.. ----------------------------------------------------------------------------
+.. failures.rst  design failures met, with cause and fix
+.. ----------------------------------------------------------------------------
+
+Design failures
+===============
+
+Each failure below was seen in a simulation of this project's schematic at tt unless a corner is named. The fix is in the circuit as committed.
+
+1. Match centred low in both bands
+----------------------------------
+
+With the plan's starting values (C2 of 0.94 pF fixed, 0.12 pF fixed from gate to source) the S11 minima fell at 2.34 and 4.89 GHz, and the high-band dip was only -10 dB deep. Cause: the gate-source total with M1's overlap and Miller share was larger than budgeted. Fix: C2 and the fixed gate-source MIM were re-centred with the sensitivities of the plan (0.38% and 0.11% per 1% of C2 or of the gate-source total), Ls was raised to 0.5 nH for the high-band real part, and Lg to 3.3 nH.
+
+2. Gate resistance of the RF device model
+-----------------------------------------
+
+With rfmode = 1, M1 drawn as one device of 56 fingers gave a noise figure of 5.35 dB at 2.50 GHz and 4.9 dB at 5.35 GHz, and more fingers made it worse. Cause: the kit's RF model adds a fixed 40 ohm of gate resistance (rgo) to every instance, whatever its finger count, and a small-signal run of M1 alone showed 41 ohm in series with its gate. Fix: M1 and M2 are built as arrays of RF cells of two 10 um fingers (m = 14 and m = 5), which is also how a large RF device is laid out. The noise figure fell to 3.08 and 2.66 dB at the worst band edges.
+
+3. Constant-gm reference that did not hold gm
+---------------------------------------------
+
+The first reference, an nMOS beta multiplier of 0.13 um devices with the resistor in the source of the wide device, let M1's gm range from 48 mS (ss_hot) to 84 mS (ff_cold). Cause: with only 84 mV across the resistor, DIBL and the body effect of the degenerated device were as large as the signal that sets gm. Fix: a pMOS beta multiplier of 1 um devices, whose degenerated device sits in its own well tied to its source, with the devices in moderate inversion. gm now ranges from 46 mS (ss_cold) to 77 mS (ff_cold) around 64 mS at tt.
+
+4. Reference out of headroom
+----------------------------
+
+The first pMOS reference had a 0.98 V source-gate voltage on its diode and left the nMOS mirror at 0.22 V of drain voltage, in triode. Cause: 31 uA per square in 1 um devices. Fix: devices five times wider, so that both mirrors stay saturated down to 1.08 V.
+
+5. Replica out of step with M1
+------------------------------
+
+When M1's finger width changed, the supply current dropped from 5.5 to 4.7 mA. Cause: the replica kept its old finger, so it no longer ran at M1's current density. Fix: the replica is one of M1's own 10 um fingers.
+
+6. 5.25 GHz minimum drifts after trim (open)
+--------------------------------------------
+
+With the codes trimmed at 1.2 V and 27 C and held, the 5.25 GHz S11 minimum lies 2.08% from its centre at ss_cold in one mismatch sample, against a limit of 2%. Cause: between 1.2 V and 27 C and 1.08 V and -40 C the high-band minimum moves down 1.85%, because M1's current falls from 4.9 to 3.3 mA (the reference loses 9% of its current for 10% less supply, and M1's own drain voltage follows VDD through the cascode's gate), and the trim step of 0.94% adds up to half a step. The low band moves only 0.16%. Three attempts were made and recorded:
+
+- The reference devices were made 2 um and then 4 um long. The reference current still fell 8% and 6% for 10% less supply, so the drift was unchanged.
+- The reference's nMOS mirror was moved into strong inversion (4/2 um). The current still fell 7%.
+- The gate-source unit was cut from 18 to 14.4 fF to bring the step to 0.75%. ff_cold then ran out of trim range (even code 15 left the minimum at 5.262 GHz), so the change was withdrawn.
+
+The row stays in the pending list at 2.08%. A bias whose current does not follow the supply, or a cascode gate voltage that does not, is the next step.
