@@ -33,7 +33,7 @@ The plan was reviewed against the specification and the locked limits before any
      - The secondary's loss is reflected as 35-40 ohm at 2.45 GHz, so the noise figure binds at the 2.50 GHz band edge, 4.8-5.0 dB at ss_hot.
      - Margin on nf_low
      - Losses restated per band, noise figure budgeted at the band edges, gm raised, Lg kept at 3-3.5 nH, trim_sec MSB at 12 ohm or less.
-     - The nf_low and nf_high rows take the worst noise figure over each whole band at every corner (worst 3.68 dB at ss_hot).
+     - The nf_low and nf_high rows take the worst noise figure over each whole band at every corner (worst 3.79 dB at ss_hot).
    * - R4
      - Switching BAND moves the 5.25 GHz minimum by 1.8-6.5%, so a trim with one sweep state leaves a band trimmed in the wrong state.
      - Blocks trim_high and model_high
@@ -48,7 +48,7 @@ The plan was reviewed against the specification and the locked limits before any
      - Supply ripple reaches RF_OUT through LL and is lifted by the tank; damping in series with the decap leaves only 21 dB at ss_hot.
      - Margin on supply_low
      - At least 100 pF with at most 0.5 ohm in series, and the damping in a separate R-C leg.
-     - The supply_low and supply_high rows at every corner (worst 36.3 dB) and the stability bench down to 0.1 GHz, which sees the feed resonance.
+     - The supply_low and supply_high rows at every corner (worst 36.1 dB) and the stability bench down to 0.1 GHz, which sees the feed resonance.
    * - R7
      - An M2 as wide as M1 puts 186 fF on the output and detunes the tank to 4.4 GHz; an M2 sized for density alone leaves Vds1 near 0.2 V at ss_cold.
      - Margin on gain_high and headroom
@@ -73,7 +73,7 @@ A second reading of the plan and the specification gave two more cases. Both hel
      - A bench that trims again at each corner's temperature and supply hides the drift of a part whose codes were set once at test. A 2% drift after trim would pass every row.
      - Hides misses of trim_low, trim_high, S11 and noise rows
      - The rf bench runs the trim search at 1.2 V and 27 C, with the corner's process and the sample's mismatch, and holds those codes for every after-trim figure at the corner's own supply and temperature.
-     - The trim and after-trim rows of the rf bench. The case is real: trim_high reads 2.08% at ss_cold in one sample and is listed in the pending file.
+     - The trim and after-trim rows of the rf bench. The case is real: trim_high reads up to 2.18% at ss_cold and is listed in the pending file.
    * - S2
      - The rows that the specification requires on the extracted core are judged on the schematic, because the only configuration is of kind models.
      - Hides extraction losses in S11, gain, noise and supply rows

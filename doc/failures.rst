@@ -35,10 +35,10 @@ When M1's finger width changed, the supply current dropped from 5.5 to 4.7 mA. C
 6. 5.25 GHz minimum drifts after trim (open)
 --------------------------------------------
 
-With the codes trimmed at 1.2 V and 27 C and held, the 5.25 GHz S11 minimum lies 2.08% from its centre at ss_cold in one mismatch sample, against a limit of 2%. Cause: between 1.2 V and 27 C and 1.08 V and -40 C the high-band minimum moves down 1.85%, because M1's current falls from 4.9 to 3.3 mA (the reference loses 9% of its current for 10% less supply, and M1's own drain voltage follows VDD through the cascode's gate), and the trim step of 0.94% adds up to half a step. The low band moves only 0.16%. Three attempts were made and recorded:
+With the codes trimmed at 1.2 V and 27 C and held, the 5.25 GHz S11 minimum lies up to 2.18% from its centre at ss_cold (5 of 40 trimmed parts over), against a limit of 2%. Cause: between 1.2 V and 27 C and 1.08 V and -40 C the high-band minimum moves down 1.85%, because M1's current falls from 4.9 to 3.3 mA (the reference loses 9% of its current for 10% less supply, and M1's own drain voltage follows VDD through the cascode's gate), and the trim step of 0.94% adds up to half a step. The low band moves only 0.16%. Three attempts were made and recorded:
 
 - The reference devices were made 2 um and then 4 um long. The reference current still fell 8% and 6% for 10% less supply, so the drift was unchanged.
 - The reference's nMOS mirror was moved into strong inversion (4/2 um). The current still fell 7%.
 - The gate-source unit was cut from 18 to 14.4 fF to bring the step to 0.75%. ff_cold then ran out of trim range (even code 15 left the minimum at 5.262 GHz), so the change was withdrawn.
 
-The row stays in the pending list at 2.08%. A bias whose current does not follow the supply, or a cascode gate voltage that does not, is the next step.
+The row stays in the pending list at 2.18%, its figure after the estimated wire loads were added to the banks and the band switch. A bias whose current does not follow the supply, or a cascode gate voltage that does not, is the next step.

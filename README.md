@@ -32,29 +32,29 @@ The pins are listed in the table below.
 
 ## 2. Results at the typical corner
 
-The figures below come from `make` (signoff sim of each bench at tt, 1.2 V and 27 C, without mismatch samples). They are schematic figures: the core is not drawn or extracted yet. The trim codes were chosen by the production search at 1.2 V and 27 C (sec 9, gs 7).
+The figures below come from `make` (signoff sim of each bench at tt, 1.2 V and 27 C, without mismatch samples). They are schematic figures: the core is not drawn or extracted yet. The production search at 1.2 V and 27 C kept the mid-scale codes (sec 8, gs 8).
 
 | Figure | Value | Limit |
 |---|---|---|
-| S11, 2.40-2.50 GHz, worst | -17.7 dB | -8 dB |
-| S11, 5.15-5.35 GHz, worst | -17.1 dB | -8 dB |
-| S11 minimum from 2.45 GHz after trim | 0.11 % | 2 % |
-| S11 minimum from 5.25 GHz after trim | 0.60 % | 2 % |
-| S11 minimum from the centres at code 8 (untrimmed) | 0.39 %, 0.42 % | printed |
+| S11, 2.40-2.50 GHz, worst | -18.7 dB | -8 dB |
+| S11, 5.15-5.35 GHz, worst | -16.8 dB | -8 dB |
+| S11 minimum from 2.45 GHz after trim | 0.10 % | 2 % |
+| S11 minimum from 5.25 GHz after trim | 0.55 % | 2 % |
+| S11 minimum from the centres at code 8 (untrimmed) | 0.10 %, 0.55 % | printed |
 | Gain into the mixer load, 2.40-2.50 GHz, least | 22.3 dB | 10 dB |
-| Gain into the mixer load, 5.15-5.35 GHz, least | 26.9 dB | 10 dB |
+| Gain into the mixer load, 5.15-5.35 GHz, least | 27.2 dB | 10 dB |
 | Noise figure, 2.40-2.50 GHz, worst | 3.08 dB | 5.0 dB |
-| Noise figure, 5.15-5.35 GHz, worst | 2.66 dB | 5.5 dB |
-| Noise figure at 2.45 GHz | 2.75 dB | 4.0 dB (stretch) |
-| Gain less supply-to-output gain, 2.45 / 5.25 GHz | 36.8 / 51.8 dB | 20 dB |
+| Noise figure, 5.15-5.35 GHz, worst | 2.73 dB | 5.5 dB |
+| Noise figure at 2.45 GHz | 2.76 dB | 4.0 dB (stretch) |
+| Gain less supply-to-output gain, 2.45 / 5.25 GHz | 36.9 / 51.6 dB | 20 dB |
 | Rollett K, least over 0.1-20 GHz | 2.27 | 1 |
-| Transient gain of a 2.45 and a 5.25 GHz tone, least | 23.1 dB | 10 dB |
+| Transient gain of a 2.45 and a 5.25 GHz tone, least | 23.0 dB | 10 dB |
 | Core current after supply ramps | 6.10 mA | 1 mA |
 | Start-up time, supply at 90% to core current within 5% | 6.4 us | 10 us |
 | Supply power | 7.88 mW | 10 mW |
-| IIP3 at 2.45 GHz | -1.95 dBm | -12 dBm (stretch) |
+| IIP3 at 2.45 GHz | -1.90 dBm | -12 dBm (stretch) |
 
-Over the four corners and the ten mismatch samples of the trim rows (`signoff run signoff/duet.toml`, schematic), every row is met but one: the 5.25 GHz minimum lies 2.08% from its centre after trim at ss_cold in one mismatch sample, against 2%. It is listed in `signoff/pending` with the other open items.
+Over the four corners and the ten mismatch samples of the trim rows (`signoff run signoff/duet.toml`, schematic), every row is met but one: after trim, the 5.25 GHz minimum lies up to 2.18% from its centre at ss_cold (5 of the 40 trimmed parts miss 2%), because the codes set at 1.2 V and 27 C do not follow the drift to 1.08 V and -40 C. The model rows have no bench yet. It is listed in `signoff/pending` with the other open items.
 
 ## 3. Use
 
