@@ -1,0 +1,75 @@
+# ----------------------------------------------------------------------------
+# test_rf_bench.py  deck writing and code setting of the rf bench
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import rf  # noqa: E402
+
+HEADER = """* ss_cold
+.lib models.lib mos_ss
+.option seed=3
+.temp -40
+.param vdd=1.08
+"""
+
+
+class Recorder:
+    def __init__(self):
+        self.commands = []
+
+    def run(self, *commands):
+        self.commands += commands
+        return []
+
+
+def test_trim_deck_moves_to_the_test_floor(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    deck = tmp_path / "trim.sp"
+    rf.write_deck(deck, header, tmp_path / "cells.spice", vdd=1.2, temp=27)
+    text = deck.read_text()
+    assert ".temp 27\n" in text and ".param vdd=1.2\n" in text
+    assert "-40" not in text and "1.08" not in text
+    assert ".option seed=3" in text and "mos_ss" in text
+
+
+def test_corner_deck_keeps_the_corner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    deck = tmp_path / "corner.sp"
+    rf.write_deck(deck, header, tmp_path / "cells.spice")
+    text = deck.read_text()
+    assert ".temp -40\n" in text and ".param vdd=1.08\n" in text
+
+
+@pytest.mark.parametrize("missing", [".temp -40\n", ".param vdd=1.08\n"])
+def test_header_without_temperature_or_supply_fails(tmp_path, missing):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.replace(missing, ""))
+    with pytest.raises(rf.SimulationError):
+        rf.write_deck(tmp_path / "trim.sp", header, tmp_path / "cells.spice", vdd=1.2, temp=27)
+
+
+def test_codes_drive_their_own_bits():
+    recorder = Recorder()
+    rf.Bench(recorder, 1.2, Path(".")).set_codes("high", 5, 12)
+    levels = dict(command.split()[1:3] for command in recorder.commands)
+    assert levels["vband"] == "dc=0.0"
+    # sec 5 = 0101, gs 12 = 1100, bit 0 first
+    assert [levels[f"vsec{bit}"] for bit in range(4)] == ["dc=1.2", "dc=0.0", "dc=1.2", "dc=0.0"]
+    assert [levels[f"vgs{bit}"] for bit in range(4)] == ["dc=0.0", "dc=0.0", "dc=1.2", "dc=1.2"]
+
+
+def test_low_band_is_swept_with_band_high():
+    recorder = Recorder()
+    rf.Bench(recorder, 1.08, Path(".")).set_codes("low", 0, 15)
+    levels = dict(command.split()[1:3] for command in recorder.commands)
+    assert levels["vband"] == "dc=1.08"
+    assert all(levels[f"vsec{bit}"] == "dc=0.0" for bit in range(4))
+    assert all(levels[f"vgs{bit}"] == "dc=1.08" for bit in range(4))

@@ -77,6 +77,6 @@ The project is laid out as follows.
 | circuit/core/ | the blocks of duet_core |
 | benches/ | ngspice decks, the bench surroundings, and the rf bench |
 | duet/ | production trim procedure and RF measurement functions |
-| tests/ | unit tests of the trim and the measurements |
+| tests/ | unit tests of the trim, the measurements and the rf bench's decks |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | design review and design failures |
