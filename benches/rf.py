@@ -9,7 +9,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 import skrf
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,7 +29,7 @@ CENTRE = {"low": 2.45e9, "high": 5.25e9}
 BAND = {"low": (2.40e9, 2.50e9), "high": (5.15e9, 5.35e9)}
 BAND_STATE = {"low": 1, "high": 0}
 WINDOW_POINTS = 176     # 0.19% steps at the bottom of each window
-BAND_POINTS = 41
+BAND_POINTS = 41        # both band centres fall on the sweep
 NOISE_POINTS = 11       # 2.45 GHz falls on the low band's sweep
 MIN_CORE_MA = 1.0
 
@@ -186,15 +185,14 @@ def after_trim(bench, band, sec, gs):
     freq, (s11, gain) = bench.ac(f"band_{band}", BAND_POINTS, low, high, "s11", "gain")
     figures[f"s11_{band}_max_db"] = measure.band_max(freq, measure.db(s11), low, high)[0]
     figures[f"gain_{band}_min_db"] = measure.band_min(freq, measure.db(gain), low, high)[0]
+    centre_gain_db = float(measure.db(measure.at_frequency(freq, gain, CENTRE[band])))
 
     freq, nf = bench.noise(low, high)
     figures[f"nf_{band}_max_db"] = measure.band_max(freq, nf, low, high)[0]
     if band == "low":
         figures["nf_245_db"] = float(measure.at_frequency(freq, nf, CENTRE["low"]))
 
-    centre = CENTRE[band]
-    freq, (gain,) = bench.ac(f"centre_{band}", 1, centre, centre, "gain")
-    figures[f"supply_{band}_db"] = float(measure.db(gain[0])) - bench.supply_gain_db(centre)
+    figures[f"supply_{band}_db"] = centre_gain_db - bench.supply_gain_db(CENTRE[band])
     return figures
 
 

@@ -23,6 +23,7 @@ XMr     vbias  vbias  vss    vss    sg13_lv_nmos w=10u l=0.13u ng=1
 
 * filter
 XCf     vbias  vss    cap_cmim w=20u l=20u
+
 * wiring
 XCw1    vbias  vss    cparasitic c=10f
 .ends bias
