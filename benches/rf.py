@@ -3,6 +3,7 @@
 # rf.py  production trim, then match, gain, noise and supply
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import re
 import subprocess
@@ -32,6 +33,7 @@ WINDOW_POINTS = 176     # 0.19% steps at the bottom of each window
 BAND_POINTS = 41        # both band centres fall on the sweep
 NOISE_POINTS = 11       # 2.45 GHz falls on the low band's sweep
 MIN_CORE_MA = 1.0
+GM_FREQUENCY = 10e6
 
 
 class SimulationError(RuntimeError):
@@ -139,11 +141,10 @@ class Bench:
         network.write_touchstone(str(path.with_suffix("")))
         return path
 
-    def minimum_error(self, band, sec, gs):
+    def minimum(self, band, sec, gs):
+        """Frequency of the S11 minimum in the band's window, None on an edge."""
         frequency, edge = trim.s11_minimum(self.window_sweep(band, sec, gs), band)
-        if edge:
-            return None
-        return measure.error_pct(frequency, CENTRE[band])
+        return None if edge else frequency
 
     def noise(self, low, high):
         self.noise_runs += 1
@@ -160,27 +161,65 @@ class Bench:
         self.sim.run("alter vin acmag=1", "alter vsup acmag=0")
         return float(measure.db(out[0]))
 
-    def operating_point(self):
-        """gm, drain current and Vds of M1."""
-        lines = self.sim.run(
+    def operating_point(self, mid):
+        """gm, drain current and Vds of M1, taken at the core's ports.
+
+        The current is the one in the top-level Ls, which is never extracted,
+        and gm is its small-signal part over v(gate) - v(src) at a frequency
+        where the gate-source capacitances carry under 0.1% of it. Device
+        probes are not used, since an extracted M1 is 28 renumbered fingers.
+        """
+        rp, current, vds = self.echoed(
             "op",
-            "let op_gm = @n.xdut.xcore.xamp.xm1.nsg13_lv_nmos[gm]",
-            "let op_id = @n.xdut.xcore.xamp.xm1.nsg13_lv_nmos[ids]",
-            "let op_vds = v(xdut.xcore.xamp.mid)-v(xdut.src)",
-            'echo "operating point $&op_gm $&op_id $&op_vds"')
-        for line in lines:
-            if line.startswith("operating point "):
-                return [float(value) for value in line.split()[2:]]
-        raise SimulationError("operating point of M1 not printed:\n" + "".join(lines))
+            "let op_rp = @r.xdut.xls.r2[resistance]",
+            "let op_id = l.xdut.xls.l1#branch + v(xdut.src)/op_rp",
+            f"let op_vds = v({mid}) - v(xdut.src)",
+            'echo "values $&op_rp $&op_id $&op_vds"')
+        gm, = self.echoed(
+            f"ac lin 1 {GM_FREQUENCY} {GM_FREQUENCY}",
+            f"let op_is = l.xdut.xls.l1#branch + v(xdut.src)/{rp}",
+            "let op_gm = real(op_is/(v(xdut.gate) - v(xdut.src)))",
+            'echo "values $&op_gm"')
+        return gm, current, vds
+
+    def echoed(self, *commands):
+        """Numbers of the one line that the commands echo as 'values ...'."""
+        lines = self.sim.run(*commands)
+        found = [line.split()[1:] for line in lines if line.startswith("values ")]
+        if len(found) != 1:
+            raise SimulationError("no line of values printed:\n" + "".join(lines))
+        try:
+            values = [float(value) for value in found[0]]
+        except ValueError as error:
+            raise SimulationError(f"unreadable values {found[0]}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise SimulationError(f"values not finite: {found[0]}")
+        return values
 
 
-def after_trim(bench, band, sec, gs):
+def mid_node(netlist):
+    """Name of M1's drain, which a schematic and an extraction spell apart."""
+    text = Path(netlist).read_text()
+    if re.search(r"^\.subckt\s+cascode\s", text, re.M | re.I):
+        return "xdut.xcore.xamp.mid"
+    if re.search(r"\bxamp_mid\b", text, re.I):
+        return "xdut.xcore.xamp_mid"
+    raise SimulationError(f"{netlist}: neither a cascode subcircuit nor a net xamp_mid")
+
+
+def percent(value, reference):
+    return (value / reference - 1) * 100
+
+
+def after_trim(bench, band, sec, gs, trimmed_minimum):
     """Figures of one band in its own band state, at the trimmed codes."""
     figures = {}
     low, high = BAND[band]
-    error = bench.minimum_error(band, sec, gs)
-    if error is not None:
-        figures[f"trim_err_{band}_pct"] = error
+    minimum = bench.minimum(band, sec, gs)
+    if minimum is not None:
+        figures[f"trim_err_{band}_pct"] = measure.error_pct(minimum, CENTRE[band])
+        if trimmed_minimum is not None:
+            figures[f"drift_{band}_pct"] = percent(minimum, trimmed_minimum)
 
     freq, (s11, gain) = bench.ac(f"band_{band}", BAND_POINTS, low, high, "s11", "gain")
     figures[f"s11_{band}_max_db"] = measure.band_max(freq, measure.db(s11), low, high)[0]
@@ -200,16 +239,22 @@ def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
+    mid = mid_node(netlist)
     write_spiceinit(workdir)
 
     # trim search at the test floor's conditions
     trim_deck = workdir / "trim.sp"
     write_deck(trim_deck, header, netlist, vdd=TRIM_VDD, temp=TRIM_TEMP)
     sim = Ngspice(trim_deck, workdir)
-    result = trim.search(Bench(sim, TRIM_VDD, workdir).window_sweep)
+    bench = Bench(sim, TRIM_VDD, workdir)
+    result = trim.search(bench.window_sweep)
+    bench.set_codes("low", result.sec, result.gs)
+    trim_gm, trim_current, _ = bench.operating_point(mid)
     sim.close()
     figures = {"trim_sec_code": result.sec, "trim_gs_code": result.gs,
-               "trim_sweeps": result.sweeps}
+               "trim_sweeps": result.sweeps, "trim_gm1_ms": trim_gm * 1e3,
+               "trim_id1_ma": trim_current * 1e3}
+    trimmed_minimum = {"low": result.low_minimum, "high": result.high_minimum}
 
     # the part at the corner's own supply and temperature
     corner_deck = workdir / "corner.sp"
@@ -217,18 +262,21 @@ def main():
     sim = Ngspice(corner_deck, workdir)
     bench = Bench(sim, vdd, workdir)
 
-    bench.set_codes("low", 8, 8)
-    gm, current, vds = bench.operating_point()
-    if current * 1e3 < MIN_CORE_MA:
-        raise SimulationError(f"M1 carries {current * 1e3:.3f} mA: the bias did not start")
+    bench.set_codes("low", result.sec, result.gs)
+    gm, current, vds = bench.operating_point(mid)
+    if min(current, trim_current) * 1e3 < MIN_CORE_MA:
+        raise SimulationError(f"M1 carries {current * 1e3:.3f} mA at the corner and "
+                              f"{trim_current * 1e3:.3f} mA at the trim point: "
+                              "the bias did not start")
     figures.update(gm1_ms=gm * 1e3, id1_ma=current * 1e3, gm_over_id1=gm / current,
-                   vds1_v=vds)
+                   vds1_v=vds, gm1_drift_pct=percent(gm, trim_gm),
+                   id1_drift_pct=percent(current, trim_current))
 
     for band in ("low", "high"):
-        error = bench.minimum_error(band, 8, 8)
-        if error is not None:
-            figures[f"untrimmed_err_{band}_pct"] = error
-        figures.update(after_trim(bench, band, result.sec, result.gs))
+        untrimmed = bench.minimum(band, 8, 8)
+        if untrimmed is not None:
+            figures[f"untrimmed_err_{band}_pct"] = measure.error_pct(untrimmed, CENTRE[band])
+        figures.update(after_trim(bench, band, result.sec, result.gs, trimmed_minimum[band]))
     sim.close()
 
     for name, value in figures.items():

@@ -60,6 +60,14 @@ def band_window(f, band, path):
     i = int(np.argmin(abs(f - lo)))
     j = int(np.argmin(abs(f - hi)))
     if j - i < 2:
+        if f[0] <= lo and f[-1] >= hi:
+            first = int(np.flatnonzero(f <= lo)[-1])
+            last = int(np.flatnonzero(f >= hi)[0])
+            steps = np.diff(f[first:last + 1]) / f[first:last]
+            raise TrimError(f"{path}: sweep {f[0]/1e9:.4g}-{f[-1]/1e9:.4g} GHz covers "
+                            f"the {band} window {lo/1e9}-{hi/1e9} GHz too coarsely: "
+                            f"step of {steps.max():.3g} of frequency, coarser than "
+                            f"{MAX_STEP:.1%}")
         raise TrimError(f"{path}: sweep {f[0]/1e9:.4g}-{f[-1]/1e9:.4g} GHz "
                         f"does not cover the {band} window {lo/1e9}-{hi/1e9} GHz")
     slack = 1 + 1e-9

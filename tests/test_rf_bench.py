@@ -73,3 +73,54 @@ def test_low_band_is_swept_with_band_high():
     assert levels["vband"] == "dc=1.08"
     assert all(levels[f"vsec{bit}"] == "dc=0.0" for bit in range(4))
     assert all(levels[f"vgs{bit}"] == "dc=1.08" for bit in range(4))
+
+
+# ----------------------------------------------------------------------------
+# Operating point at the ports
+# ----------------------------------------------------------------------------
+
+class Canned(Recorder):
+    """Answers each run with the next of a list of printed lines."""
+
+    def __init__(self, answers):
+        super().__init__()
+        self.answers = list(answers)
+
+    def run(self, *commands):
+        super().run(*commands)
+        return self.answers.pop(0)
+
+
+def test_operating_point_reads_gm_current_and_vds_in_order():
+    sim = Canned([["values 241.9 0.0061 0.466\n"], ["note\n", "values 0.0586\n"]])
+    gm, current, vds = rf.Bench(sim, 1.2, Path(".")).operating_point("xdut.xcore.xamp.mid")
+    assert (gm, current, vds) == (0.0586, 0.0061, 0.466)
+    assert any("v(xdut.xcore.xamp.mid)" in command for command in sim.commands)
+    assert any("/241.9" in command for command in sim.commands)
+
+
+@pytest.mark.parametrize("answer", [[], ["values\n"], ["values 1 2\n", "values 3\n"],
+                                    ["values 1 nan-ish 3\n"], ["values 1 nan 3\n"]])
+def test_operating_point_without_one_clean_line_fails(answer):
+    sim = Canned([answer, ["values 0.05\n"]])
+    with pytest.raises(rf.SimulationError):
+        values = rf.Bench(sim, 1.2, Path(".")).operating_point("mid")
+        assert len(values) == 3
+
+
+def test_mid_node_of_schematic_and_extraction(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt cascode gate src out vbias vdd vss\nXM1 mid gate src vss\n")
+    assert rf.mid_node(schematic) == "xdut.xcore.xamp.mid"
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt duet_core gate src out\nXM1 xamp_mid gate src vss\n")
+    assert rf.mid_node(extracted) == "xdut.xcore.xamp_mid"
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt duet_core gate src out\nXM1 n17 gate src vss\n")
+    with pytest.raises(rf.SimulationError, match="xamp_mid"):
+        rf.mid_node(other)
+
+
+def test_drift_is_signed_against_the_trim_point():
+    assert rf.percent(5.2e9, 5.25e9) == pytest.approx(-0.952381, rel=1e-5)
+    assert rf.percent(2.5e9, 2.45e9) == pytest.approx(2.040816, rel=1e-5)

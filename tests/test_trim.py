@@ -212,6 +212,17 @@ def test_step_of_0p2_percent_passes_and_coarser_fails(tmp_path, band):
         s11_minimum(write(tmp_path / "c.s1p", gap, parabolic(gap, centre)), band)
 
 
+@pytest.mark.parametrize("band", ["low", "high"])
+def test_wide_coarse_sweep_is_called_coarse_not_short(tmp_path, band):
+    """1 to 10 GHz at 1 GHz steps covers both windows, too coarsely."""
+    f = np.arange(1, 11) * 1e9
+    path = write(tmp_path / "coarse.s1p", f, series_rlc(f, np.mean(WINDOWS[band])))
+    with pytest.raises(TrimError, match=r"coarse.s1p.*covers the .* too coarsely: "
+                                        r"step of 0\.[0-9]+ .*coarser than 0.2%") as caught:
+        s11_minimum(path, band)
+    assert "does not cover" not in str(caught.value)
+
+
 @pytest.mark.parametrize("given, asked", [("low", "high"), ("high", "low")])
 def test_wrong_band_is_caught(tmp_path, given, asked):
     f = linear(given)
