@@ -206,10 +206,13 @@ def main():
     trim_deck = workdir / "trim.sp"
     write_deck(trim_deck, header, netlist, vdd=TRIM_VDD, temp=TRIM_TEMP)
     sim = Ngspice(trim_deck, workdir)
-    result = trim.search(Bench(sim, TRIM_VDD, workdir).window_sweep)
+    trim_bench = Bench(sim, TRIM_VDD, workdir)
+    result = trim.search(trim_bench.window_sweep)
+    trim_bench.set_codes("low", 8, 8)
+    gm_trim = trim_bench.operating_point()[0]
     sim.close()
     figures = {"trim_sec_code": result.sec, "trim_gs_code": result.gs,
-               "trim_sweeps": result.sweeps}
+               "trim_sweeps": result.sweeps, "gm1_trim_ms": gm_trim * 1e3}
 
     # the part at the corner's own supply and temperature
     corner_deck = workdir / "corner.sp"
@@ -222,7 +225,7 @@ def main():
     if current * 1e3 < MIN_CORE_MA:
         raise SimulationError(f"M1 carries {current * 1e3:.3f} mA: the bias did not start")
     figures.update(gm1_ms=gm * 1e3, id1_ma=current * 1e3, gm_over_id1=gm / current,
-                   vds1_v=vds)
+                   vds1_v=vds, gm1_drift_pct=100 * (gm / gm_trim - 1))
 
     for band in ("low", "high"):
         error = bench.minimum_error(band, 8, 8)
