@@ -2,13 +2,14 @@
 # Makefile  benches, tests and sign-off of the Duet LNA
 # ----------------------------------------------------------------------------
 
-CONFIG  := signoff/duet.toml
-BENCHES := rf stability function startup power iip3
-VENV    := build/venv
+CONFIG    := signoff/duet.toml
+BENCHES   := rf stability function startup power iip3
+VENV      := build/venv
+CROSSINGS := x_ss_cold_typ x_ff_hot_lowv x_ff_hot_highv x_ss_cap_bcs x_ff_cap_wcs
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all tt test pending signoff check clean
+.PHONY: all tt crossings crossings-doc test pending signoff check clean
 
 # ----------------------------------------------------------------------------
 # Typical corner, every bench
@@ -24,6 +25,25 @@ tt: $(VENV)/ready
 	@echo "Schematic figures at tt (signoff sim, no mismatch):"
 	@head -n 2 build/signoff/duet.sim.rf/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/duet.sim.$$bench/spec/table.md; done
+
+# ----------------------------------------------------------------------------
+# Crossings, outside CI
+# ----------------------------------------------------------------------------
+
+# A failing bench must not stop the loop, so the exit status comes from the
+# summary, which fails when a bench printed no figures.
+crossings: $(VENV)/ready
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  echo "signoff sim at $$corner"; \
+	  signoff sim benches/crossings.toml startup power function stability rf \
+	    --corner $$corner --samples 0 -j 2 --out build/crossings/$$corner \
+	    > build/crossings/$$corner.log 2>&1 || true; \
+	done
+	python3 benches/crossings.py $(CROSSINGS)
+
+crossings-doc: $(VENV)/ready
+	python3 benches/crossings.py $(CROSSINGS) --rst doc/crossings.rst
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -63,6 +63,7 @@ The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit und
 ```
 make            # every bench at tt, and the table of results
 make check      # the test command: unit tests, the open items, then signoff run
+make crossings  # block benches at the crossings, outside CI (doc/crossings.rst)
 ```
 
 `make check` is what CI runs (`.ci/run`). Its last line is the verdict of `signoff run`. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list (`signoff/pending`), which `make check` prints.
@@ -79,4 +80,4 @@ The project is laid out as follows.
 | duet/ | production trim procedure and RF measurement functions |
 | tests/ | unit tests of the trim, the measurements and the rf bench's decks |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures and crossings |
