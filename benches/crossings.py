@@ -174,7 +174,7 @@ def rst_table(header, body):
 
 def figure_table(crossings, figures):
     header = ["Figure", "Unit"] + [crossing.name for crossing in crossings]
-    body = [[about, unit or "-"] + [short(crossing.figures.get(key, "-"))
+    body = [[about, unit] + [short(crossing.figures.get(key, "none"))
                                     for crossing in crossings]
             for key, about, unit in figures]
     return rst_table(header, body)

@@ -56,15 +56,15 @@ core current after both ramps, least  mA    3.73           7.59           9.61  
 start-up time, longer ramp            us    7.32           5.93           5.41            7.24          5.58
 supply power                          mW    4.38           8.84           13.6            4.99          11.0
 transient gain, least                 dB    21.3           22.9           24.2            22.2          21.0
-Rollett K, 2.45 GHz state, least      -     2.51           2.18           2.08            2.38          2.26
-Rollett K, 5.25 GHz state, least      -     2.51           2.18           2.08            2.38          2.26
+Rollett K, 2.45 GHz state, least            2.51           2.18           2.08            2.38          2.26
+Rollett K, 5.25 GHz state, least            2.51           2.18           2.08            2.38          2.26
 M1 gm                                 mS    49.9           68.5           79.9            54.2          69.6
 M1 gm at the trim point               mS    60.0           74.1           74.1            64.9          64.1
 M1 gm from the trim point             %     -16.9          -7.58          7.86            -16.4         8.54
 M1 drain current                      mA    3.73           7.59           9.61            4.24          7.79
 M1 drain-source voltage               V     0.344          0.392          0.574           0.331         0.608
-secondary trim code                   -     8              13             13              13            4
-gate-source trim code                 -     8              10             10              10            6
+secondary trim code                         8              13             13              13            4
+gate-source trim code                       8              10             10              10            6
 S11 minimum from 2.45 GHz after trim  %     0.341          0.0723         0.0445          0.253         0.0913
 S11 minimum from 5.25 GHz after trim  %     2.29           1.01           0.410           1.73          0.680
 S11, 2.40-2.50 GHz, worst             dB    -19.2          -18.9          -17.5           -19.2         -17.8
