@@ -1,0 +1,401 @@
+# ----------------------------------------------------------------------------
+# duet_core.py  layout of the Duet LNA core from SG13_dev cells
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
+
+import pya                # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# ----------------------------------------------------------------------------
+# Layers and rules
+# ----------------------------------------------------------------------------
+
+LAYER = {
+    "activ":     (1, 0),
+    "gatpoly":   (5, 0),
+    "cont":      (6, 0),
+    "psd":       (14, 0),
+    "nwell":     (31, 0),
+    "metal1":    (8, 0),
+    "via1":      (19, 0),
+    "metal2":    (10, 0),
+    "via2":      (29, 0),
+    "metal3":    (30, 0),
+    "via3":      (49, 0),
+    "metal4":    (50, 0),
+    "via4":      (66, 0),
+    "metal5":    (67, 0),
+    "topvia1":   (125, 0),
+    "topmetal1": (126, 0),
+    "extblock":  (111, 0),
+}
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
+VIAS   = ["via1", "via2", "via3", "via4", "topvia1"]
+
+# via: size, space, enclosure below, enclosure above
+VIA_RULE = {
+    "via1":    (0.19, 0.22, 0.05, 0.05),
+    "via2":    (0.19, 0.22, 0.05, 0.05),
+    "via3":    (0.19, 0.22, 0.05, 0.05),
+    "via4":    (0.19, 0.22, 0.05, 0.05),
+    "topvia1": (0.42, 0.42, 0.10, 0.42),
+}
+
+# ----------------------------------------------------------------------------
+# Bias devices
+# ----------------------------------------------------------------------------
+
+# The bias is redrawn from this table: pMOS in the upper row, nMOS, resistors
+# and the filter MIM in the lower row, each row in the order given.
+# MOS terminals are drain, gate, source, body; others are their two ends.
+BIAS = [
+    # name    kind    w      l     ng   terminals
+    ("Mp1",   "pmos", 40.0,  1.0,  4,   ("pa",    "pa",    "vdd", "vdd")),
+    ("Mp2",   "pmos", 160.0, 1.0,  16,  ("nb",    "pa",    "ps",  "ps")),
+    ("Mp3",   "pmos", 80.0,  1.0,  8,   ("vbias", "pa",    "vdd", "vdd")),
+    ("Ms3",   "pmos", 0.3,   8.0,  1,   ("nst",   "vss",   "vdd", "vdd")),
+    ("Mn1",   "nmos", 20.0,  1.0,  2,   ("nb",    "nb",    "vss", "vss")),
+    ("Mn2",   "nmos", 20.0,  1.0,  2,   ("pa",    "nb",    "vss", "vss")),
+    ("Ms2",   "nmos", 4.0,   1.0,  1,   ("nst",   "nb",    "vss", "vss")),
+    ("Ms1",   "nmos", 1.0,   0.13, 1,   ("pa",    "nst",   "vss", "vss")),
+    ("Rref",  "rppd", 1.0,   5.0,  1,   ("vdd",   "ps")),
+    ("Cf",    "cmim", 20.0,  20.0, 1,   ("vbias", "vss")),
+]
+
+# replica: one finger of M1's kind, drawn among M1's cells
+REPLICA = {"w": 10.0, "l": 0.13}
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+class Sheet:
+    def __init__(self, name):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.variants = {}
+
+    def layer(self, name, purpose=None):
+        number, datatype = LAYER[name]
+        return self.layout.layer(number, datatype if purpose is None else purpose)
+
+    def rect(self, name, x1, y1, x2, y2, trans=None):
+        box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        if trans is not None:
+            box = box.transformed(trans)
+        self.top.shapes(self.layer(name)).insert(box)
+        return box
+
+    def cell(self, kind, **params):
+        key = (kind, tuple(sorted(params.items())))
+        if key not in self.variants:
+            values = {name: (f"{value:g}u" if isinstance(value, float) else value) for name, value in params.items()}
+            self.variants[key] = self.layout.create_cell(kind, "SG13_dev", values)
+        return self.variants[key]
+
+    def place(self, cell, trans):
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+
+    def shapes(self, cell, name, trans=None):
+        found, it = [], cell.begin_shapes_rec(self.layer(name))
+        while not it.at_end():
+            box = it.shape().dbbox().transformed(it.dtrans())
+            found.append(box if trans is None else box.transformed(trans))
+            it.next()
+        return sorted(set(found), key=lambda box: (box.left, box.bottom))
+
+    def via(self, name, x1, y1, x2, y2, edge=None):
+        """Fill a box with cuts of one via layer, centred, keeping the larger enclosure all round (or edge, as x and y)."""
+        size, space, below, above = VIA_RULE[name]
+        across, along = edge or (max(below, above),) * 2
+        x1, x2, y1, y2 = min(x1, x2) + across, max(x1, x2) - across, min(y1, y2) + along, max(y1, y2) - along
+        columns, rows = int((x2 - x1 - size) // (size + space) + 1e-9) + 1, int((y2 - y1 - size) // (size + space) + 1e-9) + 1
+        if x2 - x1 < size - 1e-9 or y2 - y1 < size - 1e-9:
+            raise ValueError(f"{name} does not fit in {x2 - x1:.3f} x {y2 - y1:.3f}")
+        left = round((x1 + x2 - columns * size - (columns - 1) * space) / 2, 3)
+        bottom = round((y1 + y2 - rows * size - (rows - 1) * space) / 2, 3)
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * (size + space), bottom + row * (size + space)
+                self.rect(name, x, y, x + size, y + size)
+
+    def stack(self, low, high, x1, y1, x2, y2):
+        """Metal from low to high over one box, with every via between."""
+        first, last = METALS.index(low), METALS.index(high)
+        for level in range(first, last + 1):
+            self.rect(METALS[level], x1, y1, x2, y2)
+        for level in range(first, last):
+            self.via(VIAS[level], x1, y1, x2, y2)
+
+    def label(self, text, name, x, y):
+        self.top.shapes(self.layer(name, 25)).insert(pya.DText(text, pya.DTrans(x, y)))
+
+    def write(self, path):
+        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+        self.layout.write(path)
+
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+def widen(x1, x2, least=0.6):
+    middle, half = (x1 + x2) / 2, max(x2 - x1, least) / 2
+    return round(middle - half, 3), round(middle + half, 3)
+
+
+def mos(sheet, kind, w, l, ng, trans):
+    """A plain MOS with its gate, drain and source each brought out on a Metal2 bar."""
+    cell = sheet.cell(kind, w=w, l=l, ng=str(ng))
+    sheet.place(cell, trans)
+    strips = sheet.shapes(cell, "metal1")
+    fingers = sheet.shapes(cell, "gatpoly")
+    height = strips[0].height()
+    sources, drains = strips[0::2], strips[1::2]
+    bars = {}
+
+    # gate: poly bar, contacts, Metal1, Via1, Metal2
+    left, right = widen(fingers[0].left, fingers[-1].right)
+    sheet.rect("gatpoly", left, -0.65, right, -0.12, trans)
+    count = int((right - left - 0.30) // 0.34) + 1
+    start = (left + right - count * 0.16 - (count - 1) * 0.18) / 2
+    for n in range(count):
+        sheet.rect("cont", start + n * 0.34, -0.51, start + n * 0.34 + 0.16, -0.35, trans)
+    sheet.rect("metal1", left, -0.58, right, -0.28, trans)
+    bars["g"] = _bar(sheet, left, -0.58, right, -0.28, trans)
+
+    # drain: a Via1 pad on each drain strip
+    middle = height / 2
+    for strip in drains:
+        centre = strip.center().x
+        sheet.rect("metal1", centre - 0.105, middle - 0.22, centre + 0.105, middle + 0.22, trans)
+        sheet.rect("via1", centre - 0.095, middle - 0.095, centre + 0.095, middle + 0.095, trans)
+    left, right = widen(drains[0].left - 0.07, drains[-1].right + 0.07)
+    bars["d"] = sheet.rect("metal2", left, middle - 0.15, right, middle + 0.15, trans)
+
+    # source: strips joined above the device
+    for strip in sources:
+        sheet.rect("metal1", strip.left, height, strip.right, height + 0.35, trans)
+    left, right = widen(sources[0].left, sources[-1].right)
+    sheet.rect("metal1", left, height + 0.30, right, height + 0.60, trans)
+    bars["s"] = _bar(sheet, left, height + 0.30, right, height + 0.60, trans)
+    bars["box"] = pya.DBox(strips[0].left - 0.3, -0.65, strips[-1].right + 0.3, height + 0.60).transformed(trans)
+    return bars
+
+
+def _bar(sheet, x1, y1, x2, y2, trans):
+    """Via1 row and Metal2 over a Metal1 bar given in a device's frame."""
+    box = pya.DBox(x1, y1, x2, y2).transformed(trans)
+    sheet.via("via1", box.left, box.bottom, box.right, box.top)
+    return sheet.rect("metal2", box.left, box.bottom, box.right, box.top)
+
+
+def at(x, y, turn=pya.DTrans.R0):
+    return pya.DTrans(turn, x, y)
+
+
+# ----------------------------------------------------------------------------
+# Cascode
+# ----------------------------------------------------------------------------
+
+RF_CELL = {"w": 20.0, "l": 0.13, "ng": "2", "rfmode": 1}
+M1_ROWS = ["dummy"] + ["cell"] * 7 + ["replica"] + ["cell"] * 7 + ["dummy"]
+M2_ROWS = ["dummy"] + ["cell"] * 5 + ["dummy"]
+SHARED  = 0.38      # guard ring overlap of stacked RF cells
+
+# strap columns over an RF cell, from its left edge
+GATE_LINE  = (0.76, 0.96)
+SOURCE_BAR = (2.0, 5.4)
+DRAIN_BAR  = (6.0, 11.05)
+RING_RIGHT = (11.93, 12.25)
+
+
+def rf_stack(sheet, x, y, roles):
+    """RF cells stacked upward on shared guard rings: [(role, y, height, Metal2 strips)]."""
+    rows = []
+    for role in roles:
+        params = dict(RF_CELL, w=REPLICA["w"], ng="1") if role == "replica" else RF_CELL
+        cell = sheet.cell("rfnmos", **params)
+        sheet.place(cell, at(x, y))
+        height = cell.dbbox().height()
+        strips = sheet.shapes(cell, "metal2", at(x, y))
+        rows.append((role, y, height, sorted(strips, key=lambda box: box.bottom)))
+        if role == "dummy":
+            sheet.rect("metal1", x + 2.0, y + 0.30, x + 3.0, y + 0.75)
+            _to_ring(sheet, x, strips)
+        y += height - SHARED
+    return rows
+
+
+def _to_ring(sheet, x, strips):
+    """Tie Metal2 strips to the right side of the guard ring."""
+    for strip in strips:
+        sheet.rect("metal2", strip.right, strip.bottom, x + RING_RIGHT[1], strip.top)
+        sheet.rect("via1", x + 11.995, strip.bottom + 0.005, x + 12.185, strip.top - 0.005)
+    sheet.rect("metal2", x + RING_RIGHT[0], strips[0].bottom, x + RING_RIGHT[1], strips[-1].top)
+
+
+def rf_straps(sheet, x, rows, gate_via=True):
+    """Gate line vias, and Via2 from the source and drain strips of every working cell to the Metal3 bars."""
+    for role, y, height, strips in rows:
+        if role != "cell":
+            continue
+        if gate_via:
+            for n in range(int((height - 2.2) // 0.41) + 1):
+                sheet.rect("via1", x + 0.765, y + 1.1 + n * 0.41, x + 0.955, y + 1.29 + n * 0.41)
+        for index, strip in enumerate(strips):
+            bar = SOURCE_BAR if index % 2 == 0 else DRAIN_BAR
+            sheet.via("via2", x + bar[0], strip.bottom, x + bar[1], strip.top, edge=(0.05, 0.005))
+
+
+def cascode(sheet, x, y):
+    """M1 and M2 columns side by side, with the feed resistor to the left of M1."""
+    first = rf_stack(sheet, x, y, M1_ROWS)
+    replica = next(row for row in first if row[0] == "replica")
+    x2, y2 = x + 12.28 - SHARED, first[len(first) - len(M2_ROWS)][1]
+    second = rf_stack(sheet, x2, y2, M2_ROWS)
+    rf_straps(sheet, x, first)
+    rf_straps(sheet, x2, second)
+    cells = [row for row in first if row[0] == "cell"]
+    low, high = cells[0][1] + 1.0, cells[-1][1] + cells[-1][2] - 1.0
+    top = first[-1][1] + first[-1][2]
+    anchors = {}
+
+    # replica: drain on its gate ring, source to the guard ring
+    _, y_r, _, (source, drain) = replica
+    _to_ring(sheet, x, [source])
+    sheet.rect("via1", x + 0.765, drain.bottom + 0.005, x + 0.955, drain.top - 0.005)
+    sheet.rect("metal2", x - 3.0, drain.bottom, drain.right, drain.top)
+
+    # gate: Metal2 line broken around the replica's drain, Metal3 strap over it
+    for bottom, upper in ((low, drain.bottom - 0.30), (drain.top + 0.30, high)):
+        sheet.rect("metal2", x + GATE_LINE[0], bottom, x + GATE_LINE[1], upper)
+    for role, row_y, height, _ in cells:
+        for n in range(int((height - 2.2) // 0.41)):
+            sheet.rect("via2", x + 0.765, row_y + 1.305 + n * 0.41, x + 0.955, row_y + 1.495 + n * 0.41)
+    anchors["gate"] = sheet.rect("metal3", x - 0.6, low, x + GATE_LINE[1], high)
+
+    # feed resistor: gate end at the bottom, vbias end at the top
+    feed = sheet.cell("rppd", w=0.5, l=38.5, b="0")
+    y_f = low + 0.43
+    sheet.place(feed, at(x - 1.9, y_f))
+    sheet.rect("via1", x - 1.745, y_f - 0.375, x - 1.555, y_f - 0.185)
+    sheet.rect("metal2", x - 1.85, y_f - 0.43, x - 0.3, y_f - 0.13)
+    sheet.rect("via2", x - 0.545, y_f - 0.375, x - 0.355, y_f - 0.185)
+    y_t = y_f + 38.5 + 0.28
+    sheet.rect("via1", x - 1.745, y_t - 0.095, x - 1.555, y_t + 0.095)
+    sheet.rect("metal2", x - 3.0, y_t - 0.15, x - 1.45, y_t + 0.15)
+    anchors["vbias"] = sheet.rect("metal2", x - 3.0, drain.bottom, x - 2.7, y_t + 0.15)
+
+    # source and mid: Metal3 bars over the columns, mid bridged to M2's sources
+    anchors["src"] = sheet.rect("metal3", x + SOURCE_BAR[0], low, x + SOURCE_BAR[1], high)
+    anchors["mid"] = sheet.rect("metal3", x + DRAIN_BAR[0], low, x + DRAIN_BAR[1], high)
+    cells2 = [row for row in second if row[0] == "cell"]
+    low2, high2 = cells2[0][1] + 1.0, cells2[-1][1] + cells2[-1][2] - 1.0
+    sheet.rect("metal3", x + DRAIN_BAR[0], low2, x2 + SOURCE_BAR[1], high2)
+    anchors["out"] = sheet.rect("metal3", x2 + DRAIN_BAR[0], low2, x2 + DRAIN_BAR[1], high2)
+
+    # M2's gate line, up to the supply above the columns
+    anchors["vdd"] = sheet.rect("metal2", x2 + GATE_LINE[0], low2, x2 + GATE_LINE[1], top + 2.0)
+    anchors["box"] = pya.DBox(x - 3.0, y, x2 + 12.28, top)
+    return anchors
+
+
+# ----------------------------------------------------------------------------
+# Capacitor banks
+# ----------------------------------------------------------------------------
+
+OUTSET = 2.6        # dummy bottom plate beyond its MIM, for the TopVia1 tie
+
+
+def bank(sheet, x, y, unit, groups, pin_y, source_vss=False, resistor_vss=True):
+    """A row of equal MIM units on one top-plate band, a switch and bleed resistor under each group.
+
+    groups: (units, switch width, fingers, control) from left to right, between two dummy units.
+    """
+    pitch = unit + 1.8
+    count = sum(group[0] for group in groups)
+    width = 2 * (OUTSET + 0.6) + (count + 1) * pitch + unit
+    finger = groups[0][1] / groups[0][2]
+    y_switch = y + 21.06 - finger / 2
+    y_stack = y_switch + finger + 1.4
+    y_unit = y_switch + finger + 3.3
+    band_bottom = y_unit + unit + 1.7
+    cell = sheet.cell("cmim", w=unit, l=unit)
+    plate = sheet.shapes(cell, "topmetal1")[0]
+    anchors = {"pins": {}, "bleed": [], "drains": []}
+
+    # vss bus under the resistors, source bus over the switches
+    anchors["vss"] = sheet.rect("metal2", x, y, x + width, y + 1.0)
+    anchors["source"] = sheet.rect("metal2", x + 1.0, y_switch + finger + 0.3, x + width - 1.0, y_switch + finger + 1.0)
+    anchors["band"] = sheet.rect("topmetal1", x, band_bottom, x + width, band_bottom + 3.0)
+
+    # units, dummies first and last
+    origins = [x + OUTSET + 0.6 + n * pitch for n in range(count + 2)]
+    for n, left in enumerate(origins):
+        sheet.place(cell, at(left, y_unit))
+        if 0 < n <= count:
+            sheet.rect("topmetal1", left + plate.left, y_unit + plate.bottom, left + plate.right, band_bottom)
+    for left, outward in ((origins[0], -1), (origins[-1] + unit, 1)):
+        edge = left + outward * (OUTSET + 0.6)
+        sheet.rect("metal5", left, y_unit - 0.6, edge, y_unit + unit + 0.6)
+        middle = y_unit + unit / 2
+        via = edge - outward * 0.5
+        sheet.rect("topvia1", via, middle - 0.21, via - outward * 0.42, middle + 0.21)
+        inner = left + (plate.left if outward < 0 else plate.right - unit)
+        sheet.rect("topmetal1", edge - outward * 0.08, y_unit + plate.bottom, inner, y_unit + plate.top)
+        sheet.stack("metal3", "metal5", edge - outward * 0.1, y_unit - 0.5, edge - outward * 1.5, y_unit + 0.7)
+        sheet.rect("metal3", edge - outward * 0.3, y, edge - outward * 0.9, y_unit)
+        sheet.via("via2", edge - outward * 0.3, y, edge - outward * 0.9, y + 1.0)
+        if source_vss:
+            sheet.via("via2", edge - outward * 0.3, y_switch + finger + 0.3, edge - outward * 0.9, y_switch + finger + 1.0)
+
+    # groups: merged bottom plates, switch, bleed resistor
+    feed = sheet.cell("rppd", w=0.5, l=20.0, b="0")
+    tap_length = 0.78
+    start = 1
+    for units, w, ng, control in groups:
+        left, right = origins[start] - 0.6, origins[start + units - 1] + unit + 0.6
+        sheet.rect("metal5", left, y_stack, right, y_unit + unit + 0.6)
+        start += units
+        x_switch = left + 0.8
+        bars = mos(sheet, "nmos", w, 0.13, ng, at(x_switch, y_switch))
+        drain, gate = bars["d"], bars["g"]
+        x_feed = bars["box"].right + 1.1
+        sheet.place(feed, at(x_feed, y + 0.78))
+
+        # drain: to the bleed resistor and up to the plates
+        middle = drain.center().y
+        sheet.rect("metal2", drain.left, drain.bottom, x_feed + 0.5, drain.top)
+        sheet.rect("via1", x_feed + 0.155, middle - 0.095, x_feed + 0.345, middle + 0.095)
+        centre = drain.center().x
+        sheet.rect("via2", centre - 0.095, middle - 0.095, centre + 0.095, middle + 0.095)
+        sheet.rect("metal3", centre - 0.25, middle - 0.15, centre + 0.25, y_stack + 1.2)
+        sheet.stack("metal3", "metal5", centre - 0.6, y_stack, centre + 0.6, y_stack + 1.2)
+        anchors["drains"].append(drain)
+
+        # gate: down to the pin row
+        x_gate, y_gate = gate.left + 0.3, gate.center().y
+        sheet.rect("via2", x_gate - 0.095, y_gate - 0.095, x_gate + 0.095, y_gate + 0.095)
+        anchors["pins"][control] = sheet.rect("metal3", x_gate - 0.25, pin_y, x_gate + 0.25, y_gate + 0.15)
+
+        # bleed resistor to vss, substrate tap under the switch
+        bottom = y + 0.5
+        if resistor_vss:
+            sheet.rect("via1", x_feed + 0.155, bottom - 0.095, x_feed + 0.345, bottom + 0.095)
+        anchors["bleed"].append(pya.DBox(x_feed, bottom - 0.15, x_feed + 0.5, bottom + 0.15))
+        tap_top = y_switch - 1.2
+        tap = sheet.cell("ptap1", w=max(bars["box"].width() - 0.6, 0.78), l=tap_length)
+        sheet.place(tap, at(bars["box"].left + 0.3, tap_top - tap_length))
+        sheet.rect("metal1", bars["box"].left + 0.38, y + 0.1, bars["box"].left + 0.78, tap_top - 0.1)
+        sheet.rect("via1", bars["box"].left + 0.485, y + 0.3, bars["box"].left + 0.675, y + 0.49)
+    anchors["box"] = pya.DBox(x, pin_y, x + width, band_bottom + 3.0)
+    anchors["unit_y"] = y_unit
+    return anchors
