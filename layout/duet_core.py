@@ -67,6 +67,13 @@ BIAS = [
     ("Cf",    "cmim", 20.0,  20.0, 1,   ("vbias", "vss")),
 ]
 
+# band switch driver and bleed resistor, drawn in the same way
+INVERTER = [
+    ("Mp",    "pmos", 2.0,   0.13, 1,   ("bandn", "band",  "vdd", "vdd")),
+    ("Mn",    "nmos", 1.0,   0.13, 1,   ("bandn", "band",  "vss", "vss")),
+    ("Rb",    "rppd", 0.5,   40.0, 1,   ("nb",    "bandn")),
+]
+
 # replica: one finger of M1's kind, drawn among M1's cells
 REPLICA = {"w": 10.0, "l": 0.13}
 
@@ -111,8 +118,11 @@ class Sheet:
             it.next()
         return sorted(set(found), key=lambda box: (box.left, box.bottom))
 
-    def via(self, name, x1, y1, x2, y2, edge=None):
+    def via(self, name, x1, y1, x2, y2, edge=None, trans=None):
         """Fill a box with cuts of one via layer, centred, keeping the larger enclosure all round (or edge, as x and y)."""
+        if trans is not None:
+            box = pya.DBox(x1, y1, x2, y2).transformed(trans)
+            x1, y1, x2, y2 = box.left, box.bottom, box.right, box.top
         size, space, below, above = VIA_RULE[name]
         across, along = edge or (max(below, above),) * 2
         x1, x2, y1, y2 = min(x1, x2) + across, max(x1, x2) - across, min(y1, y2) + along, max(y1, y2) - along
@@ -315,7 +325,7 @@ def cascode(sheet, x, y):
 OUTSET = 2.6        # dummy bottom plate beyond its MIM, for the TopVia1 tie
 
 
-def bank(sheet, x, y, unit, groups, pin_y, source_vss=False, resistor_vss=True):
+def bank(sheet, x, y, unit, groups, pin_y, source_vss=False, bleed=True):
     """A row of equal MIM units on one top-plate band, a switch and bleed resistor under each group.
 
     groups: (units, switch width, fingers, control) from left to right, between two dummy units.
@@ -330,7 +340,7 @@ def bank(sheet, x, y, unit, groups, pin_y, source_vss=False, resistor_vss=True):
     band_bottom = y_unit + unit + 1.7
     cell = sheet.cell("cmim", w=unit, l=unit)
     plate = sheet.shapes(cell, "topmetal1")[0]
-    anchors = {"pins": {}, "bleed": [], "drains": []}
+    anchors = {"pins": {}, "groups": []}
 
     # vss bus under the resistors, source bus over the switches
     anchors["vss"] = sheet.rect("metal2", x, y, x + width, y + 1.0)
@@ -363,34 +373,31 @@ def bank(sheet, x, y, unit, groups, pin_y, source_vss=False, resistor_vss=True):
     start = 1
     for units, w, ng, control in groups:
         left, right = origins[start] - 0.6, origins[start + units - 1] + unit + 0.6
-        sheet.rect("metal5", left, y_stack, right, y_unit + unit + 0.6)
+        anchors["groups"].append(sheet.rect("metal5", left, y_stack, right, y_unit + unit + 0.6))
         start += units
         x_switch = left + 0.8
         bars = mos(sheet, "nmos", w, 0.13, ng, at(x_switch, y_switch))
         drain, gate = bars["d"], bars["g"]
         x_feed = bars["box"].right + 1.1
-        sheet.place(feed, at(x_feed, y + 0.78))
-
-        # drain: to the bleed resistor and up to the plates
         middle = drain.center().y
-        sheet.rect("metal2", drain.left, drain.bottom, x_feed + 0.5, drain.top)
-        sheet.rect("via1", x_feed + 0.155, middle - 0.095, x_feed + 0.345, middle + 0.095)
+        if bleed:
+            sheet.place(feed, at(x_feed, y + 0.78))
+            sheet.rect("metal2", drain.left, drain.bottom, x_feed + 0.5, drain.top)
+            sheet.rect("via1", x_feed + 0.155, middle - 0.095, x_feed + 0.345, middle + 0.095)
+            sheet.rect("via1", x_feed + 0.155, y + 0.405, x_feed + 0.345, y + 0.595)
+
+        # drain: up to the plates
         centre = drain.center().x
         sheet.rect("via2", centre - 0.095, middle - 0.095, centre + 0.095, middle + 0.095)
         sheet.rect("metal3", centre - 0.25, middle - 0.15, centre + 0.25, y_stack + 1.2)
         sheet.stack("metal3", "metal5", centre - 0.6, y_stack, centre + 0.6, y_stack + 1.2)
-        anchors["drains"].append(drain)
 
-        # gate: down to the pin row
+        # gate: to the pin row, below the bank or above it
         x_gate, y_gate = gate.left + 0.3, gate.center().y
         sheet.rect("via2", x_gate - 0.095, y_gate - 0.095, x_gate + 0.095, y_gate + 0.095)
-        anchors["pins"][control] = sheet.rect("metal3", x_gate - 0.25, pin_y, x_gate + 0.25, y_gate + 0.15)
+        anchors["pins"][control] = sheet.rect("metal3", x_gate - 0.25, pin_y, x_gate + 0.25, y_gate + (0.15 if pin_y < y_gate else -0.15))
 
-        # bleed resistor to vss, substrate tap under the switch
-        bottom = y + 0.5
-        if resistor_vss:
-            sheet.rect("via1", x_feed + 0.155, bottom - 0.095, x_feed + 0.345, bottom + 0.095)
-        anchors["bleed"].append(pya.DBox(x_feed, bottom - 0.15, x_feed + 0.5, bottom + 0.15))
+        # substrate tap under the switch
         tap_top = y_switch - 1.2
         tap = sheet.cell("ptap1", w=max(bars["box"].width() - 0.6, 0.78), l=tap_length)
         sheet.place(tap, at(bars["box"].left + 0.3, tap_top - tap_length))
@@ -399,3 +406,126 @@ def bank(sheet, x, y, unit, groups, pin_y, source_vss=False, resistor_vss=True):
     anchors["box"] = pya.DBox(x, pin_y, x + width, band_bottom + 3.0)
     anchors["unit_y"] = y_unit
     return anchors
+
+
+# ----------------------------------------------------------------------------
+# Bias
+# ----------------------------------------------------------------------------
+
+TRACK = 0.8         # channel pitch, Metal4 tracks 0.4 wide
+
+
+def two_rows(sheet, x, y, table):
+    """A device table in two rows about a channel of Metal4 tracks, each row with its own track per net."""
+    lower_nets = {net for row in table if row[1] not in ("pmos", "cmim") for net in row[5]} | {"vss"}
+    lower_nets |= {row[5][0] for row in table if row[1] == "cmim"}
+    upper_nets = {net for row in table if row[1] == "pmos" for net in row[5]} | {"vdd"}
+    order = ["vss"] + sorted(lower_nets | upper_nets - {"vss", "vdd"}) + ["vdd"]
+    channel = y + 1.0
+    levels = [(net, "lower") for net in order if net in lower_nets] + [(net, "upper") for net in order if net in upper_nets]
+    track_y = {key: channel + n * TRACK for n, key in enumerate(levels)}
+    top = channel + len(levels) * TRACK
+    drops = []
+    rows = {"upper": x, "lower": x}
+    filter_cap = None
+    for name, kind, w, l, ng, terminals in table:
+        if kind == "cmim":
+            filter_cap = (w, l, terminals)
+            continue
+        row = "upper" if kind == "pmos" else "lower"
+        left = rows[row]
+        trans = at(left, top + 1.0) if row == "upper" else at(left, channel - 1.0, pya.DTrans.M0)
+        found = []
+        if kind == "rppd":
+            right = _resistor(sheet, w, l, left, trans, terminals, found)
+        else:
+            right = _biased_mos(sheet, kind, w, l, ng, left, trans, terminals, found)
+        drops += [(net, row, point) for net, point in found]
+        rows[row] = right + 2.0
+    end = max(rows.values())
+
+    # tracks, joined at the left end where a net is in both rows
+    tracks = {}
+    for key, level in track_y.items():
+        tracks[key] = sheet.rect("metal4", x - 1.0 - len(order) * TRACK, level, end + 1.0, level + 0.4)
+    for n, net in enumerate(order):
+        if net in lower_nets and net in upper_nets:
+            tie = x - 1.2 - n * TRACK
+            low, high = track_y[net, "lower"] + 0.2, track_y[net, "upper"] + 0.2
+            sheet.rect("metal3", tie - 0.15, low - 0.15, tie + 0.15, high + 0.15)
+            for level in (low, high):
+                sheet.rect("via3", tie - 0.095, level - 0.095, tie + 0.095, level + 0.095)
+
+    # each drop from its bar to its own row's track
+    for net, row, point in drops:
+        x_drop, y_bar = point.x, point.y
+        level = track_y[net, row] + 0.2
+        sheet.rect("via2", x_drop - 0.095, y_bar - 0.095, x_drop + 0.095, y_bar + 0.095)
+        sheet.rect("metal3", x_drop - 0.15, min(y_bar, level) - 0.15, x_drop + 0.15, max(y_bar, level) + 0.15)
+        sheet.rect("via3", x_drop - 0.095, level - 0.095, x_drop + 0.095, level + 0.095)
+
+    anchors = {"tracks": {}}
+    right = end + 1.0
+    if filter_cap:
+        right = _filter(sheet, end, channel, top, track_y, filter_cap)
+    for (net, row), track in tracks.items():
+        anchors["tracks"][net, row] = sheet.rect("metal4", track.left, track.bottom, right, track.top)
+    anchors["box"] = pya.DBox(tracks["vss", "lower"].left, channel - 14.0, right, top + 14.0)
+    return anchors
+
+
+def _filter(sheet, end, channel, top, track_y, filter_cap):
+    """The filter MIM beside the rows, its plates down to their lower tracks."""
+    w, l, (plate_net, bottom_net) = filter_cap
+    cell = sheet.cell("cmim", w=w, l=l)
+    left, low = end + 4.0, (channel + top) / 2 - l / 2
+    sheet.place(cell, at(left, low))
+    plate = sheet.shapes(cell, "topmetal1", at(left, low))[0]
+    sheet.rect("metal5", left - 2.6, low - 0.6, left, low + l + 0.6)
+    level = track_y[bottom_net, "lower"]
+    sheet.via("via4", left - 2.6, level, left - 0.6, level + 0.4, edge=(0.05, 0.105))
+    level = track_y[plate_net, "lower"]
+    sheet.rect("metal5", left - 6.0, level - 0.8, left - 3.2, level + 1.2)
+    sheet.rect("topmetal1", left - 6.0, level - 0.7, plate.left + 1.0, level + 1.1)
+    sheet.rect("topvia1", left - 5.0, level - 0.01, left - 4.58, level + 0.41)
+    sheet.via("via4", left - 6.0, level, left - 3.2, level + 0.4, edge=(0.05, 0.105))
+    return left + w + 0.6
+
+
+def _biased_mos(sheet, kind, w, l, ng, left, trans, terminals, found):
+    """A MOS between body taps, with a drop for each tap, the gate, the drain and the source."""
+    drain_net, gate_net, source_net, body_net = terminals
+    height = w / ng
+    tap_height = max(height, 1.0)
+    tap = sheet.cell("ntap1" if kind == "pmos" else "ptap1", w=1.0 if kind == "pmos" else 0.78, l=tap_height)
+    bars = mos(sheet, kind, w, l, ng, trans * at(2.2, 0.0))
+    local = {key: bars[key].transformed(trans.inverted()) for key in ("g", "d", "s", "box")}
+    gate_x, source_x = 1.5, local["box"].right + 0.3
+    sheet.rect("metal2", gate_x - 0.3, local["g"].bottom, local["g"].right, local["g"].top, trans)
+    sheet.rect("metal2", local["s"].left, local["s"].bottom, source_x + 0.3, local["s"].top, trans)
+    found += [(gate_net, trans * pya.DPoint(gate_x, local["g"].center().y)),
+              (drain_net, trans * pya.DPoint(local["d"].center().x, local["d"].center().y)),
+              (source_net, trans * pya.DPoint(source_x, local["s"].center().y))]
+
+    # taps: one on the left, and one on the right of a device too wide for one
+    taps = [0.0] + ([source_x + 0.8] if local["box"].width() > 14.0 else [])
+    for tap_x in taps:
+        sheet.place(tap, trans * at(tap_x, 0.0))
+        sheet.rect("via1", tap_x + 0.4, 0.30, tap_x + 0.59, 0.49, trans)
+        sheet.rect("metal2", tap_x + 0.35, 0.25, tap_x + 0.65, 0.75, trans)
+        found.append((body_net, trans * pya.DPoint(tap_x + 0.5, 0.5)))
+    right = taps[-1] + 1.0 if len(taps) > 1 else source_x + 0.3
+    if kind == "pmos":
+        sheet.rect("nwell", -0.4, -0.4, max(local["box"].right, right + 0.4), tap_height + 0.4, trans)
+    return (trans * pya.DPoint(right, 0)).x
+
+
+def _resistor(sheet, w, l, left, trans, terminals, found):
+    """A straight rppd with a pad at each end, brought to the channel at either side."""
+    cell = sheet.cell("rppd", w=w, l=l, b="0")
+    sheet.place(cell, trans * at(1.0, 0.0))
+    for net, middle, x1, x2, local_x in ((terminals[0], -0.28, 0.3, 1.0 + w, 0.45), (terminals[1], l + 0.28, 1.0, 1.7 + w, 1.55 + w)):
+        sheet.via("via1", 1.02, middle - 0.15, 0.98 + w, middle + 0.15, edge=(0.05, 0.055), trans=trans)
+        sheet.rect("metal2", x1, middle - 0.15, x2, middle + 0.15, trans)
+        found.append((net, trans * pya.DPoint(local_x, middle)))
+    return (trans * pya.DPoint(1.7 + w, 0)).x
