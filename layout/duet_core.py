@@ -126,14 +126,20 @@ class Sheet:
         size, space, below, above = VIA_RULE[name]
         across, along = edge or (max(below, above),) * 2
         x1, x2, y1, y2 = min(x1, x2) + across, max(x1, x2) - across, min(y1, y2) + along, max(y1, y2) - along
-        columns, rows = int((x2 - x1 - size) // (size + space) + 1e-9) + 1, int((y2 - y1 - size) // (size + space) + 1e-9) + 1
         if x2 - x1 < size - 1e-9 or y2 - y1 < size - 1e-9:
             raise ValueError(f"{name} does not fit in {x2 - x1:.3f} x {y2 - y1:.3f}")
+        columns = int((x2 - x1 - size) // (size + space) + 1e-9) + 1
+        rows = int((y2 - y1 - size) // (size + space) + 1e-9) + 1
+        rise = space
+        if name != "topvia1" and columns > 3 and rows > 3:
+            # arrays over 3 x 3 keep 0.29 um between rows (Vn.b1)
+            rise = 0.29
+            rows = int((y2 - y1 - size) // (size + rise) + 1e-9) + 1
         left = round((x1 + x2 - columns * size - (columns - 1) * space) / 2, 3)
-        bottom = round((y1 + y2 - rows * size - (rows - 1) * space) / 2, 3)
+        bottom = round((y1 + y2 - rows * size - (rows - 1) * rise) / 2, 3)
         for column in range(columns):
             for row in range(rows):
-                x, y = left + column * (size + space), bottom + row * (size + space)
+                x, y = left + column * (size + space), bottom + row * (size + rise)
                 self.rect(name, x, y, x + size, y + size)
 
     def stack(self, low, high, x1, y1, x2, y2):
@@ -529,3 +535,100 @@ def _resistor(sheet, w, l, left, trans, terminals, found):
         sheet.rect("metal2", x1, middle - 0.15, x2, middle + 0.15, trans)
         found.append((net, trans * pya.DPoint(local_x, middle)))
     return (trans * pya.DPoint(1.7 + w, 0)).x
+
+
+# ----------------------------------------------------------------------------
+# Decoupling
+# ----------------------------------------------------------------------------
+
+DECAP  = {"unit": 74.5, "columns": 4, "rows": 3}
+DAMPER = {"w": 380.0, "l": 1.0, "ng": 38, "columns": 5, "rows": 2}
+DAMPER_R = {"w": 60.0, "l": 0.5}
+
+
+def decap(sheet, x, y):
+    """MIM array on one Metal5 plate (vss) and bridged TopMetal1 plates (vdd), supply spines below it."""
+    unit, pitch = DECAP["unit"], DECAP["unit"] + 1.8
+    cell = sheet.cell("cmim", w=unit, l=unit)
+    plate = sheet.shapes(cell, "topmetal1")[0]
+    width = (DECAP["columns"] - 1) * pitch + unit
+    height = (DECAP["rows"] - 1) * pitch + unit
+    for column in range(DECAP["columns"]):
+        for row in range(DECAP["rows"]):
+            left, bottom = x + column * pitch, y + row * pitch
+            sheet.place(cell, at(left, bottom))
+            middle_x, middle_y = left + unit / 2, bottom + unit / 2
+            if column:
+                sheet.rect("topmetal1", left - pitch + plate.right - 1.0, middle_y - 10.0, left + plate.left + 1.0, middle_y + 10.0)
+            if row:
+                sheet.rect("topmetal1", middle_x - 10.0, bottom - pitch + plate.top - 1.0, middle_x + 10.0, bottom + plate.bottom + 1.0)
+    anchors = {"box": pya.DBox(x - 0.6, y - 0.6, x + width + 0.6, y + height + 0.6)}
+    sheet.rect("metal5", x - 0.6, y - 4.4, x + width + 0.6, y + height + 2.6)
+
+    # spines: vss under the plate's lower edge, vdd below it through TopMetal1 tabs
+    anchors["vss"] = sheet.rect("metal4", x - 0.6, y - 4.2, x + width + 0.6, y - 2.8)
+    sheet.via("via4", x - 0.6, y - 4.2, x + width + 0.6, y - 2.8)
+    anchors["vdd"] = sheet.rect("metal4", x - 0.6, y - 8.8, x + width + 0.6, y - 7.2)
+    for column in range(DECAP["columns"]):
+        middle = x + column * pitch + unit / 2
+        sheet.rect("topmetal1", middle - 4.0, y - 9.0, middle + 4.0, y + plate.bottom + 1.0)
+        sheet.rect("metal5", middle - 4.0, y - 9.0, middle + 4.0, y - 7.0)
+        sheet.via("topvia1", middle - 4.0, y - 9.0, middle + 4.0, y - 7.0, edge=(0.42, 0.42))
+        sheet.via("via4", middle - 4.0, y - 8.8, middle + 4.0, y - 7.2)
+    anchors["top"] = y + height + 2.6
+    anchors["plate"] = x + (DECAP["columns"] - 1) * pitch + plate.right
+    return anchors
+
+
+def damper(sheet, x, y, plate_right):
+    """Gate-oxide damping leg above the MIM array: nMOS rows on a shared tap, the resistor above them."""
+    w, l, ng = DAMPER["w"], DAMPER["l"], DAMPER["ng"]
+    height = w / ng
+    cell_width = ng * (l + 0.38) + 0.3
+    first, second = y + 1.5, y + 1.5 + 2 * height + 3.2
+    gates, ends = [], []
+    for row, (origin, turn) in enumerate(((first, pya.DTrans.R0), (second, pya.DTrans.M0))):
+        for column in range(DAMPER["columns"]):
+            left = x + column * (cell_width + 2.0)
+            bars = mos(sheet, "nmos", w, l, ng, at(left, origin, turn))
+            gates.append(bars["g"])
+            ends.append(left + cell_width)
+            if row == 0:
+                tap = sheet.cell("ptap1", w=cell_width - 0.6, l=0.8)
+                sheet.place(tap, at(left + 0.3, first + height + 1.2))
+                for n in range(3):
+                    x_line = left + cell_width * (2 * n + 1) / 6
+                    sheet.rect("metal3", x_line - 0.3, y - 1.0, x_line + 0.3, second)
+                    sheet.stack("metal3", "metal5", x_line - 0.6, y - 2.4, x_line + 0.6, y - 1.0)
+                    for level in (bars["d"].center().y, bars["s"].center().y, first + height + 1.6,
+                                  second - height - 0.45, second - height / 2):
+                        sheet.via("via2", x_line - 0.3, level - 0.15, x_line + 0.3, level + 0.15, edge=(0.05, 0.055))
+                    sheet.rect("via1", x_line - 0.095, first + height + 1.505, x_line + 0.095, first + height + 1.695)
+                    sheet.rect("metal2", x_line - 0.3, first + height + 1.3, x_line + 0.3, first + height + 1.9)
+    end = max(ends)
+
+    # gate lines joined at the right end, up to the resistor
+    low = sheet.rect("metal2", x, first - 0.58, end + 2.0, first - 0.28)
+    high = sheet.rect("metal2", x, second + 0.28, end + 2.0, second + 0.58)
+    sheet.rect("metal3", end + 1.2, low.bottom, end + 1.8, high.top + 2.0)
+    for bar in (low, high):
+        sheet.via("via2", end + 1.2, bar.bottom, end + 1.8, bar.top, edge=(0.05, 0.055))
+    resistor = sheet.cell("rppd", w=DAMPER_R["w"], l=DAMPER_R["l"], b="0")
+    y_r = high.top + 2.5
+    x_r = end + 1.8 - DAMPER_R["w"]
+    sheet.place(resistor, at(x_r, y_r))
+    sheet.via("via1", x_r + 0.02, y_r - 0.43, x_r + DAMPER_R["w"] - 0.02, y_r - 0.13, edge=(0.05, 0.055))
+    sheet.rect("metal2", x_r + 0.02, y_r - 0.43, end + 1.8, y_r - 0.13)
+    sheet.via("via2", end + 1.2, y_r - 0.43, end + 1.8, y_r - 0.13, edge=(0.05, 0.055))
+    sheet.rect("metal3", end + 1.2, high.top, end + 1.8, y_r - 0.13)
+
+    # supply end: TopMetal1 from the MIM plates, down to Metal1 on the pad
+    pad_y = y_r + DAMPER_R["l"] + 0.13
+    vdd_top = pad_y + 7.0
+    sheet.via("via1", x_r + 0.02, pad_y, x_r + DAMPER_R["w"] - 0.02, pad_y + 0.30, edge=(0.05, 0.055))
+    sheet.rect("metal2", x_r + 0.02, pad_y, x_r + DAMPER_R["w"] - 0.02, pad_y + 0.30)
+    sheet.stack("metal2", "metal5", x_r + 0.02, pad_y, x_r + 8.0, pad_y + 2.5)
+    sheet.rect("topmetal1", x_r, pad_y - 0.5, x_r + 8.0, vdd_top)
+    sheet.via("topvia1", x_r, pad_y, x_r + 8.0, pad_y + 2.5, edge=(0.42, 0.42))
+    sheet.rect("topmetal1", plate_right - 8.0, y - 10.0, plate_right, vdd_top)
+    return sheet.rect("topmetal1", x_r, vdd_top - 4.0, plate_right, vdd_top)
