@@ -275,7 +275,7 @@ def cascode(sheet, x, y):
     """M1 and M2 columns side by side, with the feed resistor to the left of M1."""
     first = rf_stack(sheet, x, y, M1_ROWS)
     replica = next(row for row in first if row[0] == "replica")
-    x2, y2 = x + 12.28 - SHARED, first[len(first) - len(M2_ROWS)][1]
+    x2, y2 = x + 12.28 - SHARED, y
     second = rf_stack(sheet, x2, y2, M2_ROWS)
     rf_straps(sheet, x, first)
     rf_straps(sheet, x2, second)
@@ -318,8 +318,9 @@ def cascode(sheet, x, y):
     sheet.rect("metal3", x + DRAIN_BAR[0], low2, x2 + SOURCE_BAR[1], high2)
     anchors["out"] = sheet.rect("metal3", x2 + DRAIN_BAR[0], low2, x2 + DRAIN_BAR[1], high2)
 
-    # M2's gate line, up to the supply above the columns
-    anchors["vdd"] = sheet.rect("metal2", x2 + GATE_LINE[0], low2, x2 + GATE_LINE[1], top + 2.0)
+    # M2's gate line, out above its column
+    top2 = second[-1][1] + second[-1][2]
+    anchors["vdd"] = sheet.rect("metal2", x2 + GATE_LINE[0], low2, x2 + GATE_LINE[1], top2 + 2.0)
     anchors["box"] = pya.DBox(x - 3.0, y, x2 + 12.28, top)
     return anchors
 
@@ -350,7 +351,7 @@ def bank(sheet, x, y, unit, groups, pin_y, source_vss=False, bleed=True):
 
     # vss bus under the resistors, source bus over the switches
     anchors["vss"] = sheet.rect("metal2", x, y, x + width, y + 1.0)
-    anchors["source"] = sheet.rect("metal2", x + 1.0, y_switch + finger + 0.3, x + width - 1.0, y_switch + finger + 1.0)
+    anchors["source"] = sheet.rect("metal2", x + 0.2, y_switch + finger + 0.3, x + width - 0.2, y_switch + finger + 1.0)
     anchors["band"] = sheet.rect("topmetal1", x, band_bottom, x + width, band_bottom + 3.0)
 
     # units, dummies first and last
@@ -541,8 +542,8 @@ def _resistor(sheet, w, l, left, trans, terminals, found):
 # Decoupling
 # ----------------------------------------------------------------------------
 
-DECAP  = {"unit": 74.5, "columns": 4, "rows": 3}
-DAMPER = {"w": 380.0, "l": 1.0, "ng": 38, "columns": 5, "rows": 2}
+DECAP  = {"unit": 74.5, "columns": 3, "rows": 4}
+DAMPER = {"w": 475.0, "l": 1.0, "ng": 38, "columns": 4, "rows": 2}
 DAMPER_R = {"w": 60.0, "l": 0.5}
 
 
@@ -632,3 +633,135 @@ def damper(sheet, x, y, plate_right):
     sheet.via("topvia1", x_r, pad_y, x_r + 8.0, pad_y + 2.5, edge=(0.42, 0.42))
     sheet.rect("topmetal1", plate_right - 8.0, y - 10.0, plate_right, vdd_top)
     return sheet.rect("topmetal1", x_r, vdd_top - 4.0, plate_right, vdd_top)
+
+
+# ----------------------------------------------------------------------------
+# Core
+# ----------------------------------------------------------------------------
+
+PORTS = ["gate", "src", "out", "sec", "vdd", "vss", "band", "sec0", "sec1", "sec2", "sec3", "gs0", "gs1", "gs2", "gs3"]
+TRIM_GS  = {"unit": 3.46, "groups": [(8, 88.0, 16, "gs3"), (4, 44.0, 8, "gs2"), (2, 22.0, 4, "gs1"), (1, 11.0, 2, "gs0")]}
+TRIM_SEC = {"unit": 4.24, "groups": [(8, 64.0, 16, "sec3"), (4, 32.0, 8, "sec2"), (2, 16.0, 4, "sec1"), (1, 8.0, 2, "sec0")]}
+BAND     = {"unit": 9.6, "groups": [(8, 80.0, 16, "band")]}
+FIXED    = 3.68     # gate-source MIM beside trim_gs
+
+
+def core(sheet):
+    labels = {}
+
+    # gate-source bank, its fixed MIM, and the cascode beside them
+    gs = bank(sheet, 0.0, 3.0, TRIM_GS["unit"], TRIM_GS["groups"], 0.0)
+    x_fixed, x_m1, y_m1 = 96.0, 105.5, 28.5
+    amp = cascode(sheet, x_m1, y_m1)
+    fixed = sheet.cell("cmim", w=FIXED, l=FIXED)
+    sheet.place(fixed, at(x_fixed, gs["unit_y"]))
+    plate = sheet.shapes(fixed, "topmetal1", at(x_fixed, gs["unit_y"]))[0]
+    band = gs["band"]
+    sheet.rect("topmetal1", plate.left, plate.bottom, plate.right, band.bottom)
+    sheet.rect("topmetal1", band.right, band.bottom, x_m1 - 0.6, band.top)
+    sheet.stack("metal3", "topmetal1", x_m1 - 3.6, band.bottom, x_m1 - 0.6, band.top)
+    source = gs["source"]
+    sheet.rect("metal5", x_fixed - 0.6, source.bottom - 0.2, x_fixed + FIXED + 0.6, gs["unit_y"])
+    sheet.stack("metal2", "metal5", x_fixed - 0.6, source.bottom - 0.2, x_fixed + FIXED + 0.6, source.top + 0.2)
+    sheet.rect("metal2", source.right, source.bottom, amp["src"].right, source.top)
+    sheet.via("via2", amp["src"].left, source.bottom, amp["src"].right, source.top)
+    sheet.rect("metal3", amp["src"].left, 0.0, amp["src"].right, amp["src"].bottom)
+    labels["gate"] = ("topmetal1", band.left + 1.0, band.center().y)
+    labels["src"] = ("metal3", amp["src"].center().x, 0.5)
+    for control, riser in gs["pins"].items():
+        labels[control] = ("metal3", riser.center().x, 0.5)
+
+    # vss rail along the bottom, M1's guard ring down to it
+    rail = sheet.rect("metal2", 0.0, 3.0, 250.0, 4.0)
+    sheet.rect("via1", x_m1 + 8.4, y_m1 + 0.1, x_m1 + 8.59, y_m1 + 0.29)
+    sheet.rect("metal2", x_m1 + 8.2, 3.0, x_m1 + 8.8, y_m1 + 0.34)
+    labels["vss"] = ("metal2", 0.5, 3.5)
+
+    # band bank at the output, its driver and bleed resistor above it
+    x_band = 131.5
+    driver = two_rows(sheet, 155.0, 87.0, INVERTER)
+    tracks = driver["tracks"]
+    out = bank(sheet, x_band, 3.0, BAND["unit"], BAND["groups"], tracks["band", "lower"].center().y + 0.15,
+               source_vss=True, bleed=False)
+    riser = out["pins"]["band"]
+    level = tracks["band", "lower"]
+    sheet.rect("metal4", riser.left - 0.2, level.bottom, level.right, level.top)
+    sheet.rect("via3", riser.center().x - 0.095, level.center().y - 0.095, riser.center().x + 0.095, level.center().y + 0.095)
+    group = out["groups"][0]
+    level = tracks["nb", "lower"]
+    sheet.rect("metal5", 159.0, group.top - 1.0, 163.0, level.top + 0.5)
+    sheet.via("via4", 159.0, level.bottom, 163.0, level.top, edge=(0.05, 0.105))
+    sheet.stack("metal3", "topmetal1", amp["out"].left, out["band"].bottom, amp["out"].right, out["band"].top)
+    sheet.rect("topmetal1", amp["out"].left, out["band"].bottom, out["band"].left, out["band"].top)
+    labels["out"] = ("topmetal1", out["band"].right - 1.0, out["band"].center().y)
+    sheet.rect("metal4", level.right, tracks["band", "lower"].bottom, 250.0, tracks["band", "lower"].top)
+    labels["band"] = ("metal4", 249.5, tracks["band", "lower"].center().y)
+
+    # secondary bank above the driver, its codes out to the right edge
+    width = 2 * (OUTSET + 0.6) + 16 * (TRIM_SEC["unit"] + 1.8) + TRIM_SEC["unit"]
+    x_sec, y_sec = 246.0 - width, 104.0
+    sec = bank(sheet, x_sec, y_sec, TRIM_SEC["unit"], TRIM_SEC["groups"], y_sec - 3.5, source_vss=True)
+    for n, (control, riser) in enumerate(sorted(sec["pins"].items(), key=lambda item: -item[1].left)):
+        low = riser.bottom - n * TRACK
+        sheet.rect("metal3", riser.left, low, riser.right, riser.bottom)
+        line = sheet.rect("metal4", riser.left, low, 250.0, low + 0.4)
+        sheet.rect("via3", riser.center().x - 0.095, low + 0.105, riser.center().x + 0.095, low + 0.295)
+        labels[control] = ("metal4", 249.5, line.center().y)
+    sheet.rect("topmetal1", sec["band"].right, sec["band"].bottom, 250.0, sec["band"].top)
+    labels["sec"] = ("topmetal1", 249.0, sec["band"].center().y)
+    sheet.rect("metal2", sec["vss"].right, sec["vss"].bottom, 250.0, sec["vss"].top)
+
+    # bias above trim_gs, vbias down to the feed resistor
+    ref = two_rows(sheet, 12.0, 112.0, BIAS)
+    level = ref["tracks"]["vbias", "lower"]
+    line = amp["vbias"]
+    sheet.rect("metal2", line.left, line.top, line.right, level.top + 0.3)
+    sheet.stack("metal2", "metal4", line.left - 0.3, level.bottom, line.right + 0.3, level.top)
+
+    # decoupling and damping leg above everything
+    x_decap, y_decap = 6.0, 165.0
+    supply = decap(sheet, x_decap, y_decap)
+    top = damper(sheet, x_decap, supply["top"], supply["plate"])
+    labels["vdd"] = ("topmetal1", top.right - 1.0, top.center().y)
+
+    # supply links: bias on the left, driver, rail and trim_sec on the right, M2's gate in the middle
+    for net, x_link in (("vss", 0.8), ("vdd", 1.8)):
+        level = ref["tracks"][net, "lower" if net == "vss" else "upper"]
+        spine = supply[net]
+        sheet.rect("metal4", x_link - 0.3, level.bottom, level.left, level.top)
+        sheet.rect("metal3", x_link - 0.3, level.bottom, x_link + 0.3, spine.top)
+        sheet.rect("metal4", x_link - 0.3, spine.bottom, spine.left, spine.top)
+        for box in (level, spine):
+            sheet.via("via3", x_link - 0.3, box.bottom, x_link + 0.3, box.top, edge=(0.05, 0.105))
+    for net, x_link in (("vss", 248.0), ("vdd", 249.3)):
+        spine = supply[net]
+        sheet.rect("metal4", spine.right, spine.bottom, x_link + 0.3, spine.top)
+        sheet.rect("metal3", x_link - 0.3, rail.bottom if net == "vss" else tracks["vdd", "upper"].bottom, x_link + 0.3, spine.top)
+        sheet.via("via3", x_link - 0.3, spine.bottom, x_link + 0.3, spine.top, edge=(0.05, 0.105))
+        for row in ("lower", "upper"):
+            if (net, row) in tracks:
+                level = tracks[net, row]
+                sheet.rect("metal4", level.right, level.bottom, x_link + 0.3, level.top)
+                sheet.via("via3", x_link - 0.3, level.bottom, x_link + 0.3, level.top, edge=(0.05, 0.105))
+    for box in (rail, sec["vss"]):
+        sheet.via("via2", 247.7, box.bottom, 248.3, box.top, edge=(0.05, 0.105))
+    gate2 = amp["vdd"]
+    spine = supply["vdd"]
+    sheet.stack("metal2", "metal3", gate2.left - 0.2, gate2.top - 1.0, gate2.right + 0.2, gate2.top)
+    sheet.rect("metal3", gate2.left - 0.2, gate2.top - 1.0, gate2.right + 0.2, spine.top)
+    sheet.via("via3", gate2.left - 0.2, spine.bottom, gate2.right + 0.2, spine.top, edge=(0.005, 0.05))
+
+    for name in PORTS:
+        layer, x, y = labels[name]
+        sheet.label(name, layer, x, y)
+
+
+def main():
+    path = sys.argv[1] if len(sys.argv) > 1 else "build/gds/duet_core.gds"
+    sheet = Sheet("duet_core")
+    core(sheet)
+    sheet.write(path)
+
+
+if __name__ == "__main__":
+    main()

@@ -22,6 +22,4 @@ XMp     bandn  band   vdd    vdd    sg13_lv_pmos w=2u l=0.13u ng=1
 XMn     bandn  band   vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
 XRb     bandn  nb     vss    rppd w=0.5u l=40u b=0
 
-* wiring
-XCw1    nb     vss    cparasitic c=10f
 .ends band_switch

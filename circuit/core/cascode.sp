@@ -15,9 +15,4 @@ XM2     out    vdd    mid    vss    sg13_lv_nmos w=20u l=0.13u ng=2 m=5 rfmode=1
 * gate feed: 77 squares, 20 kohm, adds under 0.1 dB of noise figure
 XRfeed  vbias  gate   vss    rppd w=0.5u l=38.5u b=0
 
-* wiring
-XCw1    gate   vss    cparasitic c=15f
-XCw2    mid    vss    cparasitic c=10f
-XCw3    out    vss    cparasitic c=30f
-XCw4    src    vss    cparasitic c=15f
 .ends cascode

@@ -5,16 +5,19 @@
 .subckt decap vdd vss
 
 * main leg: 100 pF of MIM, about 6 mohm in series
-XC1     vdd    vss    cap_cmim w=81.6u l=81.6u
-XC2     vdd    vss    cap_cmim w=81.6u l=81.6u
-XC3     vdd    vss    cap_cmim w=81.6u l=81.6u
-XC4     vdd    vss    cap_cmim w=81.6u l=81.6u
-XC5     vdd    vss    cap_cmim w=81.6u l=81.6u
-XC6     vdd    vss    cap_cmim w=81.6u l=81.6u
-XC7     vdd    vss    cap_cmim w=81.6u l=81.6u
-XC8     vdd    vss    cap_cmim w=81.6u l=81.6u
-XC9     vdd    vss    cap_cmim w=81.6u l=81.6u
-XC10    vdd    vss    cap_cmim w=81.6u l=81.6u
+* Each MIM is 74.5 um square, under the kit's 5625 um2 limit on one MIM (MIM.g).
+XC1     vdd    vss    cap_cmim w=74.5u l=74.5u
+XC2     vdd    vss    cap_cmim w=74.5u l=74.5u
+XC3     vdd    vss    cap_cmim w=74.5u l=74.5u
+XC4     vdd    vss    cap_cmim w=74.5u l=74.5u
+XC5     vdd    vss    cap_cmim w=74.5u l=74.5u
+XC6     vdd    vss    cap_cmim w=74.5u l=74.5u
+XC7     vdd    vss    cap_cmim w=74.5u l=74.5u
+XC8     vdd    vss    cap_cmim w=74.5u l=74.5u
+XC9     vdd    vss    cap_cmim w=74.5u l=74.5u
+XC10    vdd    vss    cap_cmim w=74.5u l=74.5u
+XC11    vdd    vss    cap_cmim w=74.5u l=74.5u
+XC12    vdd    vss    cap_cmim w=74.5u l=74.5u
 
 * damping leg: about 3 ohm, near sqrt(1 nH / 100 pF), into 50 pF of gate oxide
 * Series resistance is kept out of the main leg because it would lift the ripple at 2.45 GHz.

@@ -38,6 +38,4 @@ XC3h    gate   n3     cap_cmim w=3.46u l=3.46u
 XS3     n3     gs3    src    vss    sg13_lv_nmos w=88u l=0.13u ng=16
 XRb3    n3     vss    vss    rppd w=0.5u l=20u b=0
 
-* wiring
-XCw1    n3     vss    cparasitic c=4f
 .ends trim_gs

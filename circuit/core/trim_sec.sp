@@ -36,7 +36,4 @@ XC3h    sec    n3     cap_cmim w=4.24u l=4.24u
 XS3     n3     sec3   vss    vss    sg13_lv_nmos w=64u l=0.13u ng=16
 XRb3    n3     vss    vss    rppd w=0.5u l=20u b=0
 
-* wiring
-XCw0    sec    vss    cparasitic c=10f
-XCw1    n3     vss    cparasitic c=4f
 .ends trim_sec
