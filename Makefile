@@ -2,19 +2,32 @@
 # Makefile  benches, tests and sign-off of the Duet LNA
 # ----------------------------------------------------------------------------
 
-CONFIG  := signoff/duet.toml
-BENCHES := rf stability function startup power iip3
-VENV    := build/venv
+CONFIG     := signoff/duet.toml
+CONFIGS    := signoff/duet.toml signoff/duet_core.toml
+BENCHES    := rf stability function startup power iip3
+VENV       := build/venv
+LAYOUT     := build/gds/duet_core.gds
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all tt test pending signoff check clean
+.PHONY: all layout tt test pending signoff check clean
+
+all: layout tt
+
+# ----------------------------------------------------------------------------
+# Layout of the core
+# ----------------------------------------------------------------------------
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/duet_core.py
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/duet_core.py $@
 
 # ----------------------------------------------------------------------------
 # Typical corner, every bench
 # ----------------------------------------------------------------------------
-
-all: tt
 
 tt: $(VENV)/ready
 	@for bench in $(BENCHES); do \
@@ -41,8 +54,8 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: $(VENV)/ready
-	signoff run $(CONFIG)
+signoff: $(VENV)/ready $(LAYOUT)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test pending signoff
 

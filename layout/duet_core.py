@@ -543,7 +543,7 @@ def _resistor(sheet, w, l, left, trans, terminals, found):
 # ----------------------------------------------------------------------------
 
 DECAP  = {"unit": 74.5, "columns": 3, "rows": 4}
-DAMPER = {"w": 475.0, "l": 1.0, "ng": 38, "columns": 4, "rows": 2}
+DAMPER = {"w": 475.0, "l": 1.0, "ng": 38, "columns": 4}
 DAMPER_R = {"w": 60.0, "l": 0.5}
 
 

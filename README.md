@@ -17,7 +17,7 @@ RF_IN --||------[ primary ]------+ gate                                         
           VSS                    VSS              VSS                decap VDD-VSS
 ```
 
-The drawn core, duet_core, will hold the cascode, the bias, both trim banks, the band switch and the decoupling. Each block is one SPICE subcircuit in `circuit/core/`; the match, the coils and the top cell duet_lna are in `circuit/`.
+The drawn core, duet_core, holds the cascode, the bias, both trim banks, the band switch and the decoupling. Each block is one SPICE subcircuit in `circuit/core/`; the match, the coils and the top cell duet_lna are in `circuit/`. The layout is drawn by `layout/duet_core.py` from the kit's SG13_dev cells, and make writes it to `build/gds/duet_core.gds`.
 
 The pins are listed in the table below.
 
@@ -61,8 +61,8 @@ Over the four corners and the ten mismatch samples of the trim rows (`signoff ru
 The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with venv, GNU make, and `signoff`, the sign-off command that judges the benches against the locked limits. The Python packages are pinned in `requirements.txt` and installed into `build/venv` by make.
 
 ```
-make            # every bench at tt, and the table of results
-make check      # the test command: unit tests, the open items, then signoff run
+make            # the core layout, then every bench at tt and the table of results
+make check      # the test command: unit tests, the open items, then signoff run on each configuration
 ```
 
 `make check` is what CI runs (`.ci/run`). Its last line is the verdict of `signoff run`. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list (`signoff/pending`), which `make check` prints.
@@ -75,8 +75,9 @@ The project is laid out as follows.
 |---|---|
 | circuit/ | top cell, match, lumped coil and transformer |
 | circuit/core/ | the blocks of duet_core |
+| layout/ | the KLayout script that draws duet_core |
 | benches/ | ngspice decks, the bench surroundings, and the rf bench |
 | duet/ | production trim procedure and RF measurement functions |
-| tests/ | unit tests of the trim, the measurements and the rf bench's decks |
+| tests/ | unit tests of the trim, the measurements and the rf bench's decks; planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | design review and design failures |
