@@ -281,11 +281,10 @@ def cascode(sheet, x, y):
     rf_straps(sheet, x2, second)
     cells = [row for row in first if row[0] == "cell"]
     low, high = cells[0][1] + 1.0, cells[-1][1] + cells[-1][2] - 1.0
-    top = first[-1][1] + first[-1][2]
     anchors = {}
 
     # replica: drain on its gate ring, source to the guard ring
-    _, y_r, _, (source, drain) = replica
+    *_, (source, drain) = replica
     _to_ring(sheet, x, [source])
     sheet.rect("via1", x + 0.765, drain.bottom + 0.005, x + 0.955, drain.top - 0.005)
     sheet.rect("metal2", x - 3.0, drain.bottom, drain.right, drain.top)
@@ -293,7 +292,7 @@ def cascode(sheet, x, y):
     # gate: Metal2 line broken around the replica's drain, Metal3 strap over it
     for bottom, upper in ((low, drain.bottom - 0.30), (drain.top + 0.30, high)):
         sheet.rect("metal2", x + GATE_LINE[0], bottom, x + GATE_LINE[1], upper)
-    for role, row_y, height, _ in cells:
+    for _, row_y, height, _ in cells:
         for n in range(int((height - 2.2) // 0.41)):
             sheet.rect("via2", x + 0.765, row_y + 1.305 + n * 0.41, x + 0.955, row_y + 1.495 + n * 0.41)
     anchors["gate"] = sheet.rect("metal3", x - 0.6, low, x + GATE_LINE[1], high)
@@ -321,7 +320,6 @@ def cascode(sheet, x, y):
     # M2's gate line, out above its column
     top2 = second[-1][1] + second[-1][2]
     anchors["vdd"] = sheet.rect("metal2", x2 + GATE_LINE[0], low2, x2 + GATE_LINE[1], top2 + 2.0)
-    anchors["box"] = pya.DBox(x - 3.0, y, x2 + 12.28, top)
     return anchors
 
 
@@ -410,7 +408,6 @@ def bank(sheet, x, y, unit, groups, pin_y, source_vss=False, bleed=True):
         sheet.place(tap, at(bars["box"].left + 0.3, tap_top - tap_length))
         sheet.rect("metal1", bars["box"].left + 0.38, y + 0.1, bars["box"].left + 0.78, tap_top - 0.1)
         sheet.rect("via1", bars["box"].left + 0.485, y + 0.3, bars["box"].left + 0.675, y + 0.49)
-    anchors["box"] = pya.DBox(x, pin_y, x + width, band_bottom + 3.0)
     anchors["unit_y"] = y_unit
     return anchors
 
@@ -477,7 +474,6 @@ def two_rows(sheet, x, y, table):
         right = _filter(sheet, end, channel, top, track_y, filter_cap)
     for (net, row), track in tracks.items():
         anchors["tracks"][net, row] = sheet.rect("metal4", track.left, track.bottom, right, track.top)
-    anchors["box"] = pya.DBox(tracks["vss", "lower"].left, channel - 14.0, right, top + 14.0)
     return anchors
 
 
