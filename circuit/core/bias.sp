@@ -38,10 +38,6 @@ XR      nr     vss    vss    rppd w=2u l=6u b=0
 * filter: 0.6 pF, the loop's dominant pole with the gate feed
 XCf     vbias  vss    cap_cmim w=20u l=20u
 
-* wiring
-XCw1    vbias  vss    cparasitic c=10f
-XCw2    ma     vss    cparasitic c=5f
-XCw3    mb     vss    cparasitic c=5f
 .ends bias_replica
 
 * ----------------------------------------------------------------------------
