@@ -42,7 +42,7 @@ Cmixret mixret 0      10p
 
 * duet_lna with duet_core opened at vbias
 Xmatch   rf_in  gate   sec    0      match
-XLs      src    0      coil l=0.5n
+XLs      src    0      coil l=0.6n
 XLL      vdd    rf_out coil l=2.85n
 Xcas     gate   src    rf_out vbias  vdd    0      cascode
 Xgs      gate   src    gs0    gs1    gs2    gs3    vdd    0      trim_gs

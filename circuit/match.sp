@@ -8,8 +8,8 @@
 XCdc    rf_in  pri    cap_cmim w=81.6u l=81.6u
 
 * Lg and L2: both near 3 nH, with k = 0.6
-Xtx     pri    gate   sec    vss    transformer lp=3.3n ls=3n k=0.6
+Xtx     pri    gate   sec    vss    transformer lp=4.1n ls=3n k=0.6
 
 * C2: fixed part; trim_sec adds about 0.25 pF at mid-scale
-XC2     sec    vss    cap_cmim w=22.07u l=22.07u
+XC2     sec    vss    cap_cmim w=20.3u l=20.3u
 .ends match

@@ -32,13 +32,35 @@ The first pMOS reference had a 0.98 V source-gate voltage on its diode and left 
 
 When M1's finger width changed, the supply current dropped from 5.5 to 4.7 mA. Cause: the replica kept its old finger, so it no longer ran at M1's current density. Fix: the replica is one of M1's own 10 um fingers.
 
-6. 5.25 GHz minimum drifts after trim (open)
---------------------------------------------
+6. 5.25 GHz minimum drifts after trim
+------------------------------------
 
-With the codes trimmed at 1.2 V and 27 C and held, the 5.25 GHz S11 minimum lies up to 2.18% from its centre at ss_cold (5 of 40 trimmed parts over), against a limit of 2%. Cause: between 1.2 V and 27 C and 1.08 V and -40 C the high-band minimum moves down 1.85%, because M1's current falls from 4.9 to 3.3 mA (the reference loses 9% of its current for 10% less supply, and M1's own drain voltage follows VDD through the cascode's gate), and the trim step of 0.94% adds up to half a step. The low band moves only 0.16%. Three attempts were made and recorded:
+With the codes trimmed at 1.2 V and 27 C and held, the 5.25 GHz S11 minimum lay up to 2.18% from its centre at ss_cold (5 of 40 trimmed parts over), against a limit of 2%. Cause: between 1.2 V and 27 C and 1.08 V and -40 C the high-band minimum moved down 1.85%, because M1's current fell from 4.9 to 3.3 mA (the reference lost 9% of its current for 10% less supply, and M1's own drain voltage follows VDD through the cascode's gate), and the trim step of 0.94% adds up to half a step. Three attempts on the old reference failed:
 
 - The reference devices were made 2 um and then 4 um long. The reference current still fell 8% and 6% for 10% less supply, so the drift was unchanged.
 - The reference's nMOS mirror was moved into strong inversion (4/2 um). The current still fell 7%.
 - The gate-source unit was cut from 18 to 14.4 fF to bring the step to 0.75%. ff_cold then ran out of trim range (even code 15 left the minimum at 5.262 GHz), so the change was withdrawn.
 
-The row stays in the pending list at 2.18%, its figure after the estimated wire loads were added to the banks and the band switch. A bias whose current does not follow the supply, or a cascode gate voltage that does not, is the next step.
+Fix: the replica loop of section 7. On the schematic, the worst trimmed error over the four corners and ten mismatch samples fell to 1.05% (high band) and 0.58% (low band).
+
+7. A bias that holds gm
+-----------------------
+
+Two ways of holding M1's gm from the trim point to every supply and temperature were tried, with a budget of 8% at a fixed process and mismatch draw.
+
+- A cascoded nMOS constant-gm reference at M1's current density, with vbias taken from its unit device and M2's gate left on VDD. The pMOS mirror's output follows the supply (1 um devices run at about 0.15 /V here), so the reference current still fell 4.9% for 10% less supply. gm moved -8.7% at ss_cold and the core drew 8.96 mA at ff, 85 C and 1.32 V. Even with an ideal reference this way leaves -5.3% at ss_cold from M1's own drain-induced barrier lowering, and tilting gm down at 85 C to hold the ff current under 7.5 mA pushes ss_hot to -8 to -9.5%. It was not used.
+- A replica loop (the committed bias). Two branches copy the cascode, each an M2 copy with its gate on VDD over an M1 copy, so their drains follow the supply as M1's does. An error amplifier makes the two branch currents equal, and the degeneration of the wide branch then sets the gm of the replica finger, and with it M1's. gm now moves between -4.4% (ss_hot) and +2.1% (ff_cold), and the core draws 7.35 mA at ff, 85 C and 1.32 V.
+
+Four failures were met on the way to the replica loop and fixed:
+
+- An amplifier load of 0.5/2 um with its tail mirrored from vbias gave a second stable state at tt, with vbias at 1.08 V and M1 at 34 mA, because the load could not sink the tail. The tail now comes from a resistor and the load is 3/2 um; the bias_states bench finds exactly one state at every corner and sample.
+- A 0.3/8 um start-up pull-up with a 1 um follower and 20 uA of tail released vbias at 0.24-0.38 V, and the core took 2.07 us to settle at ss_hot. A 1/2 um pull-up, a 4 um follower and a 70 uA tail bring it to 1.5 us; the gate's 11 pF charging through 20 kohm sets the floor near 1.1 us.
+- The degenerated device at 0.13 um let the resistor's corners move gm by 1.11 times at ff, which put ff at 85 C and 1.32 V at 7.6 mA. At 0.2 um the spread is 1.09 times, with a -3% tilt at 85 C.
+- M2 copies at 0.13 um gave a gm spread of 6.3% (one sigma) over mismatch, because the kit draws each short device's length on its own. At 0.3 um the spread is 3.3%.
+
+One operating point (ss_cold, mismatch sample 4) settled with the gate node at -1e13 V, since its only DC path is the 20 kohm feed. The simulator option rshunt = 1e12 in signoff/duet.toml fixes it and changes no figure measurably.
+
+8. MIM larger than the kit allows
+---------------------------------
+
+The decoupling was drawn first as ten MIMs of 81.6 um, and the kit's DRC deck refused each (MIM.g, at most 5625 um2). Fix: twelve MIMs of 74.5 um, still 99.9 pF.
