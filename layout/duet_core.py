@@ -51,19 +51,25 @@ VIA_RULE = {
 # ----------------------------------------------------------------------------
 
 # The bias is redrawn from this table: pMOS in the upper row, nMOS, resistors
-# and the filter MIM in the lower row, each row in the order given.
+# and the filter MIM in the lower row, each row in the order given. Matched
+# pairs are listed next to each other, so they are drawn side by side.
 # MOS terminals are drain, gate, source, body; others are their two ends.
 BIAS = [
     # name    kind    w      l     ng   terminals
-    ("Mp1",   "pmos", 40.0,  1.0,  4,   ("pa",    "pa",    "vdd", "vdd")),
-    ("Mp2",   "pmos", 160.0, 1.0,  16,  ("nb",    "pa",    "ps",  "ps")),
-    ("Mp3",   "pmos", 80.0,  1.0,  8,   ("vbias", "pa",    "vdd", "vdd")),
-    ("Ms3",   "pmos", 0.3,   8.0,  1,   ("nst",   "vss",   "vdd", "vdd")),
-    ("Mn1",   "nmos", 20.0,  1.0,  2,   ("nb",    "nb",    "vss", "vss")),
-    ("Mn2",   "nmos", 20.0,  1.0,  2,   ("pa",    "nb",    "vss", "vss")),
-    ("Ms2",   "nmos", 4.0,   1.0,  1,   ("nst",   "nb",    "vss", "vss")),
-    ("Ms1",   "nmos", 1.0,   0.13, 1,   ("pa",    "nst",   "vss", "vss")),
-    ("Rref",  "rppd", 1.0,   5.0,  1,   ("vdd",   "ps")),
+    ("Pi1",   "pmos", 40.0,  2.0,  4,   ("na",    "ma",    "tail", "vdd")),
+    ("Pi2",   "pmos", 40.0,  2.0,  4,   ("vbias", "mb",    "tail", "vdd")),
+    ("Pt",    "pmos", 40.0,  1.0,  4,   ("tail",  "pt",    "vdd",  "vdd")),
+    ("Pd",    "pmos", 20.0,  1.0,  2,   ("pt",    "pt",    "vdd",  "vdd")),
+    ("Ms3",   "pmos", 1.0,   2.0,  1,   ("nst",   "vss",   "vdd",  "vdd")),
+    ("M2a",   "nmos", 3.8,   0.3,  1,   ("ma",    "vdd",   "vdd",  "vss")),
+    ("M2b",   "nmos", 3.8,   0.3,  1,   ("mb",    "vdd",   "vdd",  "vss")),
+    ("Mb",    "nmos", 80.0,  0.2,  8,   ("mb",    "vbias", "nr",   "vss")),
+    ("R",     "rppd", 2.0,   6.0,  1,   ("nr",    "vss")),
+    ("Nl1",   "nmos", 3.0,   2.0,  1,   ("na",    "na",    "vss",  "vss")),
+    ("Nl2",   "nmos", 3.0,   2.0,  1,   ("vbias", "na",    "vss",  "vss")),
+    ("Ms1",   "nmos", 4.0,   0.13, 1,   ("vdd",   "nst",   "vbias", "vss")),
+    ("Ms2",   "nmos", 2.0,   1.0,  1,   ("nst",   "vbias", "vss",  "vss")),
+    ("Rt",    "rppd", 0.5,   27.0, 1,   ("pt",    "vss")),
     ("Cf",    "cmim", 20.0,  20.0, 1,   ("vbias", "vss")),
 ]
 
@@ -283,14 +289,16 @@ def cascode(sheet, x, y):
     low, high = cells[0][1] + 1.0, cells[-1][1] + cells[-1][2] - 1.0
     anchors = {}
 
-    # replica: drain on its gate ring, source to the guard ring
+    # replica: gate ring to vbias just above the drain, drain out to ma, source to the guard ring
     *_, (source, drain) = replica
     _to_ring(sheet, x, [source])
-    sheet.rect("via1", x + 0.765, drain.bottom + 0.005, x + 0.955, drain.top - 0.005)
-    sheet.rect("metal2", x - 3.0, drain.bottom, drain.right, drain.top)
+    tie = sheet.rect("metal2", x - 3.0, drain.top + 0.23, x + GATE_LINE[1], drain.top + 0.53)
+    sheet.rect("via1", x + 0.765, tie.bottom + 0.055, x + 0.955, tie.top - 0.055)
+    sheet.rect("metal2", x - 3.9, drain.bottom, drain.right, drain.top)
+    anchors["ma"] = sheet.rect("metal2", x - 3.9, drain.bottom, x - 3.6, drain.top)
 
-    # gate: Metal2 line broken around the replica's drain, Metal3 strap over it
-    for bottom, upper in ((low, drain.bottom - 0.30), (drain.top + 0.30, high)):
+    # gate: Metal2 line broken around the replica's drain and gate tie, Metal3 strap over it
+    for bottom, upper in ((low, drain.bottom - 0.30), (tie.top + 0.30, high)):
         sheet.rect("metal2", x + GATE_LINE[0], bottom, x + GATE_LINE[1], upper)
     for _, row_y, height, _ in cells:
         for n in range(int((height - 2.2) // 0.41)):
@@ -307,7 +315,7 @@ def cascode(sheet, x, y):
     y_t = y_f + 38.5 + 0.28
     sheet.rect("via1", x - 1.745, y_t - 0.095, x - 1.555, y_t + 0.095)
     sheet.rect("metal2", x - 3.0, y_t - 0.15, x - 1.45, y_t + 0.15)
-    anchors["vbias"] = sheet.rect("metal2", x - 3.0, drain.bottom, x - 2.7, y_t + 0.15)
+    anchors["vbias"] = sheet.rect("metal2", x - 3.0, tie.bottom, x - 2.7, y_t + 0.15)
 
     # source and mid: Metal3 bars over the columns, mid bridged to M2's sources
     anchors["src"] = sheet.rect("metal3", x + SOURCE_BAR[0], low, x + SOURCE_BAR[1], high)
@@ -707,12 +715,16 @@ def core(sheet):
     labels["sec"] = ("topmetal1", 249.0, sec["band"].center().y)
     sheet.rect("metal2", sec["vss"].right, sec["vss"].bottom, 250.0, sec["vss"].top)
 
-    # bias above trim_gs, vbias down to the feed resistor
-    ref = two_rows(sheet, 12.0, 112.0, BIAS)
-    level = ref["tracks"]["vbias", "lower"]
-    line = amp["vbias"]
-    sheet.rect("metal2", line.left, line.top, line.right, level.top + 0.3)
-    sheet.stack("metal2", "metal4", line.left - 0.3, level.bottom, line.right + 0.3, level.top)
+    # bias above trim_gs, vbias down to the feed resistor and ma down to the replica
+    # The bias starts at 12.8 rather than 12.0 because its left-most track tie
+    # (vdd, drawn twice by two_rows) would otherwise crowd the vdd link's Via3.
+    ref = two_rows(sheet, 12.8, 112.0, BIAS)
+    for net in ("vbias", "ma"):
+        level = ref["tracks"][net, "lower"]
+        line = amp[net]
+        sheet.rect("metal2", line.left, line.top, line.right, level.top + 0.3)
+        sheet.stack("metal2", "metal4", line.left - 0.3, level.bottom, line.right + 0.3, level.top)
+        sheet.rect("metal4", level.right, level.bottom, line.right + 0.3, level.top)
 
     # decoupling and damping leg above everything
     x_decap, y_decap = 6.0, 165.0
