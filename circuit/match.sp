@@ -7,7 +7,11 @@
 * DC block: 10 pF; a smaller one pulls the 5.25 GHz minimum up
 XCdc    rf_in  pri    cap_cmim w=81.6u l=81.6u
 
-* Lg and L2: both near 3 nH, with k = 0.6
+* Lg 4.1 nH, L2 3 nH, k = 0.6
+* The extracted core has less gate capacitance than the schematic's RF
+* model. A longer primary brings the 5.25 GHz minimum back down; more gate
+* capacitance would do so too, but it lowers the input's real part and
+* flattens that minimum.
 Xtx     pri    gate   sec    vss    transformer lp=4.1n ls=3n k=0.6
 
 * C2: fixed part; trim_sec adds about 0.25 pF at mid-scale

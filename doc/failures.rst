@@ -64,3 +64,12 @@ One operating point (ss_cold, mismatch sample 4) settled with the gate node at -
 ---------------------------------
 
 The decoupling was drawn first as ten MIMs of 81.6 um, and the kit's DRC deck refused each (MIM.g, at most 5625 um2). Fix: twelve MIMs of 74.5 um, still 99.9 pF.
+
+9. Match off centre on the extracted core
+-----------------------------------------
+
+With the first drawn core in the LNA, the trim search failed at tt because even gate-source code 15 left the 5.25 GHz minimum above its centre. At codes 8 and 8 the minimum lay at 5.77 GHz on the extraction against 5.27 GHz on the schematic, while the 2.45 GHz minimum moved only from 2.466 to 2.472 GHz. Cause: the extraction writes each RF finger as its own device with pre_layout = 0, and one 20 um RF cell then shows 20 fF of gate capacitance and 11 fF gate to drain against 29 fF and 19 fF in the schematic's cell. The extracted wiring gives back only part of it (55 fF gate to source and 68 fF gate to ground). The input's real part at 5.25 GHz also fell from 39 to 34 ohm and rises steeply with frequency, so the minimum sits well above the frequency where the reactance crosses zero. Three re-centrings were tried on the extracted netlist:
+
+- More fixed gate-source capacitance alone (up to 125 fF more, Ls of 0.5 nH). The minimum moved only 2%, then jumped by 9% within one 25 fF step as the dip flattened to -13.5 dB, so a trim step could not place it within 2%.
+- Ls of 0.8 nH with 375 fF more gate-source capacitance and a smaller C2. Both minima reached their centres, but the two banks then moved both minima almost alike (the secondary bank moved the 5.25 GHz minimum 0.64% a code and the 2.45 GHz minimum 0.57%), and the search failed at tt and ss_hot.
+- Lg raised from 3.3 to 4.1 nH, Ls from 0.5 to 0.6 nH, and C2 reduced from 22.07 to 20.3 um square (the committed values). The longer primary brings the 5.25 GHz minimum down without more gate capacitance, and the larger Ls raises the real part. The dips are -18 dB deep, the search reaches codes between 4 and 13 at every corner, and every trimmed part of the signoff run lies within 1.13% of its centre.

@@ -5,19 +5,21 @@ Duet is a low-noise amplifier IP for a Wi-Fi and Bluetooth combo receiver on IHP
 ## 1. Block diagram
 
 ```
-           10 pF      Lg 3.3 nH (k = 0.6)                           VDD --LL 2.85 nH--+
+           10 pF      Lg 4.1 nH (k = 0.6)                           VDD --LL 2.85 nH--+
 RF_IN --||------[ primary ]------+ gate                                                |
                                  |        +--------------+  out                         +--> RF_OUT
                              trim_gs      | M2  100 um   |------------+-----------------+    (mixer)
                            (gate-source)  | M1  280 um   |            |
            [ secondary L2 3 nH ]--+ sec   +--------------+       band_switch
            |                      |            src |             (BAND = 1: 2.45 GHz)
-        C2 (MIM)              trim_sec            Ls 0.5 nH
-           |                      |                |                 bias --> vbias
+        C2 (MIM)              trim_sec            Ls 0.6 nH
+           |                      |                |            bias (replica loop) --> vbias
           VSS                    VSS              VSS                decap VDD-VSS
 ```
 
-The drawn core, duet_core, holds the cascode, the bias, both trim banks, the band switch and the decoupling. Each block is one SPICE subcircuit in `circuit/core/`; the match, the coils and the top cell duet_lna are in `circuit/`. The layout is drawn by `layout/duet_core.py` from the kit's SG13_dev cells, and make writes it to `build/gds/duet_core.gds`.
+The drawn core, duet_core, holds the cascode, the bias, both trim banks, the band switch and the decoupling. Each block is one SPICE subcircuit in `circuit/core/`; the match, the coils and the top cell duet_lna are in `circuit/`. The layout is drawn by `layout/duet_core.py` from the kit's SG13_dev cells, and make writes it to `build/gds/duet_core.gds` (127,900 um2, 250 by 511 um).
+
+The bias holds M1's gm, not its current, so that trim codes set once at 1.2 V and 27 C hold at every supply and temperature. Two replica branches copy the cascode, each an M2 copy with its gate on VDD over an M1 copy, so that their drains follow the supply as M1's does. An error amplifier makes the two branch currents equal, and the degeneration of the wide branch then sets the gm of the replica finger, which is one of M1's own 10 um RF fingers drawn in M1's row.
 
 The pins are listed in the table below.
 
@@ -30,31 +32,42 @@ The pins are listed in the table below.
 | sec0..sec3 | secondary trim code, binary, mid-scale 8 (code 0 is the least capacitance) |
 | gs0..gs3 | gate-source trim code, binary, mid-scale 8 |
 
-## 2. Results at the typical corner
+## 2. Results
 
-The figures below come from `make` (signoff sim of each bench at tt, 1.2 V and 27 C, without mismatch samples). They are schematic figures: the core is not drawn or extracted yet. The production search at 1.2 V and 27 C kept the mid-scale codes (sec 8, gs 8).
+Every figure below is from the extracted layout of duet_core inside the schematic top cell, from one `signoff run signoff/duet.toml` over the four corners (tt, ss_hot, ss_cold and ff_cold), with ten mismatch samples on the trim and bias rows. The rf bench trims each part at 1.2 V and 27 C and holds its codes at the corner's own supply and temperature. The table gives the typical figure and the worst over corners and samples.
 
-| Figure | Value | Limit |
+| Figure | tt | Worst | Limit |
+|---|---|---|---|
+| S11, 2.40-2.50 GHz, worst | -18.0 dB | -18.0 dB (tt) | -8 dB |
+| S11, 5.15-5.35 GHz, worst | -18.3 dB | -17.5 dB (ss_hot) | -8 dB |
+| S11 minimum from 2.45 GHz after trim | 0.26 % | 0.50 % (ss_hot, sample 4) | 2 % |
+| S11 minimum from 5.25 GHz after trim | 0.07 % | 1.13 % (ss_hot, sample 8) | 2 % |
+| S11 minima from the centres at code 8 (untrimmed) | 0.19 %, 0.73 % | 3.42 %, 4.29 % | printed |
+| Gain into the mixer load, 2.40-2.50 GHz, least | 22.6 dB | 20.5 dB (ss_hot) | 10 dB |
+| Gain into the mixer load, 5.15-5.35 GHz, least | 28.0 dB | 27.3 dB (ss_hot) | 10 dB |
+| Noise figure, 2.40-2.50 GHz, worst | 2.76 dB | 3.11 dB (ss_hot) | 5.0 dB |
+| Noise figure, 5.15-5.35 GHz, worst | 2.77 dB | 3.47 dB (ss_hot) | 5.5 dB |
+| Noise figure at 2.45 GHz | 2.50 dB | | 4.0 dB (stretch, tt) |
+| Gain less supply-to-output gain, 2.45 / 5.25 GHz | 37.1 / 51.4 dB | 36.8 / 51.0 dB (ff_cold) | 20 dB |
+| Rollett K, least over 0.1-20 GHz | 3.14 | 2.42 (ff_cold) | 1 |
+| Transient gain of a 2.45 and a 5.25 GHz tone, least | 23.1 dB | see below | 10 dB |
+| Core current after supply ramps | 5.91 mA | 4.70 mA (ss_cold) | 1 mA |
+| Start-up time, supply at 90% to core current within 5% | 1.17 us | 1.50 us (ss_cold) | 10 us |
+| Supply power | 7.77 mW | | 10 mW (tt) |
+| IIP3 at 2.45 GHz | -1.67 dBm | | -12 dBm (stretch, tt) |
+| Bias loop phase margin, least | | 67.5 deg (tt, sample 6) | 45 deg (project row) |
+
+The verdict of that run is SIGNOFF OPEN. Two rows are open. The model rows have no model yet. The transient gain row cannot be measured on the extraction at ss_hot, because the extraction gives the RF device model to plain bias devices and the transient then stops at its first step. This is a fault of the sign-off tool's extraction and is listed as such in `signoff/pending`, where `make standin` holds the schematic to the row at ss_hot (19.2 dB). The transient gain on the extraction is 23.1 dB at tt, 20.6 dB at ss_cold and 24.0 dB at ff_cold. The drawn core's own configuration (`signoff/duet_core.toml`) passes DRC and LVS with its layout fault caught.
+
+Schematic and extraction are compared at tt in the table below (`signoff sim signoff/duet.toml rf --corner tt --samples 0`, with and without `--schematic`). The untrimmed errors are at codes 8 and 8, and the S11 figures at each netlist's own trim codes (sec 9 and gs 3 on the schematic, sec 9 and gs 7 on the extraction). The match is centred on the extraction. On the first drawn core, before that, the 5.25 GHz minimum lay 9.8% above its centre on the extraction against 0.55% on the schematic (Design failures, section 9).
+
+| Figure | Schematic | Extracted |
 |---|---|---|
-| S11, 2.40-2.50 GHz, worst | -18.7 dB | -8 dB |
-| S11, 5.15-5.35 GHz, worst | -16.8 dB | -8 dB |
-| S11 minimum from 2.45 GHz after trim | 0.10 % | 2 % |
-| S11 minimum from 5.25 GHz after trim | 0.55 % | 2 % |
-| S11 minimum from the centres at code 8 (untrimmed) | 0.10 %, 0.55 % | printed |
-| Gain into the mixer load, 2.40-2.50 GHz, least | 22.3 dB | 10 dB |
-| Gain into the mixer load, 5.15-5.35 GHz, least | 27.2 dB | 10 dB |
-| Noise figure, 2.40-2.50 GHz, worst | 3.08 dB | 5.0 dB |
-| Noise figure, 5.15-5.35 GHz, worst | 2.73 dB | 5.5 dB |
-| Noise figure at 2.45 GHz | 2.76 dB | 4.0 dB (stretch) |
-| Gain less supply-to-output gain, 2.45 / 5.25 GHz | 36.9 / 51.6 dB | 20 dB |
-| Rollett K, least over 0.1-20 GHz | 2.27 | 1 |
-| Transient gain of a 2.45 and a 5.25 GHz tone, least | 23.0 dB | 10 dB |
-| Core current after supply ramps | 6.10 mA | 1 mA |
-| Start-up time, supply at 90% to core current within 5% | 6.4 us | 10 us |
-| Supply power | 7.88 mW | 10 mW |
-| IIP3 at 2.45 GHz | -1.90 dBm | -12 dBm (stretch) |
-
-Over the four corners and the ten mismatch samples of the trim rows (`signoff run signoff/duet.toml`, schematic), every row is met but one: after trim, the 5.25 GHz minimum lies up to 2.18% from its centre at ss_cold (5 of the 40 trimmed parts miss 2%), because the codes set at 1.2 V and 27 C do not follow the drift to 1.08 V and -40 C. The model rows have no bench yet. It is listed in `signoff/pending` with the other open items.
+| gm of M1 at the ports | 57.3 mS | 57.3 mS |
+| S11 minimum from 2.45 GHz at code 8 | 0.95 % | 0.19 % |
+| S11 minimum from 5.25 GHz at code 8 | 1.99 % | 0.73 % |
+| Noise figure at 2.45 GHz | 2.55 dB | 2.50 dB |
+| S11 worst, 2.40-2.50 / 5.15-5.35 GHz | -16.7 / -24.3 dB | -18.0 / -18.3 dB |
 
 ## 3. Use
 
@@ -63,7 +76,7 @@ The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit und
 ```
 make            # the core layout, then every bench at tt and the table of results
 make check      # the test command: unit tests, the open items, then signoff run on each configuration
-make crossings  # block benches at the crossings, outside CI (doc/crossings.rst)
+make crossings  # block benches at the crossings, outside CI, recorded in doc/
 ```
 
 `make check` is what CI runs (`.ci/run`). Its last line is the verdict of `signoff run`. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list (`signoff/pending`), which `make check` prints.
