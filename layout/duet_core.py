@@ -647,7 +647,7 @@ PORTS = ["gate", "src", "out", "sec", "vdd", "vss", "band", "sec0", "sec1", "sec
 TRIM_GS  = {"unit": 3.46, "groups": [(8, 88.0, 16, "gs3"), (4, 44.0, 8, "gs2"), (2, 22.0, 4, "gs1"), (1, 11.0, 2, "gs0")]}
 TRIM_SEC = {"unit": 4.24, "groups": [(8, 64.0, 16, "sec3"), (4, 32.0, 8, "sec2"), (2, 16.0, 4, "sec1"), (1, 8.0, 2, "sec0")]}
 BAND     = {"unit": 9.6, "groups": [(8, 80.0, 16, "band")]}
-FIXED    = 3.68     # gate-source MIM beside trim_gs
+FIXED    = (3.68, 10.1)     # gate-source MIM beside trim_gs, width and height
 
 
 def core(sheet):
@@ -657,7 +657,7 @@ def core(sheet):
     gs = bank(sheet, 0.0, 3.0, TRIM_GS["unit"], TRIM_GS["groups"], 0.0)
     x_fixed, x_m1, y_m1 = 96.0, 105.5, 28.5
     amp = cascode(sheet, x_m1, y_m1)
-    fixed = sheet.cell("cmim", w=FIXED, l=FIXED)
+    fixed = sheet.cell("cmim", w=FIXED[0], l=FIXED[1])
     sheet.place(fixed, at(x_fixed, gs["unit_y"]))
     plate = sheet.shapes(fixed, "topmetal1", at(x_fixed, gs["unit_y"]))[0]
     band = gs["band"]
@@ -665,8 +665,8 @@ def core(sheet):
     sheet.rect("topmetal1", band.right, band.bottom, x_m1 - 0.6, band.top)
     sheet.stack("metal3", "topmetal1", x_m1 - 3.6, band.bottom, x_m1 - 0.6, band.top)
     source = gs["source"]
-    sheet.rect("metal5", x_fixed - 0.6, source.bottom - 0.2, x_fixed + FIXED + 0.6, gs["unit_y"])
-    sheet.stack("metal2", "metal5", x_fixed - 0.6, source.bottom - 0.2, x_fixed + FIXED + 0.6, source.top + 0.2)
+    sheet.rect("metal5", x_fixed - 0.6, source.bottom - 0.2, x_fixed + FIXED[0] + 0.6, gs["unit_y"])
+    sheet.stack("metal2", "metal5", x_fixed - 0.6, source.bottom - 0.2, x_fixed + FIXED[0] + 0.6, source.top + 0.2)
     sheet.rect("metal2", source.right, source.bottom, amp["src"].right, source.top)
     sheet.via("via2", amp["src"].left, source.bottom, amp["src"].right, source.top)
     sheet.rect("metal3", amp["src"].left, 0.0, amp["src"].right, amp["src"].bottom)

@@ -5,7 +5,7 @@
 .subckt trim_gs gate src gs0 gs1 gs2 gs3 vdd vss
 
 * fixed part of the gate-source total
-XCfix   gate   src    cap_cmim w=3.68u l=3.68u
+XCfix   gate   src    cap_cmim w=3.68u l=10.1u
 
 * bit 0: one unit, 11 um of switch per unit keeps every bit Q above 30 at 5.25 GHz
 XC0a    gate   n0     cap_cmim w=3.46u l=3.46u
