@@ -4,7 +4,7 @@
 
 CONFIG     := signoff/duet.toml
 CONFIGS    := signoff/duet.toml signoff/duet_core.toml
-BENCHES    := rf stability function startup power iip3
+BENCHES    := rf stability function startup power iip3 bias_loop bias_states
 VENV       := build/venv
 LAYOUT     := build/gds/duet_core.gds
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -30,12 +30,12 @@ $(LAYOUT): layout/duet_core.py
 # Typical corner, every bench
 # ----------------------------------------------------------------------------
 
-tt: $(VENV)/ready
+tt: $(VENV)/ready $(LAYOUT)
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/$$bench.tt.log 2>&1 \
 	    || { cat build/$$bench.tt.log; exit 1; }; \
 	done
-	@echo "Schematic figures at tt (signoff sim, no mismatch):"
+	@echo "Figures at tt on the extracted core (signoff sim, no mismatch):"
 	@head -n 2 build/signoff/duet.sim.rf/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/duet.sim.$$bench/spec/table.md; done
 

@@ -79,3 +79,43 @@ A second reading of the plan and the specification gave two more cases. Both hel
      - Hides extraction losses in S11, gain, noise and supply rows
      - A configuration of kind analog for the drawn duet_core, with DRC and LVS, in which the rf bench simulates the extracted core inside duet_lna against the same rows at every corner.
      - Not built yet: the core is not drawn. Listed in the pending file as analog_configuration.
+
+3. Findings on the revision after the first circuit
+---------------------------------------------------
+
+The revision (a bias that holds gm, the drawn core, sign-off on its extraction, crossings and faults) was reviewed by hand calculation with the first circuit's measured figures. Each finding below changed the plan and is covered as the table shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At ss_cold a cascode gate driven from the bias leaves Vds1 at 0.17-0.22 V, and a replica with its own M2 copy but no amplifier leaves a 5-11% gm error.
+     - Breaks the Vds1 or gm budget, costs trim_high margin
+     - M2's gate stays on VDD. The bias is a replica loop: two copies of the cascode with M2 copies on VDD, and an error amplifier that sets the gm of one of M1's fingers. A supply-independent reference was tried and left -8.7% at ss_cold (Design failures, section 7).
+     - The rf bench prints gm1_drift_pct, drift_low_pct, drift_high_pct and vds1_v at every corner and mismatch sample, measured at the core's ports. On the extraction gm moves -6.6% (ss_hot) to +3.5% (ff_cold) from the trim point, the minima at most 0.80%, and Vds1 is 0.319 V at ss_cold. The bias_loop and bias_states rows hold the loop's phase margin (67.5 degrees or more) and its single state at every corner and sample.
+   * - V2
+     - Extraction moves M1's gate capacitance, so both S11 minima move while a model fed from schematic simulations stays put.
+     - Threatens model_high and the trim range
+     - The match is re-centred on the extracted core with C2, Lg and Ls, outside the core, rather than with much more gate-source capacitance, which flattens the 5.25 GHz dip. The fixed gate-source MIM grew only from 20 to 56 fF, for trim range at the crossings. The model will take its parameters from whichever netlist signoff supplies.
+     - The schematic-against-extracted table in section 2 (Results) of the README. The first drawn core put the 5.25 GHz minimum 9.8% high, and Lg, Ls and C2 were re-centred on the extraction (Design failures, section 9).
+   * - V3
+     - The rf bench read M1's gm through a device probe, which fails on the extracted core and voids every rf run.
+     - Blocks every rf row once the core is drawn
+     - gm1, Id1 and Vds1 are measured at ports: the current in the top-level Ls, its small-signal part over v(gate) - v(src) at 10 MHz, and the drain node found by name in either netlist.
+     - tests/test_rf_bench.py (port readings, node names of both netlists) and the rf rows passing on the extracted core at every corner.
+   * - V4
+     - Swapping two bits of a trim bank only reorders the codes, so the search reaches the same capacitances and every row holds.
+     - A planted fault that is never caught
+     - Circuit faults are slips that no trim absorbs, aimed at short benches without mismatch samples.
+     - tests/faults/dc_block_decimal.patch, a DC block sized a decimal place too small, caught by the function_tt row. The layout fault tests/faults/open_bank_unit.patch is caught by LVS.
+   * - V5
+     - 44 rf runs, a fault on a trim row and an extracted core could take CI to 25-37 minutes on 8 cores.
+     - Costs the 30-minute aim
+     - Faults on short benches, and the rf bench timed on the extracted core.
+     - CI_TIME

@@ -72,4 +72,9 @@ With the first drawn core in the LNA, the trim search failed at tt because even 
 
 - More fixed gate-source capacitance alone (up to 125 fF more, Ls of 0.5 nH). The minimum moved only 2%, then jumped by 9% within one 25 fF step as the dip flattened to -13.5 dB, so a trim step could not place it within 2%.
 - Ls of 0.8 nH with 375 fF more gate-source capacitance and a smaller C2. Both minima reached their centres, but the two banks then moved both minima almost alike (the secondary bank moved the 5.25 GHz minimum 0.64% a code and the 2.45 GHz minimum 0.57%), and the search failed at tt and ss_hot.
-- Lg raised from 3.3 to 4.1 nH, Ls from 0.5 to 0.6 nH, and C2 reduced from 22.07 to 20.3 um square (the committed values). The longer primary brings the 5.25 GHz minimum down without more gate capacitance, and the larger Ls raises the real part. The dips are -18 dB deep, the search reaches codes between 4 and 13 at every corner, and every trimmed part of the signoff run lies within 1.13% of its centre.
+- Lg raised from 3.3 to 4.1 nH, Ls from 0.5 to 0.6 nH, and C2 reduced from 22.07 to 20.3 um square (the committed values). The longer primary brings the 5.25 GHz minimum down without more gate capacitance, and the larger Ls raises the real part. The dips are -18 dB deep, and at that point the search reached codes between 4 and 13 at every corner and every trimmed part of the signoff run lay within 1.13% of its centre.
+
+10. Gate-source bank out of range at a crossing
+-----------------------------------------------
+
+With ss transistors and MIM and rppd at bcs (-40 C, 1.08 V, trimmed at 1.2 V and 27 C), the search failed because even gate-source code 15 left the 5.25 GHz minimum at 5.2565 GHz, 0.12% above its centre, with the secondary code at 11. Cause: the bcs MIM lifts both minima by about 5%, and the secondary bank's pull on the 5.25 GHz minimum leaves the gate-source bank short at its top end. Fix: the fixed gate-source MIM was raised from 20 to 56 fF (3.68 by 10.1 um), which moves every corner's code down by three to four steps. The search now ends between gate-source codes 1 and 9 at every corner and crossing, and the worst trimmed error over the samples at ss_hot and ss_cold is 1.08%.

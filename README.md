@@ -34,40 +34,40 @@ The pins are listed in the table below.
 
 ## 2. Results
 
-Every figure below is from the extracted layout of duet_core inside the schematic top cell, from one `signoff run signoff/duet.toml` over the four corners (tt, ss_hot, ss_cold and ff_cold), with ten mismatch samples on the trim and bias rows. The rf bench trims each part at 1.2 V and 27 C and holds its codes at the corner's own supply and temperature. The table gives the typical figure and the worst over corners and samples.
+Every figure below is from the extracted layout of duet_core inside the schematic top cell, from one `signoff run signoff/duet.toml` over the four corners of the specification (tt, ss_hot, ss_cold and ff_cold), with ten mismatch samples on the trim and bias rows. The tt column of the trim rows gives the worst of the ten samples at tt. The rf bench trims each part at 1.2 V and 27 C and holds its codes at the corner's own supply and temperature. The table gives the typical figure and the worst over corners and samples.
 
 | Figure | tt | Worst | Limit |
 |---|---|---|---|
-| S11, 2.40-2.50 GHz, worst | -18.0 dB | -18.0 dB (tt) | -8 dB |
-| S11, 5.15-5.35 GHz, worst | -18.3 dB | -17.5 dB (ss_hot) | -8 dB |
-| S11 minimum from 2.45 GHz after trim | 0.26 % | 0.50 % (ss_hot, sample 4) | 2 % |
-| S11 minimum from 5.25 GHz after trim | 0.07 % | 1.13 % (ss_hot, sample 8) | 2 % |
-| S11 minima from the centres at code 8 (untrimmed) | 0.19 %, 0.73 % | 3.42 %, 4.29 % | printed |
-| Gain into the mixer load, 2.40-2.50 GHz, least | 22.6 dB | 20.5 dB (ss_hot) | 10 dB |
-| Gain into the mixer load, 5.15-5.35 GHz, least | 28.0 dB | 27.3 dB (ss_hot) | 10 dB |
-| Noise figure, 2.40-2.50 GHz, worst | 2.76 dB | 3.11 dB (ss_hot) | 5.0 dB |
-| Noise figure, 5.15-5.35 GHz, worst | 2.77 dB | 3.47 dB (ss_hot) | 5.5 dB |
-| Noise figure at 2.45 GHz | 2.50 dB | | 4.0 dB (stretch, tt) |
-| Gain less supply-to-output gain, 2.45 / 5.25 GHz | 37.1 / 51.4 dB | 36.8 / 51.0 dB (ff_cold) | 20 dB |
-| Rollett K, least over 0.1-20 GHz | 3.14 | 2.42 (ff_cold) | 1 |
-| Transient gain of a 2.45 and a 5.25 GHz tone, least | 23.1 dB | see below | 10 dB |
+| S11, 2.40-2.50 GHz, worst | -18.9 dB | -18.0 dB (ff_cold) | -8 dB |
+| S11, 5.15-5.35 GHz, worst | -17.6 dB | -16.4 dB (ss_hot) | -8 dB |
+| S11 minimum from 2.45 GHz after trim | 0.25 % | 0.47 % (ss_hot, sample 10) | 2 % |
+| S11 minimum from 5.25 GHz after trim | 0.49 % | 1.08 % (ss_hot, sample 8) | 2 % |
+| S11 minima from the centres at code 8 (untrimmed) | 1.10 %, 2.12 % | 4.35 %, 5.81 % | printed |
+| Gain into the mixer load, 2.40-2.50 GHz, least | 22.9 dB | 20.5 dB (ss_hot) | 10 dB |
+| Gain into the mixer load, 5.15-5.35 GHz, least | 28.1 dB | 27.4 dB (ss_hot) | 10 dB |
+| Noise figure, 2.40-2.50 GHz, worst | 2.72 dB | 3.15 dB (ss_hot) | 5.0 dB |
+| Noise figure, 5.15-5.35 GHz, worst | 2.75 dB | 3.41 dB (ss_hot) | 5.5 dB |
+| Noise figure at 2.45 GHz | 2.48 dB | | 4.0 dB (stretch, tt) |
+| Gain less supply-to-output gain, 2.45 / 5.25 GHz | 37.4 / 51.6 dB | 36.7 / 51.0 dB (ff_cold) | 20 dB |
+| Rollett K, least over 0.1-20 GHz | 3.25 | 2.37 (ff_cold) | 1 |
+| Transient gain of a 2.45 and a 5.25 GHz tone, least | 22.8 dB | see below | 10 dB |
 | Core current after supply ramps | 5.91 mA | 4.70 mA (ss_cold) | 1 mA |
-| Start-up time, supply at 90% to core current within 5% | 1.17 us | 1.50 us (ss_cold) | 10 us |
+| Start-up time, supply at 90% to core current within 5% | 1.18 us | 1.50 us (ss_cold) | 10 us |
 | Supply power | 7.77 mW | | 10 mW (tt) |
-| IIP3 at 2.45 GHz | -1.67 dBm | | -12 dBm (stretch, tt) |
-| Bias loop phase margin, least | | 67.5 deg (tt, sample 6) | 45 deg (project row) |
+| IIP3 at 2.45 GHz | -1.31 dBm | | -12 dBm (stretch, tt) |
+| Bias loop phase margin, least | 71.8 deg | 62.5 deg (ff_cold, sample 6) | 45 deg (project row) |
 
-The verdict of that run is SIGNOFF OPEN. Two rows are open. The model rows have no model yet. The transient gain row cannot be measured on the extraction at ss_hot, because the extraction gives the RF device model to plain bias devices and the transient then stops at its first step. This is a fault of the sign-off tool's extraction and is listed as such in `signoff/pending`, where `make standin` holds the schematic to the row at ss_hot (19.2 dB). The transient gain on the extraction is 23.1 dB at tt, 20.6 dB at ss_cold and 24.0 dB at ff_cold. The drawn core's own configuration (`signoff/duet_core.toml`) passes DRC and LVS with its layout fault caught.
+The verdict of that run is SIGNOFF OPEN, with three rows open. The two model rows have no model yet. The transient gain row cannot be measured on the extraction at ss_hot, because the extraction gives the RF device model to plain bias devices and the transient then stops at its first step. This is a fault of the sign-off tool's extraction and is listed as such in `signoff/pending`, where `make standin` holds the schematic to the row at ss_hot (18.9 dB). The transient gain on the extraction is 22.8 dB at tt, 20.2 dB at ss_cold and 23.9 dB at ff_cold. The drawn core's own configuration (`signoff/duet_core.toml`) passes DRC and LVS with its layout fault caught, and the circuit fault (a DC block a decimal place too small) is caught by the typical function row. After this run, slow transistors with bcs MIM and rppd at -40 C and 1.08 V became a project corner of `signoff/duet.toml`, so CI judges every row without its own corners list there too (Crossings, section 4).
 
-Schematic and extraction are compared at tt in the table below (`signoff sim signoff/duet.toml rf --corner tt --samples 0`, with and without `--schematic`). The untrimmed errors are at codes 8 and 8, and the S11 figures at each netlist's own trim codes (sec 9 and gs 3 on the schematic, sec 9 and gs 7 on the extraction). The match is centred on the extraction. On the first drawn core, before that, the 5.25 GHz minimum lay 9.8% above its centre on the extraction against 0.55% on the schematic (Design failures, section 9).
+Schematic and extraction are compared at tt, codes 8 and 8, in the table below (`signoff sim signoff/duet.toml rf --corner tt --samples 0`, with and without `--schematic`, and an ac sweep of the same netlists for the schematic's minima). The match is centred on the extraction, and the schematic can no longer be trimmed at tt: its 5.25 GHz minimum lies below the centre even at gate-source code 0. On the first drawn core, before the match was re-centred, the 5.25 GHz minimum lay 9.8% above its centre on the extraction against 0.55% on the schematic (Design failures, section 9).
 
-| Figure | Schematic | Extracted |
+| Figure at codes 8 and 8 | Schematic | Extracted |
 |---|---|---|
 | gm of M1 at the ports | 57.3 mS | 57.3 mS |
-| S11 minimum from 2.45 GHz at code 8 | 0.95 % | 0.19 % |
-| S11 minimum from 5.25 GHz at code 8 | 1.99 % | 0.73 % |
-| Noise figure at 2.45 GHz | 2.55 dB | 2.50 dB |
-| S11 worst, 2.40-2.50 / 5.15-5.35 GHz | -16.7 / -24.3 dB | -18.0 / -18.3 dB |
+| S11 minimum, low band | 2.404 GHz (-1.9 %) | 2.422 GHz (-1.1 %) |
+| S11 minimum, high band | 5.082 GHz (-3.2 %) | 5.138 GHz (-2.1 %) |
+| S11 at the low minimum | -26.3 dB | -27.3 dB |
+| S11 at the high minimum | -27.9 dB | -18.6 dB |
 
 ## 3. Use
 
