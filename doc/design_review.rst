@@ -118,4 +118,4 @@ The revision (a bias that holds gm, the drawn core, sign-off on its extraction, 
      - 44 rf runs, a fault on a trim row and an extracted core could take CI to 25-37 minutes on 8 cores.
      - Costs the 30-minute aim
      - Faults on short benches, and the rf bench timed on the extracted core.
-     - CI_TIME
+     - Measured on 8 cores: the rf bench takes about 20 s a run on the extracted core, a whole signoff run of signoff/duet.toml 16 minutes at six jobs (the iip3 bench alone 6 minutes, the circuit fault 85 s), and of signoff/duet_core.toml 3 minutes. The planted faults are on the function row at tt and on LVS.
