@@ -78,3 +78,10 @@ With the first drawn core in the LNA, the trim search failed at tt because even 
 -----------------------------------------------
 
 With ss transistors and MIM and rppd at bcs (-40 C, 1.08 V, trimmed at 1.2 V and 27 C), the search failed because even gate-source code 15 left the 5.25 GHz minimum at 5.2565 GHz, 0.12% above its centre, with the secondary code at 11. Cause: the bcs MIM lifts both minima by about 5%, and the secondary bank's pull on the 5.25 GHz minimum leaves the gate-source bank short at its top end. Fix: the fixed gate-source MIM was raised from 20 to 56 fF (3.68 by 10.1 um), which moves every corner's code down by three to four steps. The search now ends between gate-source codes 1 and 9 at every corner and crossing, and the worst trimmed error over the samples at ss_hot and ss_cold is 1.08%.
+
+11. Gate-source range with mismatch at the ss and bcs corner (open)
+-------------------------------------------------------------------
+
+With the corner of section 10 kept in CI with ten mismatch samples, two samples (2 and 9) still left the search out of range: even gate-source code 15 left the 5.25 GHz minimum at 5.2652 and 5.2709 GHz, with the secondary code at 9. The other eight trimmed to within 0.51% (low band) and 0.99% (high band). Cause: the two banks move the 5.25 GHz minimum almost alike (the secondary bank 0.64% a code, the gate-source bank 0.35%), so the secondary codes and gate-source codes of the samples trade off about 1 against 2.5 (12 and 8, 11 and 11, 10 and 13), and a sample whose secondary code falls to 9 needs more than code 15. Over every corner and sample of the same run the gate-source codes spanned 0 to above 15, so moving the fixed MIM again only shifts the miss to ff transistors with wcs MIM.
+
+One attempt was made: the gate-source unit was raised from 3.46 to 3.9 um square, with the fixed MIM back at 20 fF, to widen the range by a quarter. The wider bank ran into M1's column in the layout and shorted gate, src and vss, so it was withdrawn. A wider bank needs the cascode moved to the right, or a fifth bit. The two trim rows of this corner are listed in the pending file with their figures.

@@ -57,7 +57,7 @@ Every figure below is from the extracted layout of duet_core inside the schemati
 | IIP3 at 2.45 GHz | -1.31 dBm | | -12 dBm (stretch, tt) |
 | Bias loop phase margin, least | 71.8 deg | 62.5 deg (ff_cold, sample 6) | 45 deg (project row) |
 
-The verdict of that run is SIGNOFF OPEN, with three rows open. The two model rows have no model yet. The transient gain row cannot be measured on the extraction at ss_hot, because the extraction gives the RF device model to plain bias devices and the transient then stops at its first step. This is a fault of the sign-off tool's extraction and is listed as such in `signoff/pending`, where `make standin` holds the schematic to the row at ss_hot (18.9 dB). The transient gain on the extraction is 22.8 dB at tt, 20.2 dB at ss_cold and 23.9 dB at ff_cold. The drawn core's own configuration (`signoff/duet_core.toml`) passes DRC and LVS with its layout fault caught, and the circuit fault (a DC block a decimal place too small) is caught by the typical function row. After this run, slow transistors with bcs MIM and rppd at -40 C and 1.08 V became a project corner of `signoff/duet.toml`, so CI judges every row without its own corners list there too (Crossings, section 4).
+The verdict of that run is SIGNOFF OPEN, with three rows open. The two model rows have no model yet. The transient gain row cannot be measured on the extraction at ss_hot, because the extraction gives the RF device model to plain bias devices and the transient then stops at its first step. This is a fault of the sign-off tool's extraction and is listed as such in `signoff/pending`, where `make standin` holds the schematic to the row at ss_hot (18.9 dB). The transient gain on the extraction is 22.8 dB at tt, 20.2 dB at ss_cold and 23.9 dB at ff_cold. The drawn core's own configuration (`signoff/duet_core.toml`) passes DRC and LVS with its layout fault caught, and the circuit fault (a DC block a decimal place too small) is caught by the typical function row. After this run, slow transistors with bcs MIM and rppd at -40 C and 1.08 V became a project corner of `signoff/duet.toml`, so CI judges every row without its own corners list there too (Crossings, section 4). Every row is met there but the corner's own trim rows, where 2 of 10 mismatch samples leave the search out of gate-source range (Design failures, section 11). Both are listed in `signoff/pending`.
 
 Schematic and extraction are compared at tt, codes 8 and 8, in the table below (`signoff sim signoff/duet.toml rf --corner tt --samples 0`, with and without `--schematic`, and an ac sweep of the same netlists for the schematic's minima). The match is centred on the extraction, and the schematic can no longer be trimmed at tt: its 5.25 GHz minimum lies below the centre even at gate-source code 0. On the first drawn core, before the match was re-centred, the 5.25 GHz minimum lay 9.8% above its centre on the extraction against 0.55% on the schematic (Design failures, section 9).
 
