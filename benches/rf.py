@@ -207,10 +207,6 @@ def mid_node(netlist):
     raise SimulationError(f"{netlist}: neither a cascode subcircuit nor a net xamp_mid")
 
 
-def percent(value, reference):
-    return (value / reference - 1) * 100
-
-
 def after_trim(bench, band, sec, gs, trimmed_minimum):
     """Figures of one band in its own band state, at the trimmed codes."""
     figures = {}
@@ -219,7 +215,7 @@ def after_trim(bench, band, sec, gs, trimmed_minimum):
     if minimum is not None:
         figures[f"trim_err_{band}_pct"] = measure.error_pct(minimum, CENTRE[band])
         if trimmed_minimum is not None:
-            figures[f"drift_{band}_pct"] = percent(minimum, trimmed_minimum)
+            figures[f"drift_{band}_pct"] = measure.drift_pct(minimum, trimmed_minimum)
 
     freq, (s11, gain) = bench.ac(f"band_{band}", BAND_POINTS, low, high, "s11", "gain")
     figures[f"s11_{band}_max_db"] = measure.band_max(freq, measure.db(s11), low, high)[0]
@@ -269,8 +265,8 @@ def main():
                               f"{trim_current * 1e3:.3f} mA at the trim point: "
                               "the bias did not start")
     figures.update(gm1_ms=gm * 1e3, id1_ma=current * 1e3, gm_over_id1=gm / current,
-                   vds1_v=vds, gm1_drift_pct=percent(gm, trim_gm),
-                   id1_drift_pct=percent(current, trim_current))
+                   vds1_v=vds, gm1_drift_pct=measure.drift_pct(gm, trim_gm),
+                   id1_drift_pct=measure.drift_pct(current, trim_current))
 
     for band in ("low", "high"):
         untrimmed = bench.minimum(band, 8, 8)

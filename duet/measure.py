@@ -84,6 +84,11 @@ def noise_figure_db(input_noise):
     return 10 * np.log10(1 + np.abs(np.asarray(input_noise)) ** 2 / source)
 
 
+def drift_pct(value, reference):
+    """Signed change of a value from a reference, in percent of the reference."""
+    return (value / reference - 1) * 100
+
+
 def error_pct(frequency, centre):
     """Distance of a frequency from a centre, in percent of the centre."""
-    return abs(frequency - centre) / centre * 100
+    return abs(drift_pct(frequency, centre))

@@ -116,3 +116,9 @@ def test_frequency_error_in_percent():
     assert measure.error_pct(2.499e9, 2.45e9) == pytest.approx(2.0)
     assert measure.error_pct(2.401e9, 2.45e9) == pytest.approx(2.0)
     assert measure.error_pct(5.25e9, 5.25e9) == 0.0
+
+
+def test_drift_is_signed_and_taken_against_the_reference():
+    assert measure.drift_pct(5.2e9, 5.25e9) == pytest.approx(-0.952381, rel=1e-5)
+    assert measure.drift_pct(5.25e9, 5.2e9) == pytest.approx(0.961538, rel=1e-5)
+    assert measure.drift_pct(2.5e9, 2.45e9) == pytest.approx(2.040816, rel=1e-5)

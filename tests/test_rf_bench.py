@@ -120,7 +120,3 @@ def test_mid_node_of_schematic_and_extraction(tmp_path):
     with pytest.raises(rf.SimulationError, match="xamp_mid"):
         rf.mid_node(other)
 
-
-def test_drift_is_signed_against_the_trim_point():
-    assert rf.percent(5.2e9, 5.25e9) == pytest.approx(-0.952381, rel=1e-5)
-    assert rf.percent(2.5e9, 2.45e9) == pytest.approx(2.040816, rel=1e-5)
