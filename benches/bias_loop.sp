@@ -6,7 +6,7 @@
 * The loop closes inside the bias block, so this bench wires the blocks of
 * duet_lna and duet_core itself, from their schematics, and opens the loop
 * between bias_amp and bias_replica. The wiring must follow duet_lna.sp and
-* duet_core.sp.
+* duet_core.sp; the coil values and the surroundings are shared with them.
 
 .include ../circuit/duet_lna.sp
 .include ../circuit/core/cascode.sp
@@ -15,35 +15,16 @@
 .include ../circuit/core/trim_sec.sp
 .include ../circuit/core/band_switch.sp
 .include ../circuit/core/decap.sp
-.param band=1
+.include surroundings.sp
+.param band=1 sec=8 gs=8
 
-* supply, control pins at mid-scale codes
-Vsup    sup    0      {vdd}
-Rsup    sup    sup1   0.3
-Lsup    sup1   vdd    1n
-Vband   cband  0      {vdd*band}
-Vhigh   chigh  0      {vdd}
-Rband   cband  band   1k
-Rsec3   chigh  sec3   1k
-Rgs3    chigh  gs3    1k
-Rsec0   sec0   0      1k
-Rsec1   sec1   0      1k
-Rsec2   sec2   0      1k
-Rgs0    gs0    0      1k
-Rgs1    gs1    0      1k
-Rgs2    gs2    0      1k
-
-* input port with pad, mixer load
+* quiet input port
 Rin     rf_in  0      50
-Cpad    rf_in  0      100f
-Cmix    rf_out 0      150f
-Rmix    rf_out mixret 2k
-Cmixret mixret 0      10p
 
 * duet_lna with duet_core opened at vbias
 Xmatch   rf_in  gate   sec    0      match
-XLs      src    0      coil l=0.6n
-XLL      vdd    rf_out coil l=2.85n
+XLs      src    0      coil l={duet_ls}
+XLL      vdd    rf_out coil l={duet_ll}
 Xcas     gate   src    rf_out vbias  vdd    0      cascode
 Xgs      gate   src    gs0    gs1    gs2    gs3    vdd    0      trim_gs
 Xsec     sec    sec0   sec1   sec2   sec3   vdd    0      trim_sec
