@@ -45,11 +45,11 @@ tt: $(VENV)/ready $(LAYOUT)
 
 # A failing bench must not stop the loop, so the exit status comes from the
 # summary, which fails when a bench printed no figures.
-crossings: $(VENV)/ready
+crossings: $(VENV)/ready $(LAYOUT)
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 	  echo "signoff sim at $$corner"; \
-	  signoff sim benches/crossings.toml startup power function stability rf \
+	  signoff sim benches/crossings.toml startup power function stability bias_loop bias_states rf \
 	    --corner $$corner --samples 0 -j 2 --out build/crossings/$$corner \
 	    > build/crossings/$$corner.log 2>&1 || true; \
 	done

@@ -11,8 +11,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGS = ROOT / "build" / "crossings"
-LIMITS = ROOT / "signoff" / "duet.limits.toml"
-BENCHES = ["startup", "power", "function", "stability", "rf"]
+CONFIGS = [ROOT / "signoff" / "duet.limits.toml", ROOT / "signoff" / "duet.toml"]
+BENCHES = ["startup", "power", "function", "stability", "bias_loop", "bias_states", "rf"]
 BEGIN = ".. begin of the part written by benches/crossings.py"
 END = ".. end of the part written by benches/crossings.py"
 
@@ -23,6 +23,8 @@ MAIN_FIGURES = [
     ("function.gain_min_db",  "transient gain, least",                "dB"),
     ("stability.k_min_low",   "Rollett K, 2.45 GHz state, least",     ""),
     ("stability.k_min_high",  "Rollett K, 5.25 GHz state, least",     ""),
+    ("bias_loop.loop_pm_deg", "bias loop phase margin",               "deg"),
+    ("bias_states.states",    "bias loop equilibria",                 ""),
     ("rf.gm1_ms",             "M1 gm",                                "mS"),
     ("rf.trim_gm1_ms",        "M1 gm at the trim point",              "mS"),
     ("rf.gm1_drift_pct",      "M1 gm from the trim point",            "%"),
@@ -98,8 +100,9 @@ class Crossing:
 
 
 def row_benches():
-    specification = tomllib.loads(LIMITS.read_text())
-    return {row["name"]: row["figure"].split(".")[0] for row in specification["spec"]}
+    """Bench of every row, the locked ones and the project's own."""
+    rows = [row for path in CONFIGS for row in tomllib.loads(path.read_text()).get("spec", [])]
+    return {row["name"]: row["figure"].split(".")[0] for row in rows}
 
 
 def not_met(crossings):
