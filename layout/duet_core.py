@@ -432,7 +432,7 @@ def two_rows(sheet, x, y, table):
     lower_nets = {net for row in table if row[1] not in ("pmos", "cmim") for net in row[5]} | {"vss"}
     lower_nets |= {row[5][0] for row in table if row[1] == "cmim"}
     upper_nets = {net for row in table if row[1] == "pmos" for net in row[5]} | {"vdd"}
-    order = ["vss"] + sorted((lower_nets | upper_nets) - {"vss", "vdd"}) + ["vdd"]
+    order = ["vss"] + sorted(lower_nets | upper_nets - {"vss", "vdd"}) + ["vdd"]
     channel = y + 1.0
     levels = [(net, "lower") for net in order if net in lower_nets] + [(net, "upper") for net in order if net in upper_nets]
     track_y = {key: channel + n * TRACK for n, key in enumerate(levels)}
