@@ -54,11 +54,11 @@ The main figures of every crossing are given in the table below.
 Figure                                Unit  x_ss_cold_typ  x_ff_hot_lowv  x_ff_hot_highv  x_ss_cap_bcs  x_ff_cap_wcs
 ====================================  ====  =============  =============  ==============  ============  ============
 core current after both ramps, least  mA    5.27           7.06           7.29            5.97          5.75
-start-up time, longer ramp            us    1.26           0.941          0.905           1.09          1.33
+start-up time, longer ramp            us    1.25           0.941          0.905           1.09          1.33
 supply power                          mW    6.23           8.32           10.6            7.05          8.35
 transient gain, least                 dB    22.2           22.5           23.3            22.8          20.7
-Rollett K, 2.45 GHz state, least            3.27           3.12           3.11            3.11          3.46
-Rollett K, 5.25 GHz state, least            2.52           3.12           3.11            2.43          3.46
+Rollett K, 2.45 GHz state, least            3.27           3.11           3.10            3.10          3.45
+Rollett K, 5.25 GHz state, least            2.58           3.11           3.10            2.48          3.45
 bias loop phase margin                deg   72.6           70.2           63.8            71.3          68.6
 bias loop equilibria                        1              1              1               1             1
 M1 gm                                 mS    57.0           59.1           61.5            61.3          52.4
@@ -68,10 +68,10 @@ M1 drain current                      mA    5.26           7.06           7.29  
 M1 drain-source voltage               V     0.306          0.402          0.618           0.291         0.652
 secondary trim code                         7              13             13              12            5
 gate-source trim code                       7              6              6               9             1
-S11 minimum from 2.45 GHz after trim  %     0.0256         0.00732        0.182           0.544         0.526
-S11 minimum from 5.25 GHz after trim  %     0.225          0.724          0.0491          0.481         0.0122
+S11 minimum from 2.45 GHz after trim  %     0.0261         0.00768        0.182           0.545         0.526
+S11 minimum from 5.25 GHz after trim  %     0.227          0.724          0.0449          0.485         0.00372
 S11, 2.40-2.50 GHz, worst             dB    -21.1          -19.1          -18.4           -18.6         -18.1
-S11, 5.15-5.35 GHz, worst             dB    -18.4          -17.0          -18.1           -18.7         -16.6
+S11, 5.15-5.35 GHz, worst             dB    -18.5          -17.1          -18.1           -18.7         -16.7
 gain, 2.40-2.50 GHz, least            dB    22.4           21.7           22.5            21.9          22.1
 gain, 5.15-5.35 GHz, least            dB    27.8           27.6           28.0            27.9          27.8
 noise figure, 2.40-2.50 GHz, worst    dB    2.09           3.13           3.06            2.19          3.15
@@ -84,7 +84,7 @@ The start-up bench gives the figures below for each supply ramp.
 Figure                      Unit  x_ss_cold_typ  x_ff_hot_lowv  x_ff_hot_highv  x_ss_cap_bcs  x_ff_cap_wcs
 ==========================  ====  =============  =============  ==============  ============  ============
 core current, 10 ns ramp    mA    5.27           7.06           7.29            5.97          5.75
-start-up time, 10 ns ramp   us    1.26           0.941          0.905           1.03          1.33
+start-up time, 10 ns ramp   us    1.25           0.941          0.905           1.03          1.33
 core current, 100 us ramp   mA    5.27           7.06           7.29            5.97          5.75
 start-up time, 100 us ramp  us    0              0              0               1.09          0
 ==========================  ====  =============  =============  ==============  ============  ============

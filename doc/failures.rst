@@ -85,3 +85,5 @@ With ss transistors and MIM and rppd at bcs (-40 C, 1.08 V, trimmed at 1.2 V and
 With the corner of section 10 kept in CI with ten mismatch samples, two samples (2 and 9) still left the search out of range: even gate-source code 15 left the 5.25 GHz minimum at 5.2652 and 5.2709 GHz, with the secondary code at 9. The other eight trimmed to within 0.51% (low band) and 0.99% (high band). Cause: the two banks move the 5.25 GHz minimum almost alike (the secondary bank 0.64% a code, the gate-source bank 0.35%), so the secondary codes and gate-source codes of the samples trade off about 1 against 2.5 (12 and 8, 11 and 11, 10 and 13), and a sample whose secondary code falls to 9 needs more than code 15. Over every corner and sample of the same run the gate-source codes spanned 0 to above 15, so moving the fixed MIM again only shifts the miss to ff transistors with wcs MIM.
 
 One attempt was made: the gate-source unit was raised from 3.46 to 3.9 um square, with the fixed MIM back at 20 fF, to widen the range by a quarter. The wider bank ran into M1's column in the layout and shorted gate, src and vss, so it was withdrawn. A wider bank needs the cascode moved to the right, or a fifth bit. The two trim rows of this corner are listed in the pending file with their figures.
+
+The range is marginal at the other end too. A layout change that only moved the bias's channel tracks (each net listed once in the two-row channel, where vss and vdd had taken two track slots) shifted the extraction enough that, in CI, two of the 40 samples at the locked corners ran out at gate-source code 0 (ss_hot sample 5 left the 5.25 GHz minimum at 5.2466 GHz with the secondary code at 6), and the x_ss_cap_bcs corner lost three samples instead of two. The change was reverted, and the wasted track slots remain.
