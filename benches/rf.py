@@ -3,10 +3,8 @@
 # rf.py  production trim, then match, gain, noise and supply
 # ----------------------------------------------------------------------------
 
-import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,7 +13,8 @@ import skrf
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from duet import measure, trim  # noqa: E402
+from duet import measure, ngspice, trim  # noqa: E402
+from duet.ngspice import Ngspice, SimulationError  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Conditions
@@ -36,76 +35,6 @@ MIN_CORE_MA = 1.0
 GM_FREQUENCY = 10e6
 
 
-class SimulationError(RuntimeError):
-    """ngspice stopped, or reported an error."""
-
-
-# ----------------------------------------------------------------------------
-# ngspice in pipe mode
-# ----------------------------------------------------------------------------
-
-class Ngspice:
-    """One ngspice process that keeps its mismatch draw across analyses."""
-
-    def __init__(self, deck, workdir):
-        self.process = subprocess.Popen(
-            ["ngspice", "-p"], cwd=workdir, text=True,
-            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.marks = 0
-        self.run(f"source {deck}")
-
-    def run(self, *commands):
-        self.marks += 1
-        mark = f"@@end{self.marks}"
-        self.process.stdin.write("\n".join(commands) + f"\necho {mark}\n")
-        self.process.stdin.flush()
-        output = []
-        for line in self.process.stdout:
-            if line.strip() == mark:
-                errors = [text for text in output if re.search(r"\berror\b", text, re.I)]
-                if errors:
-                    raise SimulationError("".join(errors[:5]))
-                return output
-            output.append(line)
-        raise SimulationError("ngspice ended: " + "".join(output[-10:]))
-
-    def close(self):
-        self.process.stdin.write("quit\n")
-        self.process.stdin.close()
-        self.process.wait()
-
-
-def write_deck(path, header, netlist, vdd=None, temp=None):
-    """A deck of the LNA in its bench, optionally at another supply or temperature."""
-    text = Path(header).read_text()
-    for pattern, line, value in ((r"^\.temp\s.*$", ".temp {}", temp),
-                                 (r"^\.param\s+vdd\s*=.*$", ".param vdd={}", vdd)):
-        if not re.search(pattern, text, re.M):
-            raise SimulationError(f"{header}: no line matching {pattern}")
-        if value is not None:
-            text = re.sub(pattern, line.format(value), text, flags=re.M)
-    path.write_text(
-        "* duet rf bench\n" + text + "\n"
-        f".include {netlist}\n"
-        f".include {ROOT / 'circuit' / 'duet_lna.sp'}\n"
-        f".include {ROOT / 'benches' / 'fixture.sp'}\n"
-        ".param band=1 sec=8 gs=8\n"
-        "Vin     src    0      dc 0 ac 1\n"
-        "Rin     src    rf_in  50 noisy=0\n"
-        ".end\n")
-
-
-def write_spiceinit(workdir):
-    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    models = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for name in models:
-        if not (osdi / name).is_file():
-            raise SimulationError(f"{osdi / name} is missing")
-        lines.append(f"osdi {osdi / name}")
-    (workdir / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 # ----------------------------------------------------------------------------
 # Bench steps
 # ----------------------------------------------------------------------------
@@ -116,11 +45,7 @@ class Bench:
         self.noise_runs = 0
 
     def set_codes(self, band, sec, gs):
-        commands = [f"alter vband dc={self.vdd * BAND_STATE[band]}"]
-        for bit in range(4):
-            commands.append(f"alter vsec{bit} dc={self.vdd * (sec >> bit & 1)}")
-            commands.append(f"alter vgs{bit} dc={self.vdd * (gs >> bit & 1)}")
-        self.sim.run(*commands)
+        ngspice.set_codes(self.sim, self.vdd, BAND_STATE[band], sec, gs)
 
     def ac(self, name, points, low, high, *vectors):
         data = self.workdir / f"{name}.txt"
@@ -169,33 +94,18 @@ class Bench:
         where the gate-source capacitances carry under 0.1% of it. Device
         probes are not used, since an extracted M1 is 28 renumbered fingers.
         """
-        rp, current, vds = self.echoed(
+        rp, current, vds = ngspice.parse_values(self.sim.run(
             "op",
             "let op_rp = @r.xdut.xls.r2[resistance]",
             "let op_id = l.xdut.xls.l1#branch + v(xdut.src)/op_rp",
             f"let op_vds = v({mid}) - v(xdut.src)",
-            'echo "values $&op_rp $&op_id $&op_vds"')
-        gm, = self.echoed(
+            'echo "values $&op_rp $&op_id $&op_vds"'))
+        gm, = ngspice.parse_values(self.sim.run(
             f"ac lin 1 {GM_FREQUENCY} {GM_FREQUENCY}",
             f"let op_is = l.xdut.xls.l1#branch + v(xdut.src)/{rp}",
             "let op_gm = real(op_is/(v(xdut.gate) - v(xdut.src)))",
-            'echo "values $&op_gm"')
+            'echo "values $&op_gm"'))
         return gm, current, vds
-
-    def echoed(self, *commands):
-        """Numbers of the one line that the commands echo as 'values ...'."""
-        lines = self.sim.run(*commands)
-        found = [line.split()[1:] for line in lines if line.startswith("values ")]
-        if len(found) != 1:
-            raise SimulationError("no line of values printed:\n" + "".join(lines))
-        try:
-            values = [float(value) for value in found[0]]
-        except ValueError as error:
-            raise SimulationError(f"unreadable values {found[0]}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise SimulationError(f"values not finite: {found[0]}")
-        return values
-
 
 def mid_node(netlist):
     """Name of M1's drain, which a schematic and an extraction spell apart."""
@@ -236,11 +146,12 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     mid = mid_node(netlist)
-    write_spiceinit(workdir)
+    ngspice.write_spiceinit(workdir)
 
     # trim search at the test floor's conditions
     trim_deck = workdir / "trim.sp"
-    write_deck(trim_deck, header, netlist, vdd=TRIM_VDD, temp=TRIM_TEMP)
+    ngspice.write_lna_deck(trim_deck, header, netlist, "duet rf bench, trim",
+                           vdd=TRIM_VDD, temp=TRIM_TEMP)
     sim = Ngspice(trim_deck, workdir)
     bench = Bench(sim, TRIM_VDD, workdir)
     result = trim.search(bench.window_sweep)
@@ -254,7 +165,7 @@ def main():
 
     # the part at the corner's own supply and temperature
     corner_deck = workdir / "corner.sp"
-    write_deck(corner_deck, header, netlist)
+    ngspice.write_lna_deck(corner_deck, header, netlist, "duet rf bench, corner")
     sim = Ngspice(corner_deck, workdir)
     bench = Bench(sim, vdd, workdir)
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_rf_bench.py  deck writing and code setting of the rf bench
+# test_rf_bench.py  code setting and operating point of the rf bench
 # ----------------------------------------------------------------------------
 
 import sys
@@ -10,13 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import rf  # noqa: E402
-
-HEADER = """* ss_cold
-.lib models.lib mos_ss
-.option seed=3
-.temp -40
-.param vdd=1.08
-"""
+from duet.ngspice import SimulationError  # noqa: E402
 
 
 class Recorder:
@@ -26,34 +20,6 @@ class Recorder:
     def run(self, *commands):
         self.commands += commands
         return []
-
-
-def test_trim_deck_moves_to_the_test_floor(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(HEADER)
-    deck = tmp_path / "trim.sp"
-    rf.write_deck(deck, header, tmp_path / "cells.spice", vdd=1.2, temp=27)
-    text = deck.read_text()
-    assert ".temp 27\n" in text and ".param vdd=1.2\n" in text
-    assert "-40" not in text and "1.08" not in text
-    assert ".option seed=3" in text and "mos_ss" in text
-
-
-def test_corner_deck_keeps_the_corner(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(HEADER)
-    deck = tmp_path / "corner.sp"
-    rf.write_deck(deck, header, tmp_path / "cells.spice")
-    text = deck.read_text()
-    assert ".temp -40\n" in text and ".param vdd=1.08\n" in text
-
-
-@pytest.mark.parametrize("missing", [".temp -40\n", ".param vdd=1.08\n"])
-def test_header_without_temperature_or_supply_fails(tmp_path, missing):
-    header = tmp_path / "header.spice"
-    header.write_text(HEADER.replace(missing, ""))
-    with pytest.raises(rf.SimulationError):
-        rf.write_deck(tmp_path / "trim.sp", header, tmp_path / "cells.spice", vdd=1.2, temp=27)
 
 
 def test_codes_drive_their_own_bits():
@@ -103,7 +69,7 @@ def test_operating_point_reads_gm_current_and_vds_in_order():
                                     ["values 1 nan-ish 3\n"], ["values 1 nan 3\n"]])
 def test_operating_point_without_one_clean_line_fails(answer):
     sim = Canned([answer, ["values 0.05\n"]])
-    with pytest.raises(rf.SimulationError):
+    with pytest.raises(SimulationError):
         values = rf.Bench(sim, 1.2, Path(".")).operating_point("mid")
         assert len(values) == 3
 
@@ -117,6 +83,6 @@ def test_mid_node_of_schematic_and_extraction(tmp_path):
     assert rf.mid_node(extracted) == "xdut.xcore.xamp_mid"
     other = tmp_path / "other.spice"
     other.write_text(".subckt duet_core gate src out\nXM1 n17 gate src vss\n")
-    with pytest.raises(rf.SimulationError, match="xamp_mid"):
+    with pytest.raises(SimulationError, match="xamp_mid"):
         rf.mid_node(other)
 
