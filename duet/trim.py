@@ -13,6 +13,8 @@ MAX_STEP = 0.002      # largest sweep step, as a fraction of frequency
 CODES = 16            # each bank: codes 0..15
 MID_SCALE = 8
 MAX_ROUNDS = 4
+BANK = {"low": "sec", "high": "gs"}     # each band's own bank
+OTHER = {"low": "high", "high": "low"}
 
 
 class TrimError(ValueError):
@@ -124,14 +126,16 @@ def describe(minimum):
     return f"on the window's {edge} edge" if edge else f"at {freq/1e9:.4f} GHz"
 
 
-def trim_bank(minimum_at, centre, start, what):
-    """Code of one bank whose minimum is nearest the centre.
+def bank_code(minimum_at, centre, start, what):
+    """(code, side) of one bank: the code whose minimum is nearest the centre.
 
     minimum_at(code) gives (frequency, edge).  The minimum falls as the code
     rises, so search for the first code whose minimum is not above the
     centre: measure the start code, then its neighbour towards the centre,
     then bisect what is left.  Of the two codes bracketing the centre keep
-    the nearer, passing over one that is out of window.
+    the nearer, passing over one that is out of window, and side is None.
+    When no code brackets the centre, the end code is returned with side
+    "above" (code 15 still above) or "below" (code 0 still below).
     """
     lo, hi = 0, CODES   # codes below lo are above the centre; from hi on, not
     code = start
@@ -143,20 +147,33 @@ def trim_bank(minimum_at, centre, start, what):
         # after the start code its neighbour towards the centre, then bisect
         code = (lo if lo > code else hi - 1) if code == start else (lo + hi) // 2
     if hi == 0:
-        raise TrimError(f"{what}: even code 0 leaves the minimum below "
-                        f"{centre/1e9} GHz ({describe(minimum_at(0))})")
+        return 0, "below"
     if hi == CODES:
-        raise TrimError(f"{what}: even code {CODES - 1} leaves the minimum above "
-                        f"{centre/1e9} GHz ({describe(minimum_at(CODES - 1))})")
+        return CODES - 1, "above"
     (f_above, _), (f_below, _) = minimum_at(hi - 1), minimum_at(hi)
     if f_above is None and f_below is None:
         raise TrimError(f"{what}: codes {hi - 1} and {hi} both leave the "
                         f"minimum out of window, none is near {centre/1e9} GHz")
     if f_above is None:
-        return hi
+        return hi, None
     if f_below is None:
-        return hi - 1
-    return hi if abs(f_below - centre) < abs(f_above - centre) else hi - 1
+        return hi - 1, None
+    return (hi if abs(f_below - centre) < abs(f_above - centre) else hi - 1), None
+
+
+def trim_bank(minimum_at, centre, start, what):
+    """Code of one bank whose minimum is nearest the centre, as bank_code,
+    failing when the bank cannot bracket the centre."""
+    code, side = bank_code(minimum_at, centre, start, what)
+    if side:
+        raise TrimError(f"{what}: even code {code} leaves the minimum {side} "
+                        f"{centre/1e9} GHz ({describe(minimum_at(code))})")
+    return code
+
+
+def pair(band, own, held):
+    """(sec, gs) from the code of the band's own bank and of the other bank."""
+    return (own, held) if band == "low" else (held, own)
 
 
 def search(sweep, low_centre=2.45e9, high_centre=5.25e9):
@@ -167,7 +184,17 @@ def search(sweep, low_centre=2.45e9, high_centre=5.25e9):
     high window.  Coordinate search from mid-scale: trim sec on the low band
     with gs held, then gs on the high band with sec held, and repeat until
     neither code changes (at most MAX_ROUNDS rounds).
+
+    A bank that runs out of range stays at its end code.  If its band is
+    still on one side of the centre when the coordinate search ends, the
+    other bank is stepped one code at a time towards that centre, with the
+    first bank re-trimmed on its band at each step, until the band is
+    bracketed and the other band stops approaching its own centre, or the
+    other bank runs out (at most CODES - 1 steps).  Of the pairs measured on
+    both bands with both minima in window, the one with the smallest worse
+    relative error is returned.
     """
+    centres = {"low": low_centre, "high": high_centre}
     cache = {}
 
     def measure(band, sec, gs):
@@ -178,15 +205,76 @@ def search(sweep, low_centre=2.45e9, high_centre=5.25e9):
                 raise TrimError(f"{band} band sweep at sec={sec} gs={gs}: {e}") from e
         return cache[band, sec, gs]
 
+    def retrim(band, own, held):
+        """(code, side) of the band's own bank with the other bank's code held."""
+        other = BANK[OTHER[band]]
+        return bank_code(lambda c: measure(band, *pair(band, c, held)), centres[band],
+                         own, f"{band} band, {BANK[band]} bank ({other}={held})")
+
+    def walk(band, side, sec, gs):
+        """Step the other bank towards the band's centre, re-trimming the
+        band's own bank each time, until the band is bracketed and the other
+        band stops approaching its centre; fail if the other bank runs out."""
+        other = OTHER[band]
+        direction = 1 if side == "above" else -1   # every minimum falls as a code rises
+        own, held = (sec, gs) if band == "low" else (gs, sec)
+        first = held
+        measure(other, sec, gs)
+        bracketed = False
+        for held in range(held + direction, CODES if direction > 0 else -1, direction):
+            own, own_side = retrim(band, own, held)
+            other_minimum = measure(other, *pair(band, own, held))
+            if own_side is None:
+                bracketed = True
+                if is_above(other_minimum, centres[other]) != (direction > 0):
+                    break
+            elif bracketed:
+                break
+        if not bracketed:
+            held_codes = f"codes {first} to {held}" if held != first else f"code {held}"
+            minimum = measure(band, *pair(band, own, held))
+            raise TrimError(f"{band} band: even {BANK[band]} code {own} leaves the "
+                            f"minimum {side} {centres[band]/1e9} GHz with {BANK[other]} "
+                            f"{held_codes} ({describe(minimum)} at {BANK[other]}={held})")
+
+    # coordinate search
     sec, gs = MID_SCALE, MID_SCALE
     for _ in range(MAX_ROUNDS):
-        new_sec = trim_bank(lambda c: measure("low", c, gs), low_centre, sec,
-                            f"low band, sec bank (gs={gs})")
-        new_gs = trim_bank(lambda c: measure("high", new_sec, c), high_centre, gs,
-                           f"high band, gs bank (sec={new_sec})")
+        new_sec, low_side = retrim("low", sec, gs)
+        new_gs, high_side = retrim("high", gs, new_sec)
         changed = (new_sec, new_gs) != (sec, gs)
         sec, gs = new_sec, new_gs
         if not changed:
             break
-    return Trim(sec, gs, measure("low", sec, gs)[0], measure("high", sec, gs)[0],
-                len(cache))
+    sides = {"low": low_side, "high": high_side}
+    if not any(sides.values()):
+        return Trim(sec, gs, measure("low", sec, gs)[0], measure("high", sec, gs)[0],
+                    len(cache))
+
+    # a band out of its own bank's range
+    for band, side in sides.items():
+        if side:
+            walk(band, side, sec, gs)
+    best = best_pair(cache, centres)
+    if best is None:
+        raise TrimError("no code pair measured puts both minima in window")
+    sec, gs = best
+    return Trim(sec, gs, cache["low", sec, gs][0], cache["high", sec, gs][0], len(cache))
+
+
+def relative_error(minimum, centre):
+    freq, edge = minimum
+    return None if edge else abs(freq - centre) / centre
+
+
+def best_pair(cache, centres):
+    """The (sec, gs) measured on both bands, both in window, whose worse
+    relative error is smallest; None if there is none."""
+    errors = {}
+    for (band, sec, gs), minimum in cache.items():
+        if band == "low" and ("high", sec, gs) in cache:
+            low = relative_error(minimum, centres["low"])
+            high = relative_error(cache["high", sec, gs], centres["high"])
+            if low is not None and high is not None:
+                errors[sec, gs] = max(low, high)
+    return min(errors, key=errors.get) if errors else None

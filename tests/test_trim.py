@@ -330,10 +330,11 @@ class Device:
     """A synthetic DUT: the notch frequency of each band as a function of the
     codes, written as a series-RLC sweep of that band; records each sweep."""
 
-    def __init__(self, tmp_path, low, high, grids=None, swapped=False):
+    def __init__(self, tmp_path, low, high, grids=None, swapped=False, units=None):
         self.dir, self.notch, self.calls = tmp_path, {"low": low, "high": high}, []
         self.grids = grids or {"low": linear("low"), "high": linear("high")}
         self.swapped = swapped
+        self.units = units or {"low": "GHz", "high": "GHz"}
 
     def __call__(self, band, sec, gs):
         self.calls.append((band, sec, gs))
@@ -341,7 +342,7 @@ class Device:
         f = self.grids[grid_band]
         path = self.dir / f"{band}_sec{sec}_gs{gs}.s1p"
         f0 = max(self.notch[band](sec, gs), 1e8)   # far below both windows
-        return write(path, f, series_rlc(f, f0))
+        return write(path, f, series_rlc(f, f0), unit=self.units[band])
 
 
 def linear_device(sec_at, gs_at, d_low=50e6, d_high=100e6):
@@ -428,14 +429,30 @@ def test_search_with_unequal_sweeps(tmp_path, grids):
 
 @pytest.mark.parametrize("band, sec_at, gs_at, why", [
     ("low", 17.5, 8.0, "sec.*code 15 leaves the minimum above 2.45 GHz"),
-    ("low", -2.5, 8.0, "sec.*code 0 leaves the minimum below 2.45 GHz"),
-    ("high", 8.0, 16.9, "gs.*code 15 leaves the minimum above 5.25 GHz"),
-    ("high", 8.0, -1.8, "gs.*code 0 leaves the minimum below 5.25 GHz"),
+    ("low", -4.0, 2.0, "sec.*code 0 leaves the minimum below 2.45 GHz"),
+    ("high", 8.0, 22.0, "gs.*code 15 leaves the minimum above 5.25 GHz"),
+    ("high", 8.0, -7.0, "gs.*code 0 leaves the minimum below 5.25 GHz"),
 ])
 def test_search_fails_when_a_centre_is_out_of_reach(tmp_path, band, sec_at, gs_at, why):
     low, high = linear_device(sec_at, gs_at, d_low=20e6, d_high=40e6)
     with pytest.raises(TrimError, match=f"{band} band.*{why}"):
         search(Device(tmp_path, low, high))
+
+
+@pytest.mark.parametrize("sec_at, gs_at, expected", [
+    (-2.5, 8.0, (0, 6)),
+    (8.0, 16.9, (10, 15)),
+    (8.0, -1.8, (7, 0)),
+])
+def test_search_reaches_a_centre_beyond_its_bank_with_the_other(tmp_path, sec_at, gs_at,
+                                                               expected):
+    """Former out-of-reach cases: one bank runs out, and the other brings its
+    band's centre within reach at the cost of the other band."""
+    low, high = linear_device(sec_at, gs_at, d_low=20e6, d_high=40e6)
+    device = Device(tmp_path, low, high)
+    trim = search(device)
+    assert (trim.sec, trim.gs) == expected
+    assert trim.sweeps == len(device.calls) == len(set(device.calls))
 
 
 def test_search_catches_swapped_bands(tmp_path):
@@ -450,4 +467,142 @@ def test_search_passes_on_read_errors(tmp_path):
         path.write_text("# GHz S RI R 50\n2.15 0.1\n")
         return path
     with pytest.raises(TrimError, match=r"low_8_8\.s1p"):
+        search(sweep)
+
+
+# ----------------------------------------------------------------------------
+# A bank out of range, the other bank's help
+# ----------------------------------------------------------------------------
+
+# Pulls per code of (sec, gs). DRAWN follows the figures quoted for the drawn
+# core, with the gs pull on the low band estimated. SAMPLE_2 is a plane fitted
+# to the trim sweeps of x_ss_cap_bcs sample 2 on the extracted core.
+DRAWN = {"low": (0.009, 0.001), "high": (0.0064, 0.0035)}
+MIRRORED = {"low": (0.0035, 0.0064), "high": (0.001, 0.009)}
+SAMPLE_2 = {"low": (0.0059, 0.0028), "high": (0.0057, 0.0031)}
+
+
+def plane_device(at, low_error, high_error, per_code=DRAWN):
+    """Minima falling by a fixed fraction of their centre per code of each
+    bank, lying low_error and high_error (fractions) above their centres at
+    the codes `at`."""
+    def minimum(band, centre, error):
+        per_sec, per_gs = per_code[band]
+        return lambda sec, gs: centre * (1 + error - per_sec * (sec - at[0])
+                                         - per_gs * (gs - at[1]))
+    return minimum("low", LOW_CENTRE, low_error), minimum("high", HIGH_CENTRE, high_error)
+
+
+def worse_error(trim):
+    return max(abs(trim.low_minimum - LOW_CENTRE) / LOW_CENTRE,
+               abs(trim.high_minimum - HIGH_CENTRE) / HIGH_CENTRE)
+
+
+ONE_MORE_CODE = {
+    # gs ends at 15 with the high minimum above: sec one up
+    "gs at 15": ((9, 15), 0.0044, 0.0062, DRAWN, (10, 15)),
+    # gs ends at 0 with the high minimum below: sec one down
+    "gs at 0": ((6, 0), -0.0044, -0.0062, DRAWN, (5, 0)),
+    # sec ends at 15 with the low minimum above: gs one up
+    "sec at 15": ((15, 9), 0.0062, 0.0044, MIRRORED, (15, 10)),
+    # sec ends at 0 with the low minimum below: gs one down
+    "sec at 0": ((0, 6), -0.0062, -0.0044, MIRRORED, (0, 5)),
+}
+
+
+@pytest.mark.parametrize("case", ONE_MORE_CODE)
+def test_one_more_code_of_the_other_bank_brings_both_within_2_percent(tmp_path, case):
+    at, low_error, high_error, per_code, expected = ONE_MORE_CODE[case]
+    low, high = plane_device(at, low_error, high_error, per_code)
+    device = Device(tmp_path, low, high)
+    trim = search(device)
+    assert (trim.sec, trim.gs) == expected
+    assert worse_error(trim) < 0.005
+    step_low, step_high = step(linear("low"), 2.45e9), step(linear("high"), 5.25e9)
+    assert abs(trim.low_minimum - low(*expected)) < 0.05 * step_low
+    assert abs(trim.high_minimum - high(*expected)) < 0.05 * step_high
+    assert trim.sweeps == len(device.calls) == len(set(device.calls))
+    assert trim.sweeps <= 24
+
+
+def test_end_code_is_kept_when_it_is_the_better_pair(tmp_path):
+    """gs 15 leaves the high minimum 0.40% above its centre, and one more sec
+    code would put the low one 0.7% below."""
+    low, high = plane_device((9, 15), 0.001, 0.0040)
+    device = Device(tmp_path, low, high)
+    trim = search(device)
+    assert (trim.sec, trim.gs) == (9, 15)
+    assert worse_error(trim) == pytest.approx(0.0040, abs=1e-4)
+    assert ("high", 10, 14) in device.calls and ("low", 10, 14) in device.calls
+
+
+def test_coordinate_search_that_drifts_into_the_end_code(tmp_path):
+    """With banks this alike the search moves sec down one code a round, and
+    in its fourth round gs 15 leaves the high minimum 0.23% above."""
+    low, high = plane_device((9, 15), -0.0006, 0.0023, SAMPLE_2)
+    device = Device(tmp_path, low, high)
+    trim = search(device)
+    assert [gs for band, sec, gs in device.calls if band == "high" and sec == 9] == [14, 15]
+    assert ("low", 9, 15) in device.calls and ("high", 10, 14) in device.calls
+
+    def worse(sec, gs):
+        return max(abs(low(sec, gs) / LOW_CENTRE - 1), abs(high(sec, gs) / HIGH_CENTRE - 1))
+    best = min(((s, g) for s in range(CODES) for g in range(CODES)), key=lambda p: worse(*p))
+    assert (trim.sec, trim.gs) == best == (9, 15)
+    assert worse_error(trim) == pytest.approx(0.0023, abs=1e-4)
+    assert trim.sweeps == len(device.calls) == len(set(device.calls)) <= 32
+
+
+@pytest.mark.parametrize("band, side, at", [("high", "above", (8, 15)),
+                                            ("high", "below", (8, 0)),
+                                            ("low", "above", (15, 8)),
+                                            ("low", "below", (0, 8))])
+def test_no_pair_reaches_the_centre(tmp_path, band, side, at):
+    """The other bank's whole range leaves the band on one side."""
+    error = 0.06 if side == "above" else -0.06
+    per_code = DRAWN if band == "high" else MIRRORED
+    errors = {"low": 0.0, "high": 0.0, band: error}
+    low, high = plane_device(at, errors["low"], errors["high"], per_code)
+    end = 15 if side == "above" else 0
+    bank, other = ("gs", "sec") if band == "high" else ("sec", "gs")
+    device = Device(tmp_path, low, high)
+    with pytest.raises(TrimError, match=f"{band} band: even {bank} code {end} leaves the "
+                                        f"minimum {side} .* with {other} codes .* to {end}"):
+        search(device)
+    assert len(device.calls) == len(set(device.calls)) <= 48
+
+
+@pytest.mark.parametrize("case", ["gs at 15", "sec at 15"])
+@pytest.mark.parametrize("grids", ["low coarse in MHz, high fine in Hz",
+                                   "low fine in Hz, high coarse in MHz"])
+def test_other_bank_with_unequal_sweeps(tmp_path, case, grids):
+    wide = {b: geometric(0.95 * WINDOWS[b][0], 1.05 * WINDOWS[b][1], 0.0019) for b in WINDOWS}
+    fine = {b: linear(b, 1001) for b in WINDOWS}
+    if grids.startswith("low coarse"):
+        pick, units = {"low": wide["low"], "high": fine["high"]}, {"low": "MHz", "high": "Hz"}
+    else:
+        pick, units = {"low": fine["low"], "high": wide["high"]}, {"low": "Hz", "high": "MHz"}
+    at, low_error, high_error, per_code, expected = ONE_MORE_CODE[case]
+    low, high = plane_device(at, low_error, high_error, per_code)
+    trim = search(Device(tmp_path, low, high, grids=pick, units=units))
+    assert (trim.sec, trim.gs) == expected
+
+
+def test_bad_sweep_met_by_the_other_bank_fails_naming_it(tmp_path):
+    """The coordinate search ends at sec 0 and gs 6; the first sweep after it
+    is the low band at gs 5, which is cut short."""
+    low, high = plane_device(*ONE_MORE_CODE["sec at 0"][:4])
+    (tmp_path / "good").mkdir()
+    good = Device(tmp_path / "good", low, high)
+    search(good)
+    assert good.calls.index(("low", 0, 5)) > good.calls.index(("low", 0, 6))
+    device = Device(tmp_path, low, high)
+
+    def sweep(band, sec, gs):
+        path = device(band, sec, gs)
+        if (band, sec, gs) == ("low", 0, 5):
+            path.write_text("\n".join(path.read_text().splitlines()[:-5]) + "\n")
+        return path
+    with pytest.raises(TrimError, match=r"low band sweep at sec=0 gs=5: "
+                                        r".*low_sec0_gs5\.s1p.*truncated"):
         search(sweep)
