@@ -59,6 +59,23 @@ crossings-doc: $(VENV)/ready
 	python3 benches/crossings.py $(CROSSINGS) --rst doc/crossings.rst
 
 # ----------------------------------------------------------------------------
+# Datasheet plots, outside CI
+# ----------------------------------------------------------------------------
+
+PLOTS_RUN := signoff sim benches/plots.toml curves --corner tt,ss_hot,ss_cold,ff_cold \
+             --samples 0 -j 2 --out build/plots
+
+.PHONY: plots
+
+plots: $(VENV)/ready $(LAYOUT)
+	@echo "$(PLOTS_RUN)"
+	@$(PLOTS_RUN) > build/plots.log 2>&1 || { cat build/plots.log; exit 1; }
+	@grep "^curves " build/plots.log
+	$(PYTHON_EXE) doc/plots/render_layout.py $(LAYOUT) build/plots/layout.png
+	python3 doc/plots/datasheet_plots.py build/plots --command "$(PLOTS_RUN)" \
+	  --layout build/plots/layout.png --gds $(LAYOUT) --out doc/plots
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
