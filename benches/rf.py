@@ -154,7 +154,16 @@ def main():
                            vdd=TRIM_VDD, temp=TRIM_TEMP)
     sim = Ngspice(trim_deck, workdir)
     bench = Bench(sim, TRIM_VDD, workdir)
-    result = trim.search(bench.window_sweep)
+    try:
+        result = trim.search(bench.window_sweep)
+    except trim.OutOfRange as error:
+        # the part is measured where the search left it, so that its rows
+        # show how far off it is rather than no figures
+        if error.best is None:
+            raise
+        result = error.best
+        print(f"trim search failed: {error}; measured at the nearest pair it met, "
+              f"sec={result.sec} gs={result.gs}")
     bench.set_codes("low", result.sec, result.gs)
     trim_gm, trim_current, _ = bench.operating_point(mid)
     sim.close()

@@ -21,6 +21,16 @@ class TrimError(ValueError):
     """A sweep cannot be used, or the trim cannot reach a band centre."""
 
 
+class OutOfRange(TrimError):
+    """No code pair brackets a centre. best is the Trim of the measured pair
+    with the smallest worse error (both minima in window), or None; a tester
+    logs the part's residual error there before rejecting it."""
+
+    def __init__(self, message, best):
+        super().__init__(message)
+        self.best = best
+
+
 class Trim(NamedTuple):
     sec: int
     gs: int
@@ -233,9 +243,17 @@ def search(sweep, low_centre=2.45e9, high_centre=5.25e9):
         if not bracketed:
             held_codes = f"codes {first} to {held}" if held != first else f"code {held}"
             minimum = measure(band, *pair(band, own, held))
-            raise TrimError(f"{band} band: even {BANK[band]} code {own} leaves the "
-                            f"minimum {side} {centres[band]/1e9} GHz with {BANK[other]} "
-                            f"{held_codes} ({describe(minimum)} at {BANK[other]}={held})")
+            raise OutOfRange(f"{band} band: even {BANK[band]} code {own} leaves the "
+                             f"minimum {side} {centres[band]/1e9} GHz with {BANK[other]} "
+                             f"{held_codes} ({describe(minimum)} at {BANK[other]}={held})",
+                             nearest())
+
+    def nearest():
+        best = best_pair(cache, centres)
+        if best is None:
+            return None
+        sec, gs = best
+        return Trim(sec, gs, cache["low", sec, gs][0], cache["high", sec, gs][0], len(cache))
 
     # coordinate search
     sec, gs = MID_SCALE, MID_SCALE
@@ -255,11 +273,10 @@ def search(sweep, low_centre=2.45e9, high_centre=5.25e9):
     for band, side in sides.items():
         if side:
             walk(band, side, sec, gs)
-    best = best_pair(cache, centres)
-    if best is None:
+    result = nearest()
+    if result is None:
         raise TrimError("no code pair measured puts both minima in window")
-    sec, gs = best
-    return Trim(sec, gs, cache["low", sec, gs][0], cache["high", sec, gs][0], len(cache))
+    return result
 
 
 def relative_error(minimum, centre):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 import skrf
 
-from duet.trim import (CODES, WINDOWS, TrimError, parabola_minimum, read_s11,
+from duet.trim import (CODES, WINDOWS, OutOfRange, TrimError, parabola_minimum, read_s11,
                        s11_minimum, search, trim_bank)
 
 LOW_CENTRE, HIGH_CENTRE = 2.45e9, 5.25e9
@@ -437,6 +437,25 @@ def test_search_fails_when_a_centre_is_out_of_reach(tmp_path, band, sec_at, gs_a
     low, high = linear_device(sec_at, gs_at, d_low=20e6, d_high=40e6)
     with pytest.raises(TrimError, match=f"{band} band.*{why}"):
         search(Device(tmp_path, low, high))
+
+
+@pytest.mark.parametrize("sec_at, gs_at, end", [(8.0, 22.0, 15), (8.0, -7.0, 0)])
+def test_out_of_reach_names_the_nearest_pair_it_met(tmp_path, sec_at, gs_at, end):
+    low, high = linear_device(sec_at, gs_at, d_low=20e6, d_high=40e6)
+    device = Device(tmp_path, low, high)
+    with pytest.raises(OutOfRange) as caught:
+        search(device)
+    best = caught.value.best
+    assert best is not None and best.gs == end
+    # the high minimum is still on the side that the bank could not leave
+    assert (best.high_minimum > HIGH_CENTRE) == (end == 15)
+
+    # no pair swept on both bands has a smaller worse error
+    def worse(sec, gs):
+        return max(abs(low(sec, gs) / LOW_CENTRE - 1), abs(high(sec, gs) / HIGH_CENTRE - 1))
+    both = {(sec, gs) for band, sec, gs in device.calls if ("high", sec, gs) in device.calls
+            and ("low", sec, gs) in device.calls}
+    assert worse(best.sec, best.gs) == pytest.approx(min(worse(*p) for p in both), rel=1e-3)
 
 
 @pytest.mark.parametrize("sec_at, gs_at, expected", [
