@@ -149,9 +149,9 @@ class Block:
             'echo "values $&noise_a"')
         return values[0] ** 2
 
-    def network(self, band, design, temp):
+    def network(self, band, design, temp, sec=MID_SCALE, gs=MID_SCALE):
         """The network of one band state, with the core taken at its band centre."""
-        ngspice.set_codes(self.sim, self.vdd, BAND_STATE[band], MID_SCALE, MID_SCALE)
+        ngspice.set_codes(self.sim, self.vdd, BAND_STATE[band], sec, gs)
         frequency = CENTRE[band]
         w = 2 * math.pi * frequency
         admittance = np.zeros((4, 4), dtype=complex)
