@@ -9,10 +9,12 @@ VENV       := build/venv
 LAYOUT     := build/gds/duet_core.gds
 PYTHON_EXE ?= /opt/eda/bin/python3
 CROSSINGS  := x_ss_cold_typ x_ff_hot_lowv x_ff_hot_highv x_ss_cap_bcs x_ff_cap_wcs
+RECORDS    := benches/records.toml
+CORNERS    := tt ss_hot ss_cold ff_cold
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all layout tt crossings crossings-doc test pending standin signoff check clean
+.PHONY: all layout tt crossings crossings-doc sparams linearity records-doc test pending standin signoff check clean
 
 all: layout tt
 
@@ -57,6 +59,43 @@ crossings: $(VENV)/ready $(LAYOUT)
 
 crossings-doc: $(VENV)/ready
 	python3 benches/crossings.py $(CROSSINGS) --rst doc/crossings.rst
+
+# ----------------------------------------------------------------------------
+# Records, outside CI
+# ----------------------------------------------------------------------------
+
+# Each stamp holds the date, the epoch seconds and the source revision. A
+# failing corner must not stop the loop, so the exit status comes from
+# records.py, which fails on any failure or missing file.
+STAMP = { date -u "+%Y-%m-%d %H:%M UTC"; date +%s; \
+  echo "commit $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- || echo ', with uncommitted changes')"; }
+
+sparams: $(VENV)/ready $(LAYOUT)
+	@rm -rf build/records/sparams build/records/touchstone
+	@mkdir -p build/records/sparams
+	@$(STAMP) > build/records/sparams/started
+	@for corner in $(CORNERS); do \
+	  command="signoff sim $(RECORDS) sparams --corner $$corner --samples 0 -j 2 --out build/records/sparams/$$corner"; \
+	  echo "$$command"; \
+	  RECORDS_COMMAND="make sparams, $$command" $$command > build/records/sparams/$$corner.log 2>&1 || true; \
+	done
+	@$(STAMP) > build/records/sparams/finished
+	python3 benches/records.py sparams --corners $(CORNERS)
+
+linearity: $(VENV)/ready $(LAYOUT)
+	@rm -rf build/records/linearity
+	@mkdir -p build/records/linearity
+	@$(STAMP) > build/records/linearity/started
+	signoff sim $(RECORDS) linearity_low linearity_high --corner tt --samples 0 -j 2 \
+	  --out build/records/linearity/tt > build/records/linearity/tt.log 2>&1 || true
+	@$(STAMP) > build/records/linearity/finished
+	python3 benches/records.py linearity
+
+records-doc: $(VENV)/ready
+	@status=0; \
+	python3 benches/records.py sparams --corners $(CORNERS) --rst doc/records.rst || status=1; \
+	python3 benches/records.py linearity --rst doc/records.rst || status=1; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
