@@ -136,12 +136,22 @@ def at(network, port, frequency):
     return float(20 * np.log10(abs(network.s[k, port[0], port[1]])))
 
 
+def rollett(network):
+    """Least K and largest |D| of a two-port over its sweep."""
+    s = network.s
+    delta = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+    k = ((1 - abs(s[:, 0, 0]) ** 2 - abs(s[:, 1, 1]) ** 2 + abs(delta) ** 2)
+         / (2 * abs(s[:, 0, 1] * s[:, 1, 0])))
+    return float(k.min()), float(network.f[int(k.argmin())]), float(abs(delta).max())
+
+
 def sparams(corners):
     run = Run("sparams")
     TOUCHSTONE.mkdir(parents=True, exist_ok=True)
-    rows, copied = [], 0
+    rows, stability, copied = [], [], 0
     for corner in corners:
         run.bench_line(corner, "sparams")
+        worst = []
         for band_state in BAND_STATES:
             for code in CODES:
                 name = f"duet_lna_{corner}_band{band_state}_code{code:02d}.s2p"
@@ -151,17 +161,22 @@ def sparams(corners):
                     continue
                 try:
                     network = read_touchstone(path)
+                    cells = [corner, str(band_state)]
+                    for centre in CENTRES.values():
+                        cells += [f"{at(network, (0, 0), centre):.1f}",
+                                  f"{at(network, (1, 0), centre):.1f}"]
+                    worst.append(rollett(network))
                 except Exception as error:  # a garbled file is recorded, not raised
                     run.failures.append(f"sparams at {corner}: {name}: {error}")
                     continue
                 shutil.copy2(path, TOUCHSTONE / name)
                 copied += 1
                 if code == TABLE_CODE:
-                    cells = [corner, str(band_state)]
-                    for centre in CENTRES.values():
-                        cells += [f"{at(network, (0, 0), centre):.1f}",
-                                  f"{at(network, (1, 0), centre):.1f}"]
                     rows.append(cells)
+        if worst:
+            k, at_frequency, _ = min(worst)
+            stability.append([corner, f"{k:.2f}", f"{at_frequency / 1e9:.2f}",
+                              f"{max(item[2] for item in worst):.3f}"])
 
     header = ["Corner", "BAND"]
     for label in CENTRES:
@@ -170,6 +185,11 @@ def sparams(corners):
     lines += ["", f"The table below gives the magnitudes in dB at both band centres, "
               f"at codes sec = gs = {TABLE_CODE}, for each corner and band state.", ""]
     lines += rst_table(header, rows) if rows else ["No file was read."]
+    if stability:
+        lines += ["", "The least Rollett factor K and the largest abs(D) over the six files "
+                  "of each corner are given below, as a check of the files against the "
+                  "stability bench.", ""]
+        lines += rst_table(["Corner", "K, least", "at (GHz)", "abs(D), largest"], stability)
     expected = len(corners) * len(BAND_STATES) * len(CODES)
     lines += ["", f"{copied} of {expected} files were written to "
               f"``{TOUCHSTONE.relative_to(ROOT)}/``."]
@@ -209,8 +229,9 @@ def linearity():
                         short(intercept.get("im3_slope"))])
     lines = run_lines(run, "The linearity figures")
     lines += ["", "The main figures of each band, in its own band state at the trimmed codes, "
-              "are given in the table below.", ""]
-    lines += rst_table(["Band", "BAND", "sec, gs", "Gain (dB)", "Pin gain (dB)",
+              "are given in the table below. The small-signal gain at -40 dBm is given "
+              "twice, from the source's open-circuit voltage and from the RF_IN pin.", ""]
+    lines += rst_table(["Band", "BAND", "sec, gs", "Gain, source (dB)", "Gain, pin (dB)",
                         "P1dB (dBm)", "IIP3 (dBm)", "IM3 slope"], summary) \
         if summary else ["No record was read."]
 
