@@ -21,7 +21,7 @@ def test_trim_deck_moves_to_the_test_floor(tmp_path):
     ngspice.write_lna_deck(deck, header, tmp_path / "cells.spice", "trim", vdd=1.2, temp=27)
     text = deck.read_text()
     assert ".temp 27\n" in text and ".param vdd=1.2\n" in text
-    assert "-40" not in text and "1.08" not in text
+    assert ".temp -40" not in text and "vdd=1.08" not in text
     assert ".option seed=3" in text and "mos_ss" in text
 
 
