@@ -35,20 +35,6 @@ BAND_STATE = {"low": 1, "high": 0}
 # Decks and checks
 # ----------------------------------------------------------------------------
 
-def write_port_deck(path, header, netlist):
-    """The LNA between two 50 ohm ports, as the stability bench has it."""
-    Path(path).write_text(
-        "* duet curves bench, two-port\n" + ngspice.corner_header(header) + "\n"
-        f".include {netlist}\n"
-        f".include {ROOT / 'circuit' / 'duet_lna.sp'}\n"
-        f".include {ROOT / 'benches' / 'fixture.sp'}\n"
-        ".param band=1 sec=8 gs=8\n"
-        "Vp1     rf_in  0      dc 0 ac 1 portnum 1 z0 50\n"
-        "Vp2     p2     0      dc 0 ac 1 portnum 2 z0 50\n"
-        "Cblock  p2     rf_out 10n\n"
-        ".end\n")
-
-
 def check_supply(sim, what):
     """Supply current from an operating point, which must show a started bias.
 
@@ -141,12 +127,8 @@ def main():
     ngspice.write_spiceinit(workdir)
 
     # trim search at the test floor's conditions
-    trim_deck = workdir / "trim.sp"
-    ngspice.write_lna_deck(trim_deck, header, netlist, "duet curves bench, trim",
-                           vdd=rf.TRIM_VDD, temp=rf.TRIM_TEMP)
-    sim = Ngspice(trim_deck, workdir)
-    result = trim.search(rf.Bench(sim, rf.TRIM_VDD, workdir).window_sweep)
-    sim.close()
+    bench, result = rf.trim_part(header, netlist, workdir, "duet curves bench")
+    bench.sim.close()
     figures = {"trim_sec_code": result.sec, "trim_gs_code": result.gs}
 
     # match, gain and noise at the corner
@@ -160,7 +142,7 @@ def main():
 
     # two-port sweeps at the corner
     port_deck = workdir / "ports.sp"
-    write_port_deck(port_deck, header, netlist)
+    ngspice.write_two_port_deck(port_deck, header, netlist, "duet curves bench, two-port")
     sim = Ngspice(port_deck, workdir)
     for band in ("low", "high"):
         figures.update(stability_curves(sim, vdd, workdir, band))

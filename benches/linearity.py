@@ -226,12 +226,8 @@ def main():
     started = time.monotonic()
 
     # production trim at the test floor's conditions, as in the rf bench
-    trim_deck = workdir / "trim.sp"
-    ngspice.write_lna_deck(trim_deck, header, netlist, "duet linearity bench, trim",
-                           vdd=rf.TRIM_VDD, temp=rf.TRIM_TEMP)
-    sim = Ngspice(trim_deck, workdir)
-    codes = trim.search(rf.Bench(sim, rf.TRIM_VDD, workdir).window_sweep)
-    sim.close()
+    bench, codes = rf.trim_part(header, netlist, workdir, "duet linearity bench")
+    bench.sim.close()
 
     deck = workdir / "tones.sp"
     write_tone_deck(deck, header, netlist, band, codes.sec, codes.gs)

@@ -14,6 +14,8 @@ from pathlib import Path
 import numpy as np
 import skrf
 
+from crossings import rst_table
+
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "records"
 TOUCHSTONE = RUNS / "touchstone"
@@ -89,16 +91,6 @@ class Run:
 
 def short(value, digits=3):
     return f"{value:#.{digits}g}".rstrip(".") if value is not None else "none"
-
-
-def rst_table(header, body):
-    widths = [max(len(line[column]) for line in [header] + body)
-              for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def row(cells):
-        return "  ".join(f"{cell:<{width}}" for cell, width in zip(cells, widths)).rstrip()
-    return [rule, row(header), rule] + [row(cells) for cells in body] + [rule]
 
 
 def run_lines(run, what):

@@ -107,6 +107,26 @@ class Bench:
             'echo "values $&op_gm"'))
         return gm, current, vds
 
+def trim_part(header, netlist, workdir, title):
+    """The production trim at the test floor's supply and temperature.
+
+    Returns the bench, still open at those conditions, and the codes.
+    """
+    deck = workdir / "trim.sp"
+    ngspice.write_lna_deck(deck, header, netlist, f"{title}, trim", vdd=TRIM_VDD, temp=TRIM_TEMP)
+    bench = Bench(Ngspice(deck, workdir), TRIM_VDD, workdir)
+    try:
+        return bench, trim.search(bench.window_sweep)
+    except trim.OutOfRange as error:
+        # the part is measured where the search left it, so that its rows
+        # show how far off it is rather than no figures
+        if error.best is None:
+            raise
+        print(f"trim search failed: {error}; measured at the nearest pair it met, "
+              f"sec={error.best.sec} gs={error.best.gs}")
+        return bench, error.best
+
+
 def mid_node(netlist):
     """Name of M1's drain, which a schematic and an extraction spell apart."""
     text = Path(netlist).read_text()
@@ -149,24 +169,10 @@ def main():
     ngspice.write_spiceinit(workdir)
 
     # trim search at the test floor's conditions
-    trim_deck = workdir / "trim.sp"
-    ngspice.write_lna_deck(trim_deck, header, netlist, "duet rf bench, trim",
-                           vdd=TRIM_VDD, temp=TRIM_TEMP)
-    sim = Ngspice(trim_deck, workdir)
-    bench = Bench(sim, TRIM_VDD, workdir)
-    try:
-        result = trim.search(bench.window_sweep)
-    except trim.OutOfRange as error:
-        # the part is measured where the search left it, so that its rows
-        # show how far off it is rather than no figures
-        if error.best is None:
-            raise
-        result = error.best
-        print(f"trim search failed: {error}; measured at the nearest pair it met, "
-              f"sec={result.sec} gs={result.gs}")
+    bench, result = trim_part(header, netlist, workdir, "duet rf bench")
     bench.set_codes("low", result.sec, result.gs)
     trim_gm, trim_current, _ = bench.operating_point(mid)
-    sim.close()
+    bench.sim.close()
     figures = {"trim_sec_code": result.sec, "trim_gs_code": result.gs,
                "trim_sweeps": result.sweeps, "trim_gm1_ms": trim_gm * 1e3,
                "trim_id1_ma": trim_current * 1e3}

@@ -38,24 +38,6 @@ def file_name(corner, band_state, code):
 
 
 # ----------------------------------------------------------------------------
-# Deck
-# ----------------------------------------------------------------------------
-
-def write_two_port_deck(path, header, netlist):
-    """Ports as in the stability bench: RF_IN behind the pad, RF_OUT through a DC block."""
-    Path(path).write_text(
-        "* duet S-parameter bench\n" + ngspice.corner_header(header) + "\n"
-        f".include {netlist}\n"
-        f".include {ROOT / 'circuit' / 'duet_lna.sp'}\n"
-        f".include {ROOT / 'benches' / 'fixture.sp'}\n"
-        ".param band=1 sec=8 gs=8\n"
-        "Vp1     rf_in  0      dc 0 ac 1 portnum 1 z0 50\n"
-        "Vp2     p2     0      dc 0 ac 1 portnum 2 z0 50\n"
-        "Cblock  p2     rf_out 10n\n"
-        ".end\n")
-
-
-# ----------------------------------------------------------------------------
 # Header comment of the Touchstone files
 # ----------------------------------------------------------------------------
 
@@ -149,7 +131,7 @@ def main():
     ngspice.write_spiceinit(workdir)
 
     deck = workdir / "two_port.sp"
-    write_two_port_deck(deck, header, netlist)
+    ngspice.write_two_port_deck(deck, header, netlist, "duet S-parameter bench")
     sim = Ngspice(deck, workdir)
     figures = {}
     for band_state in BAND_STATES:

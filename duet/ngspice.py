@@ -99,6 +99,21 @@ def write_lna_deck(path, header, netlist, title, vdd=None, temp=None):
         ".end\n")
 
 
+def write_two_port_deck(path, header, netlist, title):
+    """The LNA between two 50 ohm ports as the stability bench has them: RF_IN
+    behind the pad, RF_OUT through a DC block with the mixer load in place."""
+    Path(path).write_text(
+        f"* {title}\n" + corner_header(header) + "\n"
+        f".include {netlist}\n"
+        f".include {ROOT / 'circuit' / 'duet_lna.sp'}\n"
+        f".include {ROOT / 'benches' / 'fixture.sp'}\n"
+        ".param band=1 sec=8 gs=8\n"
+        "Vp1     rf_in  0      dc 0 ac 1 portnum 1 z0 50\n"
+        "Vp2     p2     0      dc 0 ac 1 portnum 2 z0 50\n"
+        "Cblock  p2     rf_out 10n\n"
+        ".end\n")
+
+
 def set_codes(sim, vdd, band_state, sec, gs):
     """Drive the band pin and both banks' bits of a deck built on the fixture."""
     commands = [f"alter vband dc={vdd * band_state}"]
