@@ -109,4 +109,4 @@ The cases below were read from section 3 of the present run against the rows of 
 
 Every other row that signoff judged was met, and no crossing breaks the gm, core current or start-up budgets (gm moves at most -5.4%, at x_ff_hot_lowv; the most current is 7.29 mA; the longest fast-ramp start-up is 1.33 us). The bias loop keeps one state and at least 63.8 degrees of phase margin (schematic) at every crossing.
 
-An earlier run, before the bias was replaced and the gate-source MIM raised, broke more: the core current reached 9.61 mA at x_ff_hot_highv, gm1 moved -16.9% at x_ss_cold_typ, trim_err_high_pct reached 2.29% there, and with the first drawn core the trim search failed at x_ss_cap_bcs (Design failures, sections 7 and 10). The x_ss_cap_bcs case is kept in ``signoff/duet.toml`` as a project corner, with its own trim rows over ten mismatch samples, so every row without a corners list of its own is judged there in CI. Its trim rows miss in 2 of the 10 samples, where the search runs out of gate-source range, and are listed in the pending file (Design failures, section 11).
+An earlier run, before the bias was replaced and the gate-source MIM raised, broke more: the core current reached 9.61 mA at x_ff_hot_highv, gm1 moved -16.9% at x_ss_cold_typ, trim_err_high_pct reached 2.29% there, and with the first drawn core the trim search failed at x_ss_cap_bcs (Design failures, sections 7 and 10). The x_ss_cap_bcs case is kept in ``signoff/duet.toml`` as a project corner, with its own trim rows over ten mismatch samples, so every row without a corners list of its own is judged there in CI. Its trim rows first missed in 2 of the 10 samples, where the search ran out of gate-source range. The trim search now steps the secondary bank when the gate-source bank runs out, and all ten samples trim to within 0.99% (Design failures, section 11).
