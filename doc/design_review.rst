@@ -28,7 +28,7 @@ The plan was reviewed against the specification and the locked limits before any
      - Centred on the quartic's roots, the pad and DC block pull the high-band S11 minimum 8.6-10.9% up, out of the trim range.
      - Blocks trim_high and model_high
      - 10 pF DC block; nominal values centred on the whole lumped network, including pad and coil losses.
-     - The rf bench's untrimmed errors at code 8 (untrimmed_low and untrimmed_high rows). The model's refinement is listed as pending with the model.
+     - The rf bench's untrimmed errors at code 8 (untrimmed_low and untrimmed_high rows). The model refines each quartic root on the whole lumped network, and the model bench holds it to the transistors' minima at every corner (model_low and model_high rows). At tt the quartic's high root lies 11% below the transistors' minimum and the refined figure 0.01% from it.
    * - R3
      - The secondary's loss is reflected as 35-40 ohm at 2.45 GHz, so the noise figure binds at the 2.50 GHz band edge, 4.8-5.0 dB at ss_hot.
      - Margin on nf_low
@@ -102,8 +102,8 @@ The revision (a bias that holds gm, the drawn core, sign-off on its extraction, 
    * - V2
      - Extraction moves M1's gate capacitance, so both S11 minima move while a model fed from schematic simulations stays put.
      - Threatens model_high and the trim range
-     - The match is re-centred on the extracted core with C2, Lg and Ls, outside the core, rather than with much more gate-source capacitance, which flattens the 5.25 GHz dip. The fixed gate-source MIM grew only from 20 to 56 fF, for trim range at the crossings. The model will take its parameters from whichever netlist signoff supplies.
-     - The schematic-against-extracted table in section 2 (Results) of the README. The first drawn core put the 5.25 GHz minimum 9.8% high, and Lg, Ls and C2 were re-centred on the extraction (Design failures, section 9).
+     - The match is re-centred on the extracted core with C2, Lg and Ls, outside the core, rather than with much more gate-source capacitance, which flattens the 5.25 GHz dip. The fixed gate-source MIM grew only from 20 to 56 fF, for trim range at the crossings. The model takes the core's port admittances from block simulations of whichever netlist signoff supplies, which is the extraction.
+     - The schematic-against-extracted table in section 2 (Results) of the README. The first drawn core put the 5.25 GHz minimum 9.8% high, and Lg, Ls and C2 were re-centred on the extraction (Design failures, section 9). The model_low and model_high rows run on the extracted core at every corner.
    * - V3
      - The rf bench read M1's gm through a device probe, which fails on the extracted core and voids every rf run.
      - Blocks every rf row once the core is drawn
@@ -113,7 +113,7 @@ The revision (a bias that holds gm, the drawn core, sign-off on its extraction, 
      - Swapping two bits of a trim bank only reorders the codes, so the search reaches the same capacitances and every row holds.
      - A planted fault that is never caught
      - Circuit faults are slips that no trim absorbs, aimed at short benches without mismatch samples.
-     - tests/faults/dc_block_decimal.patch, a DC block sized a decimal place too small, caught by the function_tt row. The layout fault tests/faults/open_bank_unit.patch is caught by LVS.
+     - tests/faults/dc_block_decimal.patch, a DC block sized a decimal place too small, caught by the function_tt row. tests/faults/swapped_windings.patch, the transformer's windings swapped, moves both of the model's matched frequencies (5.14 to 5.98 GHz at tt for the high one) and is caught by the trim_high row. Only the rf bench sees a misplaced match after trim, so this fault reruns that row with its mismatch samples. The layout fault tests/faults/open_bank_unit.patch is caught by LVS.
    * - V5
      - 44 rf runs, a fault on a trim row and an extracted core could take CI to 25-37 minutes on 8 cores.
      - Costs the 30-minute aim
