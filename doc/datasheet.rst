@@ -1,0 +1,207 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  Duet dual-band LNA datasheet
+.. ----------------------------------------------------------------------------
+
+Duet dual-band LNA
+==================
+
+1. Description
+--------------
+
+Duet is a low-noise amplifier for a Wi-Fi and Bluetooth combo receiver on IHP SG13G2, built from sg13_lv devices at 1.2 V. One input pin, RF_IN, is matched at 2.45 GHz and 5.25 GHz at the same time by a dual-resonant transformer match in series with the gate of an inductively degenerated cascode. The primary (Lg, 4.1 nH) couples with k = 0.6 to a secondary (L2, 3 nH) that is tuned by a MIM capacitor C2. The input reactance then vanishes at two frequencies, one set mainly by the gate-source loop and one mainly by the secondary. The output is an LC tank (LL, 2.85 nH) whose band switch adds a MIM bank for the 2.45 GHz band.
+
+Process, supply and temperature move both matched frequencies by several percent, so two 4-bit binary MIM banks pull them back to the band centres. The secondary bank (sec) acts mainly on the 2.45 GHz match and the gate-source bank (gs) mainly on the 5.25 GHz match. The codes are found once in production at 1.2 V and 27 C and are held at every supply and temperature. The bias holds M1's gm, not its current, to keep the trimmed match in place: a replica loop sets the gm of one of M1's own RF fingers, with copies of the cascode whose drains follow the supply as M1's does.
+
+The block diagram below shows the signal path.
+
+::
+
+             10 pF      Lg 4.1 nH (k = 0.6)                        VDD --LL 2.85 nH--+
+  RF_IN --||------[ primary ]------+ gate                                             |
+                                   |        +--------------+  out                     +--> RF_OUT
+                               trim_gs      | M2  100 um   |----------+---------------+    (mixer)
+                             (gate-source)  | M1  280 um   |          |
+             [ secondary L2 3 nH ]--+ sec   +--------------+     band_switch
+             |                      |            src |           (BAND = 1: 2.45 GHz)
+          C2 (MIM)              trim_sec            Ls 0.6 nH
+             |                      |                |          bias (replica loop) --> vbias
+            VSS                    VSS              VSS              decap VDD-VSS
+
+The drawn core, duet_core, contains the cascode, the bias, both trim banks, the band switch and the supply decoupling. The top cell duet_lna adds the match's two kit MIMs (the 10 pF DC block and C2) and the coils. The IP contains no logic, and its trim and band pins are static.
+
+2. Pins
+-------
+
+The pins of duet_lna are listed below.
+
+=========  ======  ============================================================
+Pin        Type    Function
+=========  ======  ============================================================
+rf_in      RF in   input, AC-coupled by the 10 pF DC block
+rf_out     RF out  output into the mixer, DC at VDD through LL
+vdd        supply  1.2 V
+vss        ground
+band       static  1 selects the 2.45 GHz band, 0 the 5.25 GHz band
+sec0-sec3  static  secondary trim code, binary, bit 0 first, mid-scale 8
+gs0-gs3    static  gate-source trim code, binary, bit 0 first, mid-scale 8
+=========  ======  ============================================================
+
+Code 0 is the least capacitance, and both matched frequencies fall as either code rises. Control pins are driven to VSS or VDD. The core's own ports (gate, src, out, sec) connect it to the match and the coils, which the integrator provides.
+
+3. Operating conditions
+-----------------------
+
+Every figure of this datasheet holds over the conditions below. The coils are the integrator's, and the figures assume lumped coils of the given values with Q = 10 at both band centres (a series resistance of 1.05 ohm/nH and a parallel resistance of 484 ohm/nH).
+
+==========================  ==========================================================
+Condition                   Value
+==========================  ==========================================================
+Supply                      1.08 to 1.32 V, fed through 0.3 ohm and 1 nH
+Temperature                 -40 to 85 C
+Process corners             tt, ss and ff devices, MIM and rppd from bcs to wcs
+Transformer                 Lg 4.1 nH, L2 3 nH, k = 0.6
+Source and load coils       Ls 0.6 nH, LL 2.85 nH
+RF_IN                       50 ohm source behind 100 fF of pad and ESD capacitance
+RF_OUT                      mixer input, 150 fF in parallel with 2 kohm (AC-coupled)
+Control pins                VSS or VDD through 1 kohm or less
+Trim                        once, at 1.2 V and 27 C
+==========================  ==========================================================
+
+4. Electrical characteristics
+-----------------------------
+
+The table below gives every row of the specification, with its typical figure (tt: 1.2 V, 27 C) and its worst over the four sign-off corners, tt, ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs), and the project corner of slow transistors with bcs passives (1.08 V, -40 C). The trim rows also run ten mismatch samples at each corner. Every figure comes from the extracted layout of duet_core inside the schematic top cell, from one run of ``signoff run signoff/duet.toml`` at commit 5667850 on 2026-12-23.
+
+The limits are the specification's. A stretch row is printed but gates nothing, and the untrimmed errors have no limit.
+
+=======================================================  ===========  ============================  ================
+Figure                                                   Typical      Worst, where                  Limit
+=======================================================  ===========  ============================  ================
+S11 over 2.40-2.50 GHz after trim, worst                 -18.9 dB     -18.0 dB, ff_cold             -8 dB at most
+S11 over 5.15-5.35 GHz after trim, worst                 -17.6 dB     -16.4 dB, ss_hot              -8 dB at most
+S11 minimum from 2.45 GHz after trim                     0.25 %       0.51 %, ss/bcs sample 4       2 % at most
+S11 minimum from 5.25 GHz after trim                     0.49 %       1.08 %, ss_hot sample 8       2 % at most
+S11 minimum from 2.45 GHz at codes 8 (untrimmed)         1.10 %       4.35 %                        printed
+S11 minimum from 5.25 GHz at codes 8 (untrimmed)         2.12 %       5.81 %                        printed
+Gain into the mixer load, 2.40-2.50 GHz, least           22.9 dB      20.5 dB, ss_hot               10 dB at least
+Gain into the mixer load, 5.15-5.35 GHz, least           28.1 dB      27.4 dB, ss_hot               10 dB at least
+Noise figure over 2.40-2.50 GHz, worst                   2.72 dB      3.15 dB, ss_hot               5.0 dB at most
+Noise figure over 5.15-5.35 GHz, worst                   2.75 dB      3.41 dB, ss_hot               5.5 dB at most
+In-band gain less supply gain at 2.45 GHz                37.4 dB      36.4 dB, ss/bcs               20 dB at least
+In-band gain less supply gain at 5.25 GHz                51.6 dB      50.1 dB, ss/bcs               20 dB at least
+Rollett K over 0.1-20 GHz, BAND = 1, least               3.25         3.09, ff_cold                 1 at least
+Rollett K over 0.1-20 GHz, BAND = 0, least               3.25         2.37, ff_cold                 1 at least
+abs(D) over 0.1-20 GHz, largest                          0.936        0.940, ss/bcs                 1 at most
+Transient gain of a 2.45 and a 5.25 GHz tone, least      22.8 dB      20.2 dB, ss_cold (ss_hot:     10 dB at least
+                                                                      see below)
+Core current after fast and slow supply ramps            5.91 mA      4.70 mA, ss_cold              1 mA at least
+Start-up, supply at 90% to current within 5%             1.18 us      1.50 us, ss_cold              10 us at most
+Supply power                                             7.77 mW                                    10 mW at most, tt
+Model against transistors, 2.45 GHz minimum              0.13 %       0.15 %, ss_hot                3 % at most
+Model against transistors, 5.25 GHz minimum              0.01 %       0.24 %, ss_hot                3 % at most
+Noise figure at 2.45 GHz (stretch)                       2.48 dB                                    4.0 dB at most
+IIP3 at 2.45 GHz, codes 8 (stretch)                      -1.31 dBm                                  -12 dBm at least
+Bias loop phase margin (project row)                     71.8 deg     62.5 deg, ff_cold sample 6    45 deg at least
+=======================================================  ===========  ============================  ================
+
+In this table ss/bcs is the project corner of slow transistors with bcs passives. The typical figures of the trim rows are the worst of the ten samples at tt. The supply power is 10.6 mW at ff, 85 C and 1.32 V (Crossings, section 3), where the specification sets no limit.
+
+The transient gain cannot be measured on the extraction at ss_hot, because the extraction gives the RF device model to plain bias devices and the transient then stops at its first step. This fault of the sign-off tool is listed in the pending file, and the schematic is held to the row at ss_hot instead (18.9 dB). The transient gain on the extraction is 22.8 dB at tt, 20.2 dB at ss_cold, 23.9 dB at ff_cold and 22.8 dB at the slow transistor, bcs passive corner.
+
+5. Trim
+-------
+
+5.1 Errors before and after trim
+................................
+
+At mid-scale codes (8 and 8) the S11 minima lie up to 4.35% from 2.45 GHz and 5.81% from 5.25 GHz over the corners. After trim every minimum lies within 0.51% (2.45 GHz) and 1.08% (5.25 GHz) of its centre, over every corner and mismatch sample, against 2%. One step of either bank moves a minimum by 0.3 to 0.6%. Because both banks move both minima, the search trades one secondary code against about two gate-source codes where one bank runs out.
+
+5.2 Trimming a part
+...................
+
+The production trim procedure is ``duet.trim.search``. It needs S11 sweeps of the part at the code pairs it asks for, at 1.2 V and 27 C, each band in its own band state: 2.15 to 2.85 GHz with BAND = 1 and 4.6 to 6.1 GHz with BAND = 0, with steps of 0.2% of frequency or finer. The sweeps are Touchstone files (.s1p, or .s2p, of which S11 is read) as a network analyser writes them, in any frequency unit and format.
+
+The search starts at mid-scale, trims the secondary bank on the 2.45 GHz minimum and then the gate-source bank on the 5.25 GHz minimum, and repeats until neither code changes. If one bank runs out of range, the other is stepped towards the stranded centre. It took 7 to 37 sweeps per part in the sign-off run. The example below drives it from an analyser.
+
+::
+
+   from duet import trim
+
+   def sweep(band, sec, gs):
+       set_pins(band=1 if band == "low" else 0, sec=sec, gs=gs)
+       low, high = trim.WINDOWS[band]
+       return analyser.measure_s1p(low, high, step=0.001)   # path of the file
+
+   codes = trim.search(sweep)
+   write_trim_pins(codes.sec, codes.gs)
+
+The search fails with ``trim.TrimError`` on a truncated, coarse or garbled sweep, or when no code pair brings a minimum to its centre. In the second case the error (``trim.OutOfRange``) names the nearest pair it measured, so that the part's residual error can be logged before it is rejected.
+
+6. Match model
+--------------
+
+A Python model (``duet.model``) predicts both matched frequencies and the noise figure. It solves the quartic of the lossless input reactance for its two roots, and refines each root to the S11 minimum of the whole lumped input network (pad, DC block, coils with their losses, C2, and the core) by the benches' parabola rule. The core enters as the admittance matrix G + jwC of its four ports (gate, src, out and sec), from block simulations of whichever core netlist signoff supplies at each corner and band state, so the gate-source capacitance, gm and the Miller path through the loaded out node are all included. The quartic's roots alone lie within 0.1% of the 2.45 GHz minimum but 11 to 12% below the 5.25 GHz minimum, because the pad, the DC block, the losses and the gate's capacitance to ground move it.
+
+The model bench compares the model with the transistors' own S11 minima at mid-scale codes. Its figures, on the extracted layout from the run named in section 4, are given below.
+
+==============  ============  ============  =======  ============  ============  =======  ==============  ==============
+Corner          2.45 GHz min  model         error    5.25 GHz min  model         error    NF 2.45 GHz     NF 5.25 GHz
+                transistors                          transistors                          model / trans.  model / trans.
+==============  ============  ============  =======  ============  ============  =======  ==============  ==============
+tt              2.4229 GHz    2.4197 GHz    0.13 %   5.1387 GHz    5.1381 GHz    0.01 %   2.31 / 2.52 dB  3.23 / 2.91 dB
+ss_hot          2.3528 GHz    2.3493 GHz    0.15 %   4.9452 GHz    4.9332 GHz    0.24 %   3.33 / 3.63 dB  4.03 / 3.67 dB
+ss_cold         2.3435 GHz    2.3403 GHz    0.14 %   4.9636 GHz    4.9580 GHz    0.11 %   2.40 / 2.59 dB  2.95 / 2.60 dB
+ff_cold         2.4975 GHz    2.4949 GHz    0.10 %   5.3312 GHz    5.3394 GHz    0.15 %   1.57 / 1.72 dB  2.51 / 2.25 dB
+ss/bcs          2.4993 GHz    2.4961 GHz    0.13 %   5.3360 GHz    5.3402 GHz    0.08 %   1.59 / 1.77 dB  2.55 / 2.34 dB
+==============  ============  ============  =======  ============  ============  =======  ==============  ==============
+
+The limit is 3%. The noise figures are those at the band centres, at mid-scale codes.
+
+The noise figure from the model leaves out the cascode device, the bias and the mixer's noise, and takes the core's drain noise at the band centre.
+
+7. Schematic and extracted layout
+---------------------------------
+
+The match is centred on the extracted core. The table below compares schematic and extraction at tt, codes 8 and 8 (``signoff sim signoff/duet.toml rf --corner tt --samples 0``, with and without ``--schematic``, and an ac sweep of the same netlists for the schematic's minima). The extraction writes each RF finger as its own device, with less gate capacitance than the schematic's RF cell, and the schematic's 5.25 GHz minimum lies below its centre even at gate-source code 0, so a part built from the schematic alone could not be trimmed.
+
+=========================  ===================  ===================
+Figure at codes 8 and 8    Schematic            Extracted
+=========================  ===================  ===================
+gm of M1 at the ports      57.3 mS              57.3 mS
+S11 minimum, low band      2.404 GHz (-1.9 %)   2.422 GHz (-1.1 %)
+S11 minimum, high band     5.082 GHz (-3.2 %)   5.138 GHz (-2.1 %)
+S11 at the low minimum     -26.3 dB             -27.3 dB
+S11 at the high minimum    -27.9 dB             -18.6 dB
+=========================  ===================  ===================
+
+8. Layout
+---------
+
+duet_core is drawn by one KLayout script from the kit's SG13_dev cells and measures 250 by 511 um (127,900 um2). The RF path runs in a line from the gate port through M1 and M2 to the out port. The gate-source bank sits beside M1, the secondary bank at the sec port, the band switch at out, and the bias beside M1, with the decoupling filling the rest. The core passes the kit's DRC with no violation and matches its schematic in LVS (``signoff run signoff/duet_core.toml``, RUN_CORE).
+
+.. image:: plots/layout.png
+   :width: 50%
+
+9. Curves
+---------
+
+The plots below come from ``make plots`` (``signoff sim benches/plots.toml curves --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/plots``, run on 2026-12-23), on the extracted layout at the codes that the trim procedure picks at each corner. Each plot names its run in its footer.
+
+.. image:: plots/s11.png
+.. image:: plots/gain.png
+.. image:: plots/noise.png
+.. image:: plots/rollett_k.png
+
+The least Rollett factor over 0.1 to 20 GHz is 2.37 (ff_cold, BAND = 0, code 0) at the top of the sweep, where it is still falling. The coil models are fitted at the band centres only, so the stability above 20 GHz is not shown.
+
+TRIM_MAP
+
+10. Long records
+----------------
+
+S-parameter files from 0.1 to 20 GHz for each corner, band state and codes 0, 8 and 15 are written by ``make sparams``, and the compression point and intercept of both bands by ``make linearity``. Their figures and the runs that made them are in the Records document, sections 2 and 3. At tt with the trimmed codes the 1 dB input compression point is -13.7 dBm at 2.45 GHz and -18.7 dBm at 5.25 GHz, and IIP3 is -1.79 dBm and -7.09 dBm.
+
+11. Not contained
+-----------------
+
+The IP does not contain the coils and the transformer, the pad and its ESD protection, or any logic: the trim and band pins must be held by the integrator's registers. It has no enable or power-down. The trim codes must be found per part by the procedure of section 5.2 and stored off the IP.

@@ -74,9 +74,13 @@ Schematic and extraction are compared at tt, codes 8 and 8, in the table below (
 The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with venv, GNU make, and `signoff`, the sign-off command that judges the benches against the locked limits. The Python packages are pinned in `requirements.txt` and installed into `build/venv` by make.
 
 ```
-make            # the core layout, then every bench at tt and the table of results
-make check      # the test command: unit tests, the open items, then signoff run on each configuration
-make crossings  # block benches at the crossings, outside CI, recorded in doc/
+make              # the core layout, then every bench at tt and the table of results
+make check        # the test command: unit tests, the open items, then signoff run on each configuration
+make crossings    # block benches at the crossings, outside CI, recorded in doc/crossings.rst
+make sparams      # Touchstone files for integrators, outside CI, recorded in doc/records.rst
+make linearity    # compression and intercept in both bands, outside CI, recorded in doc/records.rst
+make trim-map     # both minima over every code pair from the model, outside CI, recorded in doc/records.rst
+make plots        # the datasheet's curves and layout picture, outside CI, in doc/plots/
 ```
 
 `make check` is what CI runs (`.ci/run`). Its last line is the verdict of `signoff run`. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list (`signoff/pending`), which `make check` prints.
@@ -90,8 +94,8 @@ The project is laid out as follows.
 | circuit/ | top cell, match, lumped coil and transformer |
 | circuit/core/ | the blocks of duet_core |
 | layout/ | the KLayout script that draws duet_core |
-| benches/ | ngspice decks, the bench surroundings, and the rf bench |
-| duet/ | production trim procedure and RF measurement functions |
-| tests/ | unit tests of the trim, the measurements and the rf bench's decks; planted faults in tests/faults/ |
+| benches/ | ngspice decks, the bench surroundings, the rf and model benches, and the benches of the records |
+| duet/ | production trim procedure, match model, ngspice pipe and RF measurement functions |
+| tests/ | unit tests; planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review, design failures and crossings |
+| doc/ | datasheet, records, design review, design failures and crossings; doc/plots/ holds the datasheet's plots and their generators |
