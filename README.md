@@ -34,13 +34,13 @@ The pins are listed in the table below.
 
 ## 2. Results
 
-Every figure below is from the extracted layout of duet_core inside the schematic top cell, from one `signoff run signoff/duet.toml` over the four corners of the specification (tt, ss_hot, ss_cold and ff_cold), with ten mismatch samples on the trim and bias rows. The tt column of the trim rows gives the worst of the ten samples at tt. The rf bench trims each part at 1.2 V and 27 C and holds its codes at the corner's own supply and temperature. The table gives the typical figure and the worst over corners and samples.
+Every figure below is from the extracted layout of duet_core inside the schematic top cell, from one `signoff run signoff/duet.toml` at commit 5667850 over the four corners of the specification (tt, ss_hot, ss_cold and ff_cold) and the project corner of slow transistors with bcs passives (ss/bcs), with ten mismatch samples on the trim and bias rows. The rf bench trims each part at 1.2 V and 27 C and holds its codes at the corner's own supply and temperature. The table gives the typical figure and the worst over corners and samples, and the datasheet (Duet dual-band LNA, section 4) gives every row with its conditions, the model's accuracy, the trim procedure and the curves.
 
 | Figure | tt | Worst | Limit |
 |---|---|---|---|
 | S11, 2.40-2.50 GHz, worst | -18.9 dB | -18.0 dB (ff_cold) | -8 dB |
 | S11, 5.15-5.35 GHz, worst | -17.6 dB | -16.4 dB (ss_hot) | -8 dB |
-| S11 minimum from 2.45 GHz after trim | 0.25 % | 0.47 % (ss_hot, sample 10) | 2 % |
+| S11 minimum from 2.45 GHz after trim | 0.25 % | 0.51 % (ss/bcs, sample 4) | 2 % |
 | S11 minimum from 5.25 GHz after trim | 0.49 % | 1.08 % (ss_hot, sample 8) | 2 % |
 | S11 minima from the centres at code 8 (untrimmed) | 1.10 %, 2.12 % | 4.35 %, 5.81 % | printed |
 | Gain into the mixer load, 2.40-2.50 GHz, least | 22.9 dB | 20.5 dB (ss_hot) | 10 dB |
@@ -48,16 +48,17 @@ Every figure below is from the extracted layout of duet_core inside the schemati
 | Noise figure, 2.40-2.50 GHz, worst | 2.72 dB | 3.15 dB (ss_hot) | 5.0 dB |
 | Noise figure, 5.15-5.35 GHz, worst | 2.75 dB | 3.41 dB (ss_hot) | 5.5 dB |
 | Noise figure at 2.45 GHz | 2.48 dB | | 4.0 dB (stretch, tt) |
-| Gain less supply-to-output gain, 2.45 / 5.25 GHz | 37.4 / 51.6 dB | 36.7 / 51.0 dB (ff_cold) | 20 dB |
+| Gain less supply-to-output gain, 2.45 / 5.25 GHz | 37.4 / 51.6 dB | 36.4 / 50.1 dB (ss/bcs) | 20 dB |
 | Rollett K, least over 0.1-20 GHz | 3.25 | 2.37 (ff_cold) | 1 |
-| Transient gain of a 2.45 and a 5.25 GHz tone, least | 22.8 dB | see below | 10 dB |
+| Transient gain of a 2.45 and a 5.25 GHz tone, least | 22.8 dB | 20.2 dB (ss_cold), see below | 10 dB |
 | Core current after supply ramps | 5.91 mA | 4.70 mA (ss_cold) | 1 mA |
 | Start-up time, supply at 90% to core current within 5% | 1.18 us | 1.50 us (ss_cold) | 10 us |
 | Supply power | 7.77 mW | | 10 mW (tt) |
+| Model's matched frequencies against the transistors', 2.45 / 5.25 GHz | 0.13 / 0.01 % | 0.15 / 0.24 % (ss_hot) | 3 % |
 | IIP3 at 2.45 GHz | -1.31 dBm | | -12 dBm (stretch, tt) |
 | Bias loop phase margin, least | 71.8 deg | 62.5 deg (ff_cold, sample 6) | 45 deg (project row) |
 
-The verdict of that run is SIGNOFF OPEN, with three rows open. The two model rows have no model yet. The transient gain row cannot be measured on the extraction at ss_hot, because the extraction gives the RF device model to plain bias devices and the transient then stops at its first step. This is a fault of the sign-off tool's extraction and is listed as such in `signoff/pending`, where `make standin` holds the schematic to the row at ss_hot (18.9 dB). The transient gain on the extraction is 22.8 dB at tt, 20.2 dB at ss_cold and 23.9 dB at ff_cold. The drawn core's own configuration (`signoff/duet_core.toml`) passes DRC and LVS with its layout fault caught, and the circuit fault (a DC block a decimal place too small) is caught by the typical function row. After this run, slow transistors with bcs MIM and rppd at -40 C and 1.08 V became a project corner of `signoff/duet.toml`, so CI judges every row without its own corners list there too (Crossings, section 4). Every row is met there but the corner's own trim rows, where 2 of 10 mismatch samples leave the search out of gate-source range (Design failures, section 11). Both are listed in `signoff/pending`.
+The verdict of that run is SIGNOFF OPEN, with one row open: the transient gain cannot be measured on the extraction at ss_hot, because the extraction gives the RF device model to plain bias devices and the transient then stops at its first step. This is a fault of the sign-off tool's extraction and is listed as such in `signoff/pending`, where `make standin` holds the schematic to the row at ss_hot (18.9 dB). The drawn core's own configuration (`signoff/duet_core.toml`) passes DRC and LVS with its layout fault caught. The two circuit faults (a DC block a decimal place too small, and the transformer's windings swapped, which moves both of the model's matched frequencies) are caught by the typical function row and the trim_high row.
 
 Schematic and extraction are compared at tt, codes 8 and 8, in the table below (`signoff sim signoff/duet.toml rf --corner tt --samples 0`, with and without `--schematic`, and an ac sweep of the same netlists for the schematic's minima). The match is centred on the extraction, and the schematic can no longer be trimmed at tt: its 5.25 GHz minimum lies below the centre even at gate-source code 0. On the first drawn core, before the match was re-centred, the 5.25 GHz minimum lay 9.8% above its centre on the extraction against 0.55% on the schematic (Design failures, section 9).
 
@@ -76,11 +77,11 @@ The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit und
 ```
 make              # the core layout, then every bench at tt and the table of results
 make check        # the test command: unit tests, the open items, then signoff run on each configuration
-make crossings    # block benches at the crossings, outside CI, recorded in doc/crossings.rst
-make sparams      # Touchstone files for integrators, outside CI, recorded in doc/records.rst
-make linearity    # compression and intercept in both bands, outside CI, recorded in doc/records.rst
-make trim-map     # both minima over every code pair from the model, outside CI, recorded in doc/records.rst
-make plots        # the datasheet's curves and layout picture, outside CI, in doc/plots/
+make crossings    # block benches at the crossings, outside CI, recorded in the Crossings document
+make sparams      # Touchstone files for integrators, outside CI, recorded in the Records document
+make linearity    # compression and intercept in both bands, outside CI, recorded in the Records document
+make trim-map     # both minima over every code pair from the model, outside CI, recorded in the Records document
+make plots        # the datasheet's curves and layout picture, outside CI, into doc/plots/
 ```
 
 `make check` is what CI runs (`.ci/run`). Its last line is the verdict of `signoff run`. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list (`signoff/pending`), which `make check` prints.
