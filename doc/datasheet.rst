@@ -177,7 +177,7 @@ S11 at the high minimum    -27.9 dB             -18.6 dB
 8. Layout
 ---------
 
-duet_core is drawn by one KLayout script from the kit's SG13_dev cells and measures 250 by 511 um (127,900 um2). The RF path runs in a line from the gate port through M1 and M2 to the out port. The gate-source bank sits beside M1, the secondary bank at the sec port, the band switch at out, and the bias beside M1, with the decoupling filling the rest. The core passes the kit's DRC with no violation and matches its schematic in LVS (``signoff run signoff/duet_core.toml``, RUN_CORE).
+duet_core is drawn by one KLayout script from the kit's SG13_dev cells and measures 250 by 511 um (127,900 um2). The RF path runs in a line from the gate port through M1 and M2 to the out port. The gate-source bank sits beside M1, the secondary bank at the sec port, the band switch at out, and the bias beside M1, with the decoupling filling the rest. The core passes the kit's DRC with no violation and matches its schematic in LVS (``signoff run signoff/duet_core.toml`` at commit 5667850 on 2026-12-23, which also caught the planted layout fault, an open bank unit, by LVS).
 
 .. image:: plots/layout.png
    :width: 50%
