@@ -89,3 +89,8 @@ One attempt was made: the gate-source unit was raised from 3.46 to 3.9 um square
 The second attempt changed the trim procedure instead of the circuit. A bank that runs out of range now stays at its end code, and once the coordinate search ends the other bank is stepped one code at a time towards the stranded centre, with the first bank re-trimmed at each step. Of the pairs measured on both bands, the one with the smallest worse error is kept. Because the two banks move both minima almost alike, one secondary code buys back about two gate-source codes at a cost of about 0.6% on the 2.45 GHz minimum, which the 2% row leaves room for. Samples 2 and 9 now trim to secondary 10 and gate-source 12, and the corner's worst errors over its ten samples are 0.51% (low band) and 0.99% (high band), from `signoff sim signoff/duet.toml rf --corner x_ss_cap_bcs --samples 10` on the extracted core. The same run at tt and ss_hot with ten samples each chose the same codes as before for every sample. A search that still cannot bracket a centre now names the nearest pair it met, and the rf bench measures the part there, so a part out of range shows its residual error instead of no figures.
 
 The range is marginal at the other end too. A layout change that only moved the bias's channel tracks (each net listed once in the two-row channel, where vss and vdd had taken two track slots) shifted the extraction enough that, in CI, two of the 40 samples at the locked corners ran out at gate-source code 0 (ss_hot sample 5 left the 5.25 GHz minimum at 5.2466 GHz with the secondary code at 6), and the x_ss_cap_bcs corner lost three samples instead of two. The change was reverted, and the wasted track slots remain.
+
+12. Match model off by 5.5% in the high band
+--------------------------------------------
+
+The first model took the core as a two-port at its gate and source, with the out node loaded by the tank as in the LNA, and read Cgs, the gate's capacitance to ground and gm at each band centre. At tt on the extracted core it missed the transistors' 2.45 GHz minimum by 1.0% and their 5.25 GHz minimum by 5.5% (4.86 against 5.14 GHz). Cause: in the 5.25 GHz band state the tank resonates at the band centre, so the Miller path from gate to out changes fast with frequency. The gate-source capacitance read at the centre was 739 fF against 635 fF at 4.7 GHz, and a constant capacitance could not stand for it over the sweep. Fix: the core is taken as G + jwC at four ports (gate, src, out and sec) with the out port held, and the tank and mixer load are part of the model's network, so the resonance is solved rather than frozen. The model then lies within 0.25% of the transistors at every corner (model bench, `signoff sim signoff/duet.toml model`).
