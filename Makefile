@@ -78,6 +78,25 @@ plots: $(VENV)/ready $(LAYOUT)
 	  --layout build/plots/layout.png --gds $(LAYOUT) --out doc/plots
 
 # ----------------------------------------------------------------------------
+# Trim map, outside CI
+# ----------------------------------------------------------------------------
+
+TRIM_MAP_RUN := signoff sim benches/trim_map.toml trim_map --corner tt,ss_hot,ss_cold,ff_cold \
+                --samples 0 -j 2 --out build/trim_map
+
+.PHONY: trim-map
+
+trim-map: $(VENV)/ready $(LAYOUT)
+	@echo "$(TRIM_MAP_RUN)"
+	@start=$$(date +%s); \
+	  $(TRIM_MAP_RUN) > build/trim_map.log 2>&1 || { cat build/trim_map.log; exit 1; }; \
+	  echo $$(( $$(date +%s) - start )) > build/trim_map.seconds
+	@grep "^trim_map " build/trim_map.log
+	python3 doc/plots/trim_map_record.py build/trim_map --command "$(TRIM_MAP_RUN)" \
+	  --seconds $$(cat build/trim_map.seconds) --plot doc/plots/trim_map.png \
+	  --records doc/records.rst
+
+# ----------------------------------------------------------------------------
 # Records, outside CI
 # ----------------------------------------------------------------------------
 
