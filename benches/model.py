@@ -174,15 +174,22 @@ class Block:
 # The transistors' own minima and noise
 # ----------------------------------------------------------------------------
 
-def transistor_figures(sim, vdd, workdir, band):
-    ngspice.set_codes(sim, vdd, BAND_STATE[band], MID_SCALE, MID_SCALE)
-    low, high = trim.WINDOWS[band]
-    data = workdir / f"window_{band}.txt"
-    sim.run(f"ac lin {WINDOW_POINTS} {low} {high}",
+def lna_s11_minimum(sim, workdir, name, sweep):
+    """(frequency, edge) of the LNA deck's S11 minimum over one ac sweep, by
+    the benches' parabola rule."""
+    data = workdir / f"{name}.txt"
+    sim.run(f"ac {sweep}",
             "let s11 = 2*v(rf_in)-1",   # 1 V source behind 50 ohm
             f"wrdata {data} s11")
     freq, (s11,) = measure.read_wrdata(data, 1)
-    minimum, edge = trim.parabola_minimum(freq, measure.db(s11))
+    return trim.parabola_minimum(freq, measure.db(s11))
+
+
+def transistor_figures(sim, vdd, workdir, band):
+    ngspice.set_codes(sim, vdd, BAND_STATE[band], MID_SCALE, MID_SCALE)
+    low, high = trim.WINDOWS[band]
+    minimum, edge = lna_s11_minimum(sim, workdir, f"window_{band}",
+                                    f"lin {WINDOW_POINTS} {low} {high}")
     if edge:
         raise SimulationError(f"{band} band: the transistors' S11 minimum lies on the "
                               f"window's {edge} edge at mid-scale codes")

@@ -133,12 +133,9 @@ def transistor_minimum(sim, vdd, workdir, band, sec, gs):
     ngspice.set_codes(sim, vdd, bench.BAND_STATE[band], sec, gs)
     low, high = trim.WINDOWS[band]
     per_decade = math.ceil(math.log(10) / math.log1p(SWEEP_STEP))
-    data = workdir / f"sweep_{band}_{sec}_{gs}.txt"
-    sim.run(f"ac dec {per_decade} {low / SWEEP_REACH:.6g} {high * SWEEP_REACH:.6g}",
-            "let s11 = 2*v(rf_in)-1",   # 1 V source behind 50 ohm
-            f"wrdata {data} s11")
-    freq, (s11,) = measure.read_wrdata(data, 1)
-    minimum, edge = trim.parabola_minimum(freq, measure.db(s11))
+    minimum, edge = bench.lna_s11_minimum(
+        sim, workdir, f"sweep_{band}_{sec}_{gs}",
+        f"dec {per_decade} {low / SWEEP_REACH:.6g} {high * SWEEP_REACH:.6g}")
     if edge:
         raise SimulationError(f"{band} band at sec={sec} gs={gs}: the transistors' S11 "
                               f"minimum lies on the sweep's {edge} edge")

@@ -95,7 +95,7 @@ def test_garbled_map_fails(map_file, old, new):
 def test_missing_files_fail(tmp_path):
     with pytest.raises(MapError, match="cannot read"):
         trim_map.read_map(tmp_path / "none.csv")
-    with pytest.raises(MapError, match="cannot read"):
+    with pytest.raises(record.PlotError, match="cannot read"):
         record.Corner(tmp_path, "tt")
 
 

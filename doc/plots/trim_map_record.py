@@ -26,6 +26,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import trim_map  # noqa: E402
 from duet import measure, trim  # noqa: E402
 from trim_map import CENTRE, CODES, MapError  # noqa: E402
+from datasheet_plots import PlotError, read_settings  # noqa: E402
 
 SCRIPT = "doc/plots/trim_map_record.py"
 BENCH = "trim_map"
@@ -61,15 +62,6 @@ class RecordError(RuntimeError):
 # ----------------------------------------------------------------------------
 # Reading the run
 # ----------------------------------------------------------------------------
-
-def read_settings(path):
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise MapError(f"{path}: cannot read: {error}") from error
-    pairs = (line.split("=", 1) for line in lines if "=" in line and not line.startswith("#"))
-    return {key.strip(): value.strip() for key, value in pairs}
-
 
 class Corner:
     def __init__(self, run, name):
@@ -447,6 +439,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MapError, RecordError) as error:
+    except (MapError, PlotError, RecordError) as error:
         print(f"trim map record failed: {error}", file=sys.stderr)
         sys.exit(1)
