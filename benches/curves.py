@@ -127,7 +127,7 @@ def main():
     ngspice.write_spiceinit(workdir)
 
     # trim search at the test floor's conditions
-    bench, result = rf.trim_part(header, netlist, workdir, "duet curves bench")
+    bench, result, _ = rf.trim_part(header, netlist, workdir, "duet curves bench")
     bench.sim.close()
     figures = {"trim_sec_code": result.sec, "trim_gs_code": result.gs}
 

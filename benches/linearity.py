@@ -226,7 +226,7 @@ def main():
     started = time.monotonic()
 
     # production trim at the test floor's conditions, as in the rf bench
-    bench, codes = rf.trim_part(header, netlist, workdir, "duet linearity bench")
+    bench, codes, _ = rf.trim_part(header, netlist, workdir, "duet linearity bench")
     bench.sim.close()
 
     deck = workdir / "tones.sp"

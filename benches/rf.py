@@ -107,16 +107,18 @@ class Bench:
             'echo "values $&op_gm"'))
         return gm, current, vds
 
+
 def trim_part(header, netlist, workdir, title):
     """The production trim at the test floor's supply and temperature.
 
-    Returns the bench, still open at those conditions, and the codes.
+    Returns the bench, still open at those conditions, the codes, and
+    whether the search accepted them.
     """
     deck = workdir / "trim.sp"
     ngspice.write_lna_deck(deck, header, netlist, f"{title}, trim", vdd=TRIM_VDD, temp=TRIM_TEMP)
     bench = Bench(Ngspice(deck, workdir), TRIM_VDD, workdir)
     try:
-        return bench, trim.search(bench.window_sweep)
+        return bench, trim.search(bench.window_sweep), True
     except trim.OutOfRange as error:
         # the part is measured where the search left it, so that its rows
         # show how far off it is rather than no figures
@@ -124,7 +126,7 @@ def trim_part(header, netlist, workdir, title):
             raise
         print(f"trim search failed: {error}; measured at the nearest pair it met, "
               f"sec={error.best.sec} gs={error.best.gs}")
-        return bench, error.best
+        return bench, error.best, False
 
 
 def mid_node(netlist):
@@ -169,11 +171,12 @@ def main():
     ngspice.write_spiceinit(workdir)
 
     # trim search at the test floor's conditions
-    bench, result = trim_part(header, netlist, workdir, "duet rf bench")
+    bench, result, accepted = trim_part(header, netlist, workdir, "duet rf bench")
     bench.set_codes("low", result.sec, result.gs)
     trim_gm, trim_current, _ = bench.operating_point(mid)
     bench.sim.close()
-    figures = {"trim_sec_code": result.sec, "trim_gs_code": result.gs,
+    figures = {"trim_accepted": int(accepted),
+               "trim_sec_code": result.sec, "trim_gs_code": result.gs,
                "trim_sweeps": result.sweeps, "trim_gm1_ms": trim_gm * 1e3,
                "trim_id1_ma": trim_current * 1e3}
     trimmed_minimum = {"low": result.low_minimum, "high": result.high_minimum}

@@ -86,7 +86,7 @@ With the corner of section 10 kept in CI with ten mismatch samples, two samples 
 
 One attempt was made: the gate-source unit was raised from 3.46 to 3.9 um square, with the fixed MIM back at 20 fF, to widen the range by a quarter. The wider bank ran into M1's column in the layout and shorted gate, src and vss, so it was withdrawn. A wider bank needs the cascode moved to the right, or a fifth bit.
 
-The second attempt changed the trim procedure instead of the circuit. A bank that runs out of range now stays at its end code, and once the coordinate search ends the other bank is stepped one code at a time towards the stranded centre, with the first bank re-trimmed at each step. Of the pairs measured on both bands, the one with the smallest worse error is kept. Because the two banks move both minima almost alike, one secondary code buys back about two gate-source codes at a cost of about 0.6% on the 2.45 GHz minimum, which the 2% row leaves room for. Samples 2 and 9 now trim to secondary 10 and gate-source 12, and the corner's worst errors over its ten samples are 0.51% (low band) and 0.99% (high band), from `signoff sim signoff/duet.toml rf --corner x_ss_cap_bcs --samples 10` on the extracted core. The same run at tt and ss_hot with ten samples each chose the same codes as before for every sample. A search that still cannot bracket a centre now names the nearest pair it met, and the rf bench measures the part there, so a part out of range shows its residual error instead of no figures.
+The second attempt changed the trim procedure instead of the circuit. A bank that runs out of range now stays at its end code, and once the coordinate search ends the other bank is stepped one code at a time towards the stranded centre, with the first bank re-trimmed at each step. Of the pairs measured on both bands, the one with the smallest worse error is kept. Because the two banks move both minima almost alike, one secondary code buys back about two gate-source codes at a cost of about 0.6% on the 2.45 GHz minimum, which the 2% row leaves room for. Samples 2 and 9 now trim to secondary 10 and gate-source 12, and the corner's worst errors over its ten samples are 0.51% (low band) and 0.99% (high band), from `signoff sim signoff/duet.toml rf --corner x_ss_cap_bcs --samples 10` on the extracted core. The same run at tt and ss_hot with ten samples each chose the same codes as before for every sample. A search that still cannot bracket a centre now names the nearest pair it met, and the rf bench measures the part there, so a part out of range shows its residual error instead of no figures, and the project's trim_accepted row fails it whatever that error is.
 
 The range is marginal at the other end too. A layout change that only moved the bias's channel tracks (each net listed once in the two-row channel, where vss and vdd had taken two track slots) shifted the extraction enough that, in CI, two of the 40 samples at the locked corners ran out at gate-source code 0 (ss_hot sample 5 left the 5.25 GHz minimum at 5.2466 GHz with the secondary code at 6), and the x_ss_cap_bcs corner lost three samples instead of two. The change was reverted, and the wasted track slots remain.
 
