@@ -13,6 +13,10 @@ MAX_STEP = 0.002      # largest sweep step, as a fraction of frequency
 CODES = 16            # each bank: codes 0..15
 MID_SCALE = 8
 MAX_ROUNDS = 4
+JOINT_STEPS = 2       # pairs the joint step may sweep before it settles
+SETTLE = 0.1          # codes beyond half a code that a swept pair may lie from
+                      # the planes' pair and still be kept
+MAX_GUESSES = 4       # predicted codes a bank trim tries before it bisects
 BANK = {"low": "sec", "high": "gs"}     # each band's own bank
 OTHER = {"low": "high", "high": "low"}
 
@@ -136,26 +140,74 @@ def describe(minimum):
     return f"on the window's {edge} edge" if edge else f"at {freq/1e9:.4f} GHz"
 
 
-def bank_code(minimum_at, centre, start, what):
+def crossing(freqs, centre, lo, hi, slope=None):
+    """Fractional code at which a bank's minimum is predicted to meet the
+    centre, or None when the minima measured cannot tell.
+
+    freqs holds the in-window minima measured, by code; codes below lo are
+    above the centre and codes from hi on are not.  The prediction follows
+    the line through the nearest measured code on each side of the centre,
+    else through the two nearest on one side, else from a single code along
+    slope (the minimum's shift per code, Hz), when given.
+    """
+    above = sorted((c for c in freqs if c < lo), reverse=True)
+    below = sorted(c for c in freqs if c >= hi)
+    if above and below:
+        codes = above[0], below[0]
+    elif len(above) >= 2 or len(below) >= 2:
+        codes = tuple((above or below)[:2])
+    elif slope is not None and slope < 0 and (above or below):
+        code = (above or below)[0]
+        return code + (centre - freqs[code]) / slope
+    else:
+        return None
+    a, b = codes
+    per_code = (freqs[b] - freqs[a]) / (b - a)
+    if not per_code < 0:      # a minimum that does not fall with the code
+        return None
+    return a + (centre - freqs[a]) / per_code
+
+
+def bank_code(minimum_at, centre, start, what, slope=None):
     """(code, side) of one bank: the code whose minimum is nearest the centre.
 
     minimum_at(code) gives (frequency, edge).  The minimum falls as the code
     rises, so search for the first code whose minimum is not above the
-    centre: measure the start code, then its neighbour towards the centre,
-    then bisect what is left.  Of the two codes bracketing the centre keep
-    the nearer, passing over one that is out of window, and side is None.
-    When no code brackets the centre, the end code is returned with side
-    "above" (code 15 still above) or "below" (code 0 still below).
+    centre, from the start code.  Each next code is the one nearest where
+    the minima measured so far put the centre (see crossing; slope, the
+    minimum's shift per code in Hz, if known, sets the first step).  When
+    they cannot tell, the neighbour towards the centre comes first, then
+    steps of 2, 4 and 8 codes until the centre is passed, then bisection of
+    what is left.  Of the two codes bracketing the centre keep the nearer,
+    passing over one that is out of window, and side is None.  When no code
+    brackets the centre, the end code is returned with side "above" (code 15
+    still above) or "below" (code 0 still below).
     """
     lo, hi = 0, CODES   # codes below lo are above the centre; from hi on, not
-    code = start
-    while lo < hi:
-        if is_above(minimum_at(code), centre):
+    freqs, sides = {}, set()
+    code, stride, guesses = start, 1, 0
+    while True:
+        minimum = minimum_at(code)
+        above = is_above(minimum, centre)
+        sides.add(above)
+        if minimum[0] is not None:
+            freqs[code] = minimum[0]
+        if above:
             lo = code + 1
         else:
             hi = code
-        # after the start code its neighbour towards the centre, then bisect
-        code = (lo if lo > code else hi - 1) if code == start else (lo + hi) // 2
+        if lo >= hi:
+            break
+        x = crossing(freqs, centre, lo, hi, slope) if guesses < MAX_GUESSES else None
+        if x is not None:
+            guesses += 1
+            code = int(np.floor(x + 0.5))
+        elif len(sides) == 2:
+            code = (lo + hi) // 2
+        else:
+            code = code + stride if above else code - stride
+            stride *= 2
+        code = min(max(code, lo), hi - 1)
     if hi == 0:
         return 0, "below"
     if hi == CODES:
@@ -171,10 +223,10 @@ def bank_code(minimum_at, centre, start, what):
     return (hi if abs(f_below - centre) < abs(f_above - centre) else hi - 1), None
 
 
-def trim_bank(minimum_at, centre, start, what):
+def trim_bank(minimum_at, centre, start, what, slope=None):
     """Code of one bank whose minimum is nearest the centre, as bank_code,
     failing when the bank cannot bracket the centre."""
-    code, side = bank_code(minimum_at, centre, start, what)
+    code, side = bank_code(minimum_at, centre, start, what, slope)
     if side:
         raise TrimError(f"{what}: even code {code} leaves the minimum {side} "
                         f"{centre/1e9} GHz ({describe(minimum_at(code))})")
@@ -186,23 +238,49 @@ def pair(band, own, held):
     return (own, held) if band == "low" else (held, own)
 
 
+def plane(minima, at):
+    """(frequency, per sec code, per gs code) of a plane fitted to the
+    minima {(sec, gs): Hz} at the pair `at`, each weighted by its nearness
+    to `at`; None unless the pairs span both codes."""
+    if len(minima) < 3:
+        return None
+    codes = np.array(list(minima), float) - at
+    x = np.column_stack([np.ones(len(codes)), codes])
+    if np.linalg.matrix_rank(x) < 3:
+        return None
+    w = 1 / (1 + np.sum(codes ** 2, axis=1))
+    fit, *_ = np.linalg.lstsq(x * w[:, None], np.array(list(minima.values())) * w, rcond=None)
+    return tuple(fit)
+
+
 def search(sweep, low_centre=2.45e9, high_centre=5.25e9):
     """Trim codes (sec, gs) putting the S11 minima nearest the band centres.
 
     sweep(band, sec, gs) returns the path of a Touchstone file: band "low"
     is measured with BAND=1 over the low window, "high" with BAND=0 over the
-    high window.  Coordinate search from mid-scale: trim sec on the low band
-    with gs held, then gs on the high band with sec held, and repeat until
-    neither code changes (at most MAX_ROUNDS rounds).
+    high window.  It starts as a coordinate search from mid-scale: trim sec
+    on the low band with gs held, then gs on the high band with sec held.
 
-    A bank that runs out of range stays at its end code.  If its band is
-    still on one side of the centre when the coordinate search ends, the
-    other bank is stepped one code at a time towards that centre, with the
-    first bank re-trimmed on its band at each step, until the band is
-    bracketed and the other band stops approaching its own centre, or the
-    other bank runs out (at most CODES - 1 steps).  Of the pairs measured on
-    both bands with both minima in window, the one with the smallest worse
-    relative error is returned.
+    Then the joint step.  The low band is swept at the new gs (a neighbour
+    if gs did not move), at the sec code just found and then at the one its
+    shift per code asks for, and the high band at that sec code, so that each band's minimum is known as
+    a plane in both codes (fitted to its sweeps, the nearest weighted most).
+    The pair nearest the one where both planes meet their centres is swept
+    on both bands, and kept once the planes, refitted there, put the centres
+    within half a code of it, with SETTLE of slack (at most JOINT_STEPS
+    pairs; if they do not settle, the best pair swept is kept).
+
+    If that pair lies out of range, or the planes cannot be fitted, the
+    coordinate search goes on: each bank re-trimmed from its last code,
+    its first step from the minimum's measured shift per code, until
+    neither code changes (at most MAX_ROUNDS rounds).  A bank that runs out
+    of range stays at its end code.  If its band is still on one side of
+    the centre when the coordinate search ends, the other bank is stepped
+    one code at a time towards that centre, with the first bank re-trimmed
+    on its band at each step, until the band is bracketed and the other band
+    stops approaching its own centre, or the other bank runs out (at most
+    CODES - 1 steps).  Of the pairs measured on both bands with both minima
+    in window, the one with the smallest worse relative error is returned.
     """
     centres = {"low": low_centre, "high": high_centre}
     cache = {}
@@ -215,11 +293,89 @@ def search(sweep, low_centre=2.45e9, high_centre=5.25e9):
                 raise TrimError(f"{band} band sweep at sec={sec} gs={gs}: {e}") from e
         return cache[band, sec, gs]
 
+    def minima(band):
+        """The band's in-window minima, by (sec, gs)."""
+        return {(sec, gs): freq for (b, sec, gs), (freq, _) in cache.items()
+                if b == band and freq is not None}
+
+    def own_slope(band, own, held):
+        """The band's shift per code of its own bank (Hz) near (own, held),
+        from the sweeps taken, or None."""
+        fit = plane(minima(band), pair(band, own, held))
+        if fit is not None:
+            return fit[1] if band == "low" else fit[2]
+        lines = {}
+        for (sec, gs), freq in minima(band).items():
+            code, line = (sec, gs) if band == "low" else (gs, sec)
+            lines.setdefault(line, {})[code] = freq
+        lines = {line: codes for line, codes in lines.items() if len(codes) >= 2}
+        if not lines:
+            return None
+        codes = lines[min(lines, key=lambda line: abs(line - held))]
+        a, b = sorted(codes, key=lambda code: abs(code - own))[:2]
+        return (codes[b] - codes[a]) / (b - a)
+
     def retrim(band, own, held):
         """(code, side) of the band's own bank with the other bank's code held."""
         other = BANK[OTHER[band]]
         return bank_code(lambda c: measure(band, *pair(band, c, held)), centres[band],
-                         own, f"{band} band, {BANK[band]} bank ({other}={held})")
+                         own, f"{band} band, {BANK[band]} bank ({other}={held})",
+                         own_slope(band, own, held))
+
+    def ideal(at):
+        """The fractional (sec, gs) where both bands' planes, fitted near
+        `at`, meet their centres; None if a plane is unknown or the pair lies
+        out of range."""
+        fits = plane(minima("low"), at), plane(minima("high"), at)
+        if None in fits:
+            return None
+        (low, low_sec, low_gs), (high, high_sec, high_gs) = fits
+        det = low_sec * high_gs - low_gs * high_sec
+        if not (low_sec < 0 and high_gs < 0 and det > 0):
+            return None
+        shift = np.linalg.solve([[low_sec, low_gs], [high_sec, high_gs]],
+                                [low_centre - low, high_centre - high])
+        codes = np.array(at) + shift
+        if not np.all((codes >= -0.5) & (codes < CODES - 0.5)):
+            return None
+        return codes
+
+    def joint(sec, gs):
+        """The joint step from the coordinate search's first round at (sec,
+        gs): a Trim, or None to let the coordinate search go on."""
+        # the low band at the new gs, from the sec code of the first round
+        held = gs
+        if ("low", sec, gs) in cache:       # gs did not move: its neighbour
+            held = gs + 1 if is_above(measure("high", sec, gs), high_centre) else gs - 1
+            held = min(max(held, 0), CODES - 1)
+        measure("low", sec, held)
+        fit = plane(minima("low"), (sec, gs))
+        if fit is None or not fit[1] < 0:
+            return None
+        # ... then at the sec code that its plane asks for, and the high band there
+        to = sec + (low_centre - fit[0]) / fit[1]
+        moved = int(np.floor(min(max(to, 0), CODES - 1) + 0.5))
+        if moved != sec:
+            measure("low", moved, gs)
+        elif plane(minima("high"), (sec, gs)) is None:
+            moved = sec + 1 if to > sec else sec - 1   # a sec code the high band lacks
+            moved = moved if 0 <= moved < CODES else 2 * sec - moved
+        measure("high", moved, gs)
+        at = (sec, gs)
+        for _ in range(JOINT_STEPS + 1):
+            codes = ideal(at)
+            if codes is None:
+                return None
+            swept = ("low", *at) in cache and ("high", *at) in cache
+            if swept and np.all(abs(codes - at) <= 0.5 + SETTLE):
+                low, high = cache["low", *at][0], cache["high", *at][0]
+                if low is None or high is None:
+                    return None
+                return Trim(*at, low, high, len(cache))
+            at = tuple(int(np.floor(x + 0.5)) for x in codes)
+            for band in ("low", "high"):
+                measure(band, *at)
+        return nearest()
 
     def walk(band, side, sec, gs):
         """Step the other bank towards the band's centre, re-trimming the
@@ -255,13 +411,17 @@ def search(sweep, low_centre=2.45e9, high_centre=5.25e9):
         sec, gs = best
         return Trim(sec, gs, cache["low", sec, gs][0], cache["high", sec, gs][0], len(cache))
 
-    # coordinate search
+    # coordinate search, with the joint step after its first round
     sec, gs = MID_SCALE, MID_SCALE
-    for _ in range(MAX_ROUNDS):
+    for round_ in range(MAX_ROUNDS):
         new_sec, low_side = retrim("low", sec, gs)
         new_gs, high_side = retrim("high", gs, new_sec)
         changed = (new_sec, new_gs) != (sec, gs)
         sec, gs = new_sec, new_gs
+        if round_ == 0:
+            trim = joint(sec, gs)
+            if trim is not None:
+                return trim
         if not changed:
             break
     sides = {"low": low_side, "high": high_side}
