@@ -14,8 +14,8 @@ CODES = 16            # each bank: codes 0..15
 MID_SCALE = 8
 MAX_ROUNDS = 4
 JOINT_STEPS = 2       # pairs the joint step may sweep before it settles
-SETTLE = 0.1          # codes beyond half a code that a swept pair may lie from
-                      # the planes' pair and still be kept
+SETTLE = 1e-4         # worse relative error by which a swept pair may miss the
+                      # best pair predicted and still be kept
 MAX_GUESSES = 4       # predicted codes a bank trim tries before it bisects
 BANK = {"low": "sec", "high": "gs"}     # each band's own bank
 OTHER = {"low": "high", "high": "low"}
@@ -263,14 +263,15 @@ def search(sweep, low_centre=2.45e9, high_centre=5.25e9):
 
     Then the joint step.  The low band is swept at the new gs (a neighbour
     if gs did not move), at the sec code just found and then at the one its
-    shift per code asks for, and the high band at that sec code, so that each band's minimum is known as
-    a plane in both codes (fitted to its sweeps, the nearest weighted most).
-    The pair nearest the one where both planes meet their centres is swept
-    on both bands, and kept once the planes, refitted there, put the centres
-    within half a code of it, with SETTLE of slack (at most JOINT_STEPS
-    pairs; if they do not settle, the best pair swept is kept).
+    shift per code asks for, and the high band at that sec code, so that
+    each band's minimum is known as a plane in both codes (fitted to its
+    sweeps, the nearest weighted most).  Of the pairs within one code of
+    where both planes meet their centres, the one whose worse relative
+    error the planes predict smallest is swept on both bands, and kept once
+    the planes, refitted there, still put it best (within SETTLE; at most
+    JOINT_STEPS pairs, and if they do not settle, the best pair swept).
 
-    If that pair lies out of range, or the planes cannot be fitted, the
+    If the centres' pair lies out of range, or the planes cannot be fitted, the
     coordinate search goes on: each bank re-trimmed from its last code,
     its first step from the minimum's measured shift per code, until
     neither code changes (at most MAX_ROUNDS rounds).  A bank that runs out
@@ -322,10 +323,11 @@ def search(sweep, low_centre=2.45e9, high_centre=5.25e9):
                          own, f"{band} band, {BANK[band]} bank ({other}={held})",
                          own_slope(band, own, held))
 
-    def ideal(at):
-        """The fractional (sec, gs) where both bands' planes, fitted near
-        `at`, meet their centres; None if a plane is unknown or the pair lies
-        out of range."""
+    def aim(at):
+        """(codes, worse) from both bands' planes fitted near `at`: codes, the
+        fractional (sec, gs) where both meet their centres, and worse(pair),
+        the worse relative error they predict there.  None if a plane is
+        unknown or codes lie out of range."""
         fits = plane(minima("low"), at), plane(minima("high"), at)
         if None in fits:
             return None
@@ -338,7 +340,12 @@ def search(sweep, low_centre=2.45e9, high_centre=5.25e9):
         codes = np.array(at) + shift
         if not np.all((codes >= -0.5) & (codes < CODES - 0.5)):
             return None
-        return codes
+
+        def worse(sec, gs):
+            d_sec, d_gs = sec - at[0], gs - at[1]
+            return max(abs(low + low_sec * d_sec + low_gs * d_gs - low_centre) / low_centre,
+                       abs(high + high_sec * d_sec + high_gs * d_gs - high_centre) / high_centre)
+        return codes, worse
 
     def joint(sec, gs):
         """The joint step from the coordinate search's first round at (sec,
@@ -363,16 +370,22 @@ def search(sweep, low_centre=2.45e9, high_centre=5.25e9):
         measure("high", moved, gs)
         at = (sec, gs)
         for _ in range(JOINT_STEPS + 1):
-            codes = ideal(at)
-            if codes is None:
+            aimed = aim(at)
+            if aimed is None:
                 return None
-            swept = ("low", *at) in cache and ("high", *at) in cache
-            if swept and np.all(abs(codes - at) <= 0.5 + SETTLE):
-                low, high = cache["low", *at][0], cache["high", *at][0]
-                if low is None or high is None:
+            codes, worse = aimed
+            # of the pairs within one code of it, the one predicted best
+            box = sorted((sec, gs) for sec in {int(np.floor(codes[0])), int(np.ceil(codes[0]))}
+                         for gs in {int(np.floor(codes[1])), int(np.ceil(codes[1]))}
+                         if 0 <= sec < CODES and 0 <= gs < CODES)
+            best = min(box, key=lambda p: worse(*p))
+            if at in box and ("low", *at) in cache and ("high", *at) in cache:
+                error = [relative_error(cache[band, *at], centres[band]) for band in centres]
+                if None in error:
                     return None
-                return Trim(*at, low, high, len(cache))
-            at = tuple(int(np.floor(x + 0.5)) for x in codes)
+                if max(error) <= worse(*best) + SETTLE:
+                    return Trim(*at, cache["low", *at][0], cache["high", *at][0], len(cache))
+            at = best
             for band in ("low", "high"):
                 measure(band, *at)
         return nearest()
