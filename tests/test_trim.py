@@ -2,12 +2,14 @@
 # test_trim.py  production trim: sweeps, windows, minimum, search
 # ----------------------------------------------------------------------------
 
+import itertools
+
 import numpy as np
 import pytest
 import skrf
 
-from duet.trim import (CODES, WINDOWS, OutOfRange, TrimError, parabola_minimum, read_s11,
-                       s11_minimum, search, trim_bank)
+from duet.trim import (CODES, MID_SCALE, WINDOWS, OutOfRange, TrimError, parabola_minimum,
+                       read_s11, s11_minimum, search, trim_bank)
 
 LOW_CENTRE, HIGH_CENTRE = 2.45e9, 5.25e9
 UNITS = {"Hz": 1.0, "MHz": 1e6, "GHz": 1e9}
@@ -625,3 +627,137 @@ def test_bad_sweep_met_by_the_other_bank_fails_naming_it(tmp_path):
     with pytest.raises(TrimError, match=r"low band sweep at sec=0 gs=5: "
                                         r".*low_sec0_gs5\.s1p.*truncated"):
         search(sweep)
+
+
+# ----------------------------------------------------------------------------
+# Re-trims
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("shift", [-3.2, -2.2, -1.2, 1.2, 2.2, 3.2])
+@pytest.mark.parametrize("given", ["no slope", "slope given"])
+def test_retrim_steps_out_from_the_previous_code(shift, given):
+    """The centre has moved `shift` codes from the previous code, 7.  The
+    re-trim starts there and takes the neighbour towards the centre (or,
+    with the shift per code given, the code it predicts), and never leaves
+    the codes between the previous one and the new bracket."""
+    centre, per_code, start = 2.45e9, -14.5e6, 7
+    x = start + shift
+    probes = []
+
+    def minimum_at(code):
+        probes.append(code)
+        return centre + (code - x) * per_code, None
+    slope = per_code if given == "slope given" else None
+    assert trim_bank(minimum_at, centre, start, "sec", slope) == round(x)
+    assert probes[0] == start
+    if slope is None:
+        assert probes[1] == start + np.sign(shift)
+        assert len(set(probes)) <= 4
+    else:
+        assert probes[1] == round(x)
+        assert len(set(probes)) == 3
+    assert min(probes) >= min(start, np.floor(x)) and max(probes) <= max(start, np.ceil(x))
+
+
+def test_retrim_widens_its_steps_while_minima_are_out_of_window():
+    """From code 12 every code down to 6 leaves the minimum below the
+    window: the neighbour first, then steps of 2 and 4."""
+    table = {c: (None, "high") if c < 4 else (None, "low") for c in range(CODES)}
+    table[4], table[5] = (2.60e9, None), (2.40e9, None)
+    probes = []
+
+    def minimum_at(code):
+        probes.append(code)
+        return table[code]
+    assert trim_bank(minimum_at, 2.45e9, 12, "sec") == 5
+    assert probes[:4] == [12, 11, 9, 5]
+
+
+# ----------------------------------------------------------------------------
+# Sweeps a part, over a grid of parts on linear bank models
+# ----------------------------------------------------------------------------
+
+# Shift of each minimum per code of (sec, gs), as a fraction of its band
+# centre.  MEASURED is the current design's.  STAGGERED is a design whose
+# banks act on their own band 2.3 (2.45 GHz) and 2.1 times (5.25 GHz) as
+# much as on the other, and RATIO_1P5 one with 1.5 times in both bands.
+MEASURED = {"low": (0.0059, 0.0030), "high": (0.0057, 0.0041)}
+STAGGERED = {"low": (0.0070, 0.0030), "high": (0.0040, 0.0085)}
+RATIO_1P5 = {"low": (0.0070, 0.00467), "high": (0.00567, 0.0085)}
+SENSITIVITIES = {"measured": MEASURED, "staggered": STAGGERED, "ratio 1.5": RATIO_1P5}
+MAX_SWEEPS = 16
+# the pair that centres both minima, on a 13 by 13 grid over codes 2 to 13:
+# steps of 11/12 of a code, so that its fractions spread over the code
+IDEAL_CODES = np.linspace(2, 13, 13)
+# worst and mean sweeps a part over the grid, by set, as quoted
+SWEEP_FIGURES = {"measured": (15, 10.13), "staggered": (13, 10.43), "ratio 1.5": (13, 10.67)}
+
+
+def centred_at(ideal, per_code):
+    """A part with linear banks whose minima meet both centres at the
+    fractional pair `ideal`: its errors at mid-scale solved from that pair."""
+    errors = {band: per_sec * (ideal[0] - MID_SCALE) + per_gs * (ideal[1] - MID_SCALE)
+              for band, (per_sec, per_gs) in per_code.items()}
+    return plane_device((MID_SCALE, MID_SCALE), errors["low"], errors["high"], per_code)
+
+
+@pytest.fixture(scope="module")
+def grid_of_parts(tmp_path_factory):
+    """The search over every part of the grid, once a set: by set name,
+    {ideal pair: (Trim, sweeps asked for)}."""
+    runs = {}
+
+    def run(name):
+        if name not in runs:
+            folder = tmp_path_factory.mktemp(name.replace(" ", "_"))
+            runs[name] = {}
+            for ideal in itertools.product(IDEAL_CODES, IDEAL_CODES):
+                device = Device(folder, *centred_at(ideal, SENSITIVITIES[name]))
+                runs[name][ideal] = search(device), device.calls
+        return runs[name]
+    return run
+
+
+@pytest.mark.parametrize("name", SENSITIVITIES)
+def test_every_part_ends_within_one_code_of_its_ideal_pair(grid_of_parts, name):
+    for ideal, (trim, calls) in grid_of_parts(name).items():
+        assert abs(trim.sec - ideal[0]) <= 1 and abs(trim.gs - ideal[1]) <= 1, ideal
+        assert worse_error(trim) < 0.02, ideal
+        assert trim.sweeps == len(calls) == len(set(calls)), ideal
+
+
+# A set whose worst part takes more than MAX_SWEEPS stays listed here as a
+# miss, marked pytest.mark.xfail(strict=True) with its count in the reason.
+SWEEP_CASES = [pytest.param(name, id=name) for name in SENSITIVITIES]
+
+
+@pytest.mark.parametrize("name", SWEEP_CASES)
+def test_every_part_takes_at_most_16_sweeps(grid_of_parts, name):
+    worst = max(trim.sweeps for trim, _ in grid_of_parts(name).values())
+    assert worst <= MAX_SWEEPS
+
+
+def test_sweeps_a_part_summary(grid_of_parts):
+    """The figures quoted for the search: worst and mean sweeps a part over
+    the grid, by set (printed with pytest -s)."""
+    figures = {}
+    for name in SENSITIVITIES:
+        counts = [trim.sweeps for trim, _ in grid_of_parts(name).values()]
+        figures[name] = max(counts), round(float(np.mean(counts)), 2)
+        print(f"{name}: worst {max(counts)}, mean {np.mean(counts):.2f} sweeps a part "
+              f"over {len(counts)} parts")
+    assert figures == SWEEP_FIGURES
+
+
+def test_retrim_when_the_secondary_code_moves_by_one(tmp_path):
+    """Staggered banks, both centres met at sec 5.8 and gs 10.4: the first
+    round ends at sec 7 and gs 10.  At gs 10 the low band takes sec 7, then
+    6, the code one below, and the high band only sec 6, where both minima
+    are within half a code: 9 sweeps."""
+    device = Device(tmp_path, *centred_at((5.8, 10.4), STAGGERED))
+    trim = search(device)
+    assert (trim.sec, trim.gs) == (6, 10)
+    assert device.calls == [("low", 8, 8), ("low", 7, 8), ("low", 6, 8),
+                            ("high", 7, 8), ("high", 7, 9), ("high", 7, 10),
+                            ("low", 7, 10), ("low", 6, 10), ("high", 6, 10)]
+    assert trim.sweeps == 9
