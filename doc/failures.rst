@@ -94,3 +94,8 @@ The range is marginal at the other end too. A layout change that only moved the 
 --------------------------------------------
 
 The first model took the core as a two-port at its gate and source, with the out node loaded by the tank as in the LNA, and read Cgs, the gate's capacitance to ground and gm at each band centre. At tt on the extracted core it missed the transistors' 2.45 GHz minimum by 1.0% and their 5.25 GHz minimum by 5.5% (4.86 against 5.14 GHz). Cause: in the 5.25 GHz band state the tank resonates at the band centre, so the Miller path from gate to out changes fast with frequency. The gate-source capacitance read at the centre was 739 fF against 635 fF at 4.7 GHz, and a constant capacitance could not stand for it over the sweep. Fix: the core is taken as G + jwC at four ports (gate, src, out and sec) with the out port held, and the tank and mixer load are part of the model's network, so the resonance is solved rather than frozen. The model then lies within 0.25% of the transistors at every corner (model bench, `signoff sim signoff/duet.toml model`).
+
+13. Trim search over its sweep budget
+-------------------------------------
+
+The trim search of section 11 took 7 to 37 sweeps a part in the sign-off run, against a budget of 16. Cause: each re-trim bisected its bank over codes 0 to 15 again, and with the banks as measured (a secondary code moves the 2.45 GHz minimum by 0.59% and the 5.25 GHz one by 0.57%, a gate-source code by 0.30% and 0.41%) each round of the coordinate search closed only 29% of the gap to the pair that centres both minima, and about three pairs along a diagonal could end it. On linear models of those banks (tests/test_trim.py, 169 parts whose centring pair lies anywhere in codes 2 to 13), the search took up to 27 sweeps and ended more than one code from the centring pair on 120 parts; on banks that act 1.5 times as much on their own band as on the other it took up to 35. Fix: each bank trim steps to the code that its measured shift per code predicts instead of bisecting, and after the first round each band's minimum is fitted as a plane in both codes. Of the pairs within one code of where both planes meet their centres, the one they predict best is swept on both bands and kept once the refitted planes still predict it best. On the same models the search takes at most 15 sweeps a part (10.1 to 10.7 on average), ends within one code of the centring pair on every part, and its worse trimmed error is no larger than before (0.21% at most with the measured banks). It has not yet been run in a sign-off.
