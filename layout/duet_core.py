@@ -432,7 +432,7 @@ def two_rows(sheet, x, y, table):
     lower_nets = {net for row in table if row[1] not in ("pmos", "cmim") for net in row[5]} | {"vss"}
     lower_nets |= {row[5][0] for row in table if row[1] == "cmim"}
     upper_nets = {net for row in table if row[1] == "pmos" for net in row[5]} | {"vdd"}
-    order = ["vss"] + sorted(lower_nets | upper_nets - {"vss", "vdd"}) + ["vdd"]
+    order = ["vss"] + sorted((lower_nets | upper_nets) - {"vss", "vdd"}) + ["vdd"]
     channel = y + 1.0
     levels = [(net, "lower") for net in order if net in lower_nets] + [(net, "upper") for net in order if net in upper_nets]
     track_y = {key: channel + n * TRACK for n, key in enumerate(levels)}
@@ -716,9 +716,7 @@ def core(sheet):
     sheet.rect("metal2", sec["vss"].right, sec["vss"].bottom, 250.0, sec["vss"].top)
 
     # bias above trim_gs, vbias down to the feed resistor and ma down to the replica
-    # The bias starts at 12.8 rather than 12.0 because its left-most track tie
-    # (vdd, drawn twice by two_rows) would otherwise crowd the vdd link's Via3.
-    ref = two_rows(sheet, 12.8, 112.0, BIAS)
+    ref = two_rows(sheet, 12.0, 112.0, BIAS)
     for net in ("vbias", "ma"):
         level = ref["tracks"][net, "lower"]
         line = amp[net]
