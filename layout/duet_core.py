@@ -338,6 +338,11 @@ def cascode(sheet, x, y):
 OUTSET = 2.6        # dummy bottom plate beyond its MIM, for the TopVia1 tie
 
 
+def bank_width(unit, groups):
+    count = sum(group[0] for group in groups)
+    return 2 * (OUTSET + 0.6) + (count + 1) * (unit + 1.8) + unit
+
+
 def bank(sheet, x, y, unit, groups, pin_y, source_vss=False, bleed=True):
     """A row of equal MIM units on one top-plate band, a switch and bleed resistor under each group.
 
@@ -345,7 +350,7 @@ def bank(sheet, x, y, unit, groups, pin_y, source_vss=False, bleed=True):
     """
     pitch = unit + 1.8
     count = sum(group[0] for group in groups)
-    width = 2 * (OUTSET + 0.6) + (count + 1) * pitch + unit
+    width = bank_width(unit, groups)
     finger = groups[0][1] / groups[0][2]
     y_switch = y + 21.06 - finger / 2
     y_stack = y_switch + finger + 1.4
@@ -353,7 +358,7 @@ def bank(sheet, x, y, unit, groups, pin_y, source_vss=False, bleed=True):
     band_bottom = y_unit + unit + 1.7
     cell = sheet.cell("cmim", w=unit, l=unit)
     plate = sheet.shapes(cell, "topmetal1")[0]
-    anchors = {"pins": {}, "groups": []}
+    anchors = {"pins": {}, "groups": [], "right": x + width}
 
     # vss bus under the resistors, source bus over the switches
     anchors["vss"] = sheet.rect("metal2", x, y, x + width, y + 1.0)
@@ -647,43 +652,67 @@ PORTS = ["gate", "src", "out", "sec", "vdd", "vss", "band", "sec0", "sec1", "sec
 TRIM_GS  = {"unit": 3.46, "groups": [(8, 88.0, 16, "gs3"), (4, 44.0, 8, "gs2"), (2, 22.0, 4, "gs1"), (1, 11.0, 2, "gs0")]}
 TRIM_SEC = {"unit": 4.24, "groups": [(8, 64.0, 16, "sec3"), (4, 32.0, 8, "sec2"), (2, 16.0, 4, "sec1"), (1, 8.0, 2, "sec0")]}
 BAND     = {"unit": 9.6, "groups": [(8, 80.0, 16, "band")]}
-FIXED    = (3.68, 10.1)     # gate-source MIM beside trim_gs, width and height
+FIXED    = (3.68, 10.1)     # gate-source MIM beside trim_gs, width and height, or None
 
 
 def core(sheet):
     labels = {}
 
-    # gate-source bank, its fixed MIM, and the cascode beside them
+    # bias above trim_gs, drawn first so that the cascode's vbias and ma lines keep clear of it
+    ref = two_rows(sheet, 12.0, 112.0, BIAS)
+    bias_right = max(track.right for track in ref["tracks"].values())
+
+    # gate-source bank and its fixed MIM, the cascode to their right
     gs = bank(sheet, 0.0, 3.0, TRIM_GS["unit"], TRIM_GS["groups"], 0.0)
-    x_fixed, x_m1, y_m1 = 96.0, 105.5, 28.5
+    band, source = gs["band"], gs["source"]
+    right = gs["right"]
+    if FIXED:
+        x_fixed = right + 2.0
+        fixed = sheet.cell("cmim", w=FIXED[0], l=FIXED[1])
+        sheet.place(fixed, at(x_fixed, gs["unit_y"]))
+        plate = sheet.shapes(fixed, "topmetal1", at(x_fixed, gs["unit_y"]))[0]
+        sheet.rect("topmetal1", plate.left, plate.bottom, plate.right, band.bottom)
+        sheet.rect("metal5", x_fixed - 0.6, source.bottom - 0.2, x_fixed + FIXED[0] + 0.6, gs["unit_y"])
+        sheet.stack("metal2", "metal5", x_fixed - 0.6, source.bottom - 0.2, x_fixed + FIXED[0] + 0.6, source.top + 0.2)
+        right = x_fixed + FIXED[0]
+    x_m1 = max(right + 5.8, bias_right + 8.2)
+    y_m1 = source.top + 0.69
     amp = cascode(sheet, x_m1, y_m1)
-    fixed = sheet.cell("cmim", w=FIXED[0], l=FIXED[1])
-    sheet.place(fixed, at(x_fixed, gs["unit_y"]))
-    plate = sheet.shapes(fixed, "topmetal1", at(x_fixed, gs["unit_y"]))[0]
-    band = gs["band"]
-    sheet.rect("topmetal1", plate.left, plate.bottom, plate.right, band.bottom)
+
+    # gate: the band on to M1's gate strap
     sheet.rect("topmetal1", band.right, band.bottom, x_m1 - 0.6, band.top)
     sheet.stack("metal3", "topmetal1", x_m1 - 3.6, band.bottom, x_m1 - 0.6, band.top)
-    source = gs["source"]
-    sheet.rect("metal5", x_fixed - 0.6, source.bottom - 0.2, x_fixed + FIXED[0] + 0.6, gs["unit_y"])
-    sheet.stack("metal2", "metal5", x_fixed - 0.6, source.bottom - 0.2, x_fixed + FIXED[0] + 0.6, source.top + 0.2)
+    labels["gate"] = ("topmetal1", band.left + 1.0, band.center().y)
+
+    # source: the bank's source bus to M1's source bar, and down to the bottom edge
     sheet.rect("metal2", source.right, source.bottom, amp["src"].right, source.top)
     sheet.via("via2", amp["src"].left, source.bottom, amp["src"].right, source.top)
     sheet.rect("metal3", amp["src"].left, 0.0, amp["src"].right, amp["src"].bottom)
-    labels["gate"] = ("topmetal1", band.left + 1.0, band.center().y)
     labels["src"] = ("metal3", amp["src"].center().x, 0.5)
     for control, riser in gs["pins"].items():
         labels[control] = ("metal3", riser.center().x, 0.5)
 
+    # right edge: the band bank ends it, unless trim_sec needs more room beside M2's gate riser
+    x_band = x_m1 + 25.9
+    out_right = x_band + bank_width(BAND["unit"], BAND["groups"])
+    gate2 = amp["vdd"]
+    sec_width = bank_width(TRIM_SEC["unit"], TRIM_SEC["groups"])
+    x_sec, x_vss = out_right - 4.0 - sec_width, out_right - 2.1
+    if x_sec < gate2.right + 2.2:
+        # trim_sec then overhangs the band bank, and the vss link beside it passes outside that bank
+        x_sec = gate2.right + 2.2
+        x_vss = max(x_sec + sec_width + 1.9, out_right + 0.5)
+    edge = max(out_right, x_vss + 2.1)
+
     # vss rail along the bottom, M1's guard ring down to it
-    rail = sheet.rect("metal2", 0.0, 3.0, 250.0, 4.0)
+    rail = sheet.rect("metal2", 0.0, 3.0, edge, 4.0)
     sheet.rect("via1", x_m1 + 8.4, y_m1 + 0.1, x_m1 + 8.59, y_m1 + 0.29)
     sheet.rect("metal2", x_m1 + 8.2, 3.0, x_m1 + 8.8, y_m1 + 0.34)
     labels["vss"] = ("metal2", 0.5, 3.5)
 
     # band bank at the output, its driver and bleed resistor above it
-    x_band = 131.5
-    driver = two_rows(sheet, 155.0, 87.0, INVERTER)
+    x_driver = x_band + 23.5
+    driver = two_rows(sheet, x_driver, 87.0, INVERTER)
     tracks = driver["tracks"]
     out = bank(sheet, x_band, 3.0, BAND["unit"], BAND["groups"], tracks["band", "lower"].center().y + 0.15,
                source_vss=True, bleed=False)
@@ -693,30 +722,28 @@ def core(sheet):
     sheet.rect("via3", riser.center().x - 0.095, level.center().y - 0.095, riser.center().x + 0.095, level.center().y + 0.095)
     group = out["groups"][0]
     level = tracks["nb", "lower"]
-    sheet.rect("metal5", 159.0, group.top - 1.0, 163.0, level.top + 0.5)
-    sheet.via("via4", 159.0, level.bottom, 163.0, level.top, edge=(0.05, 0.105))
+    sheet.rect("metal5", x_driver + 4.0, group.top - 1.0, x_driver + 8.0, level.top + 0.5)
+    sheet.via("via4", x_driver + 4.0, level.bottom, x_driver + 8.0, level.top, edge=(0.05, 0.105))
     sheet.stack("metal3", "topmetal1", amp["out"].left, out["band"].bottom, amp["out"].right, out["band"].top)
     sheet.rect("topmetal1", amp["out"].left, out["band"].bottom, out["band"].left, out["band"].top)
     labels["out"] = ("topmetal1", out["band"].right - 1.0, out["band"].center().y)
-    sheet.rect("metal4", level.right, tracks["band", "lower"].bottom, 250.0, tracks["band", "lower"].top)
-    labels["band"] = ("metal4", 249.5, tracks["band", "lower"].center().y)
+    sheet.rect("metal4", level.right, tracks["band", "lower"].bottom, edge, tracks["band", "lower"].top)
+    labels["band"] = ("metal4", edge - 0.5, tracks["band", "lower"].center().y)
 
     # secondary bank above the driver, its codes out to the right edge
-    width = 2 * (OUTSET + 0.6) + 16 * (TRIM_SEC["unit"] + 1.8) + TRIM_SEC["unit"]
-    x_sec, y_sec = 246.0 - width, 104.0
+    y_sec = 104.0
     sec = bank(sheet, x_sec, y_sec, TRIM_SEC["unit"], TRIM_SEC["groups"], y_sec - 3.5, source_vss=True)
     for n, (control, riser) in enumerate(sorted(sec["pins"].items(), key=lambda item: -item[1].left)):
         low = riser.bottom - n * TRACK
         sheet.rect("metal3", riser.left, low, riser.right, riser.bottom)
-        line = sheet.rect("metal4", riser.left, low, 250.0, low + 0.4)
+        line = sheet.rect("metal4", riser.left, low, edge, low + 0.4)
         sheet.rect("via3", riser.center().x - 0.095, low + 0.105, riser.center().x + 0.095, low + 0.295)
-        labels[control] = ("metal4", 249.5, line.center().y)
-    sheet.rect("topmetal1", sec["band"].right, sec["band"].bottom, 250.0, sec["band"].top)
-    labels["sec"] = ("topmetal1", 249.0, sec["band"].center().y)
-    sheet.rect("metal2", sec["vss"].right, sec["vss"].bottom, 250.0, sec["vss"].top)
+        labels[control] = ("metal4", edge - 0.5, line.center().y)
+    sheet.rect("topmetal1", sec["band"].right, sec["band"].bottom, edge, sec["band"].top)
+    labels["sec"] = ("topmetal1", edge - 1.0, sec["band"].center().y)
+    sheet.rect("metal2", sec["vss"].right, sec["vss"].bottom, edge, sec["vss"].top)
 
-    # bias above trim_gs, vbias down to the feed resistor and ma down to the replica
-    ref = two_rows(sheet, 12.0, 112.0, BIAS)
+    # vbias down to the feed resistor and ma down to the replica
     for net in ("vbias", "ma"):
         level = ref["tracks"][net, "lower"]
         line = amp[net]
@@ -739,7 +766,7 @@ def core(sheet):
         sheet.rect("metal4", x_link - 0.3, spine.bottom, spine.left, spine.top)
         for box in (level, spine):
             sheet.via("via3", x_link - 0.3, box.bottom, x_link + 0.3, box.top, edge=(0.05, 0.105))
-    for net, x_link in (("vss", 248.0), ("vdd", 249.3)):
+    for net, x_link in (("vss", x_vss), ("vdd", edge - 0.7)):
         spine = supply[net]
         sheet.rect("metal4", spine.right, spine.bottom, x_link + 0.3, spine.top)
         sheet.rect("metal3", x_link - 0.3, rail.bottom if net == "vss" else tracks["vdd", "upper"].bottom, x_link + 0.3, spine.top)
@@ -750,8 +777,7 @@ def core(sheet):
                 sheet.rect("metal4", level.right, level.bottom, x_link + 0.3, level.top)
                 sheet.via("via3", x_link - 0.3, level.bottom, x_link + 0.3, level.top, edge=(0.05, 0.105))
     for box in (rail, sec["vss"]):
-        sheet.via("via2", 247.7, box.bottom, 248.3, box.top, edge=(0.05, 0.105))
-    gate2 = amp["vdd"]
+        sheet.via("via2", x_vss - 0.3, box.bottom, x_vss + 0.3, box.top, edge=(0.05, 0.105))
     spine = supply["vdd"]
     sheet.stack("metal2", "metal3", gate2.left - 0.2, gate2.top - 1.0, gate2.right + 0.2, gate2.top)
     sheet.rect("metal3", gate2.left - 0.2, gate2.top - 1.0, gate2.right + 0.2, spine.top)
