@@ -336,6 +336,7 @@ def cascode(sheet, x, y):
 # ----------------------------------------------------------------------------
 
 OUTSET = 2.6        # dummy bottom plate beyond its MIM, for the TopVia1 tie
+STRAP  = 2.0        # TopMetal1 band and plate bridges, height
 
 
 def bank_width(unit, groups):
@@ -343,10 +344,11 @@ def bank_width(unit, groups):
     return 2 * (OUTSET + 0.6) + (count + 1) * (unit + 1.8) + unit
 
 
-def bank(sheet, x, y, unit, groups, pin_y, source_vss=False, bleed=True):
-    """A row of equal MIM units on one top-plate band, a switch and bleed resistor under each group.
+def bank(sheet, x, y, unit, groups, pin_y, tap, source_vss=False, bleed=True):
+    """A row of equal MIM units with bridged top plates, a switch and bleed resistor under each group.
 
     groups: (units, switch width, fingers, control) from left to right, between two dummy units.
+    tap: the side, "left" or "right", where the band leaves the bank over the dummy.
     """
     pitch = unit + 1.8
     count = sum(group[0] for group in groups)
@@ -363,14 +365,31 @@ def bank(sheet, x, y, unit, groups, pin_y, source_vss=False, bleed=True):
     # vss bus under the resistors, source bus over the switches
     anchors["vss"] = sheet.rect("metal2", x, y, x + width, y + 1.0)
     anchors["source"] = sheet.rect("metal2", x + 0.2, y_switch + finger + 0.3, x + width - 0.2, y_switch + finger + 1.0)
-    anchors["band"] = sheet.rect("topmetal1", x, band_bottom, x + width, band_bottom + 3.0)
 
     # units, dummies first and last
     origins = [x + OUTSET + 0.6 + n * pitch for n in range(count + 2)]
-    for n, left in enumerate(origins):
+    for left in origins:
         sheet.place(cell, at(left, y_unit))
-        if 0 < n <= count:
+
+    # top plates: the unit at the tap rises to the band, the others are bridged outward from it
+    # The band covers only that unit and its dummy, to keep the fringe of TopMetal1 over
+    # bare substrate off the rest of the bank.
+    chain = origins[1:count + 1]
+    if tap == "right":
+        chain = chain[::-1]
+    level = y_unit + (plate.bottom + plate.top) / 2
+    for step, left in enumerate(chain):
+        if step == 0:
             sheet.rect("topmetal1", left + plate.left, y_unit + plate.bottom, left + plate.right, band_bottom)
+        else:
+            sheet.rect("topmetal1", chain[step - 1] + unit / 2, level - STRAP / 2, left + unit / 2, level + STRAP / 2)
+    end = chain[0]
+    if tap == "left":
+        anchors["band"] = sheet.rect("topmetal1", x, band_bottom, end + plate.right, band_bottom + STRAP)
+    else:
+        anchors["band"] = sheet.rect("topmetal1", end + plate.left, band_bottom, x + width, band_bottom + STRAP)
+
+    # dummies tied to the outer edges
     for left, outward in ((origins[0], -1), (origins[-1] + unit, 1)):
         edge = left + outward * (OUTSET + 0.6)
         sheet.rect("metal5", left, y_unit - 0.6, edge, y_unit + unit + 0.6)
@@ -663,7 +682,7 @@ def core(sheet):
     bias_right = max(track.right for track in ref["tracks"].values())
 
     # gate-source bank and its fixed MIM, the cascode to their right
-    gs = bank(sheet, 0.0, 3.0, TRIM_GS["unit"], TRIM_GS["groups"], 0.0)
+    gs = bank(sheet, 0.0, 3.0, TRIM_GS["unit"], TRIM_GS["groups"], 0.0, "right")
     band, source = gs["band"], gs["source"]
     right = gs["right"]
     if FIXED:
@@ -679,10 +698,10 @@ def core(sheet):
     y_m1 = source.top + 0.69
     amp = cascode(sheet, x_m1, y_m1)
 
-    # gate: the band on to M1's gate strap
+    # gate: the band straight to M1's gate strap, the port at M1
     sheet.rect("topmetal1", band.right, band.bottom, x_m1 - 0.6, band.top)
     sheet.stack("metal3", "topmetal1", x_m1 - 3.6, band.bottom, x_m1 - 0.6, band.top)
-    labels["gate"] = ("topmetal1", band.left + 1.0, band.center().y)
+    labels["gate"] = ("topmetal1", x_m1 - 2.1, band.center().y)
 
     # source: the bank's source bus to M1's source bar, and down to the bottom edge
     sheet.rect("metal2", source.right, source.bottom, amp["src"].right, source.top)
@@ -714,7 +733,7 @@ def core(sheet):
     x_driver = x_band + 23.5
     driver = two_rows(sheet, x_driver, 87.0, INVERTER)
     tracks = driver["tracks"]
-    out = bank(sheet, x_band, 3.0, BAND["unit"], BAND["groups"], tracks["band", "lower"].center().y + 0.15,
+    out = bank(sheet, x_band, 3.0, BAND["unit"], BAND["groups"], tracks["band", "lower"].center().y + 0.15, "left",
                source_vss=True, bleed=False)
     riser = out["pins"]["band"]
     level = tracks["band", "lower"]
@@ -732,7 +751,7 @@ def core(sheet):
 
     # secondary bank above the driver, its codes out to the right edge
     y_sec = 104.0
-    sec = bank(sheet, x_sec, y_sec, TRIM_SEC["unit"], TRIM_SEC["groups"], y_sec - 3.5, source_vss=True)
+    sec = bank(sheet, x_sec, y_sec, TRIM_SEC["unit"], TRIM_SEC["groups"], y_sec - 3.5, "right", source_vss=True)
     for n, (control, riser) in enumerate(sorted(sec["pins"].items(), key=lambda item: -item[1].left)):
         low = riser.bottom - n * TRACK
         sheet.rect("metal3", riser.left, low, riser.right, riser.bottom)
