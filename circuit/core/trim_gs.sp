@@ -7,21 +7,15 @@
 * fixed part of the gate-source total
 XCfix   gate   src    cap_cmim w=3.68u l=10.1u
 
-* Each switch gate has 50 fF of MIM per unit to vss. Fed only through the
-* pin's driver, an off switch's gate follows the RF through its overlap, so
-* the bits stopped being binary (a 7-to-8 step three to six times a 0-to-1 step).
-
 * bit 0: one unit, 11 um of switch per unit keeps every bit Q above 30 at 5.25 GHz
 XC0a    gate   n0     cap_cmim w=3.46u l=3.46u
 XS0     n0     gs0    src    vss    sg13_lv_nmos w=11u l=0.13u ng=2
-XCg0    gs0    vss    cap_cmim w=5.77u l=5.77u
 XRb0    n0     vss    vss    rppd w=0.5u l=20u b=0
 
 * bit 1
 XC1a    gate   n1     cap_cmim w=3.46u l=3.46u
 XC1b    gate   n1     cap_cmim w=3.46u l=3.46u
 XS1     n1     gs1    src    vss    sg13_lv_nmos w=22u l=0.13u ng=4
-XCg1    gs1    vss    cap_cmim w=8.16u l=8.16u
 XRb1    n1     vss    vss    rppd w=0.5u l=20u b=0
 
 * bit 2
@@ -30,7 +24,6 @@ XC2b    gate   n2     cap_cmim w=3.46u l=3.46u
 XC2c    gate   n2     cap_cmim w=3.46u l=3.46u
 XC2d    gate   n2     cap_cmim w=3.46u l=3.46u
 XS2     n2     gs2    src    vss    sg13_lv_nmos w=44u l=0.13u ng=8
-XCg2    gs2    vss    cap_cmim w=11.55u l=11.55u
 XRb2    n2     vss    vss    rppd w=0.5u l=20u b=0
 
 * bit 3
@@ -43,7 +36,6 @@ XC3f    gate   n3     cap_cmim w=3.46u l=3.46u
 XC3g    gate   n3     cap_cmim w=3.46u l=3.46u
 XC3h    gate   n3     cap_cmim w=3.46u l=3.46u
 XS3     n3     gs3    src    vss    sg13_lv_nmos w=88u l=0.13u ng=16
-XCg3    gs3    vss    cap_cmim w=16.33u l=16.33u
 XRb3    n3     vss    vss    rppd w=0.5u l=20u b=0
 
 .ends trim_gs

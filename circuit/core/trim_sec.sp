@@ -4,22 +4,16 @@
 
 .subckt trim_sec sec sec0 sec1 sec2 sec3 vdd vss
 
-* Each switch gate has 50 fF of MIM per unit to vss. Fed only through the
-* pin's driver, an off switch's gate follows the RF through its overlap, so
-* the bits stopped being binary (a 7-to-8 step three to six times a 0-to-1 step).
-
 * bit 0: 27 fF units; 8 um of switch per unit puts the MSB near 10 ohm
 * off-state nodes are held at vss by 10 kohm so that none floats
 XC0a    sec    n0     cap_cmim w=4.24u l=4.24u
 XS0     n0     sec0   vss    vss    sg13_lv_nmos w=8u l=0.13u ng=2
-XCg0    sec0   vss    cap_cmim w=5.77u l=5.77u
 XRb0    n0     vss    vss    rppd w=0.5u l=20u b=0
 
 * bit 1
 XC1a    sec    n1     cap_cmim w=4.24u l=4.24u
 XC1b    sec    n1     cap_cmim w=4.24u l=4.24u
 XS1     n1     sec1   vss    vss    sg13_lv_nmos w=16u l=0.13u ng=4
-XCg1    sec1   vss    cap_cmim w=8.16u l=8.16u
 XRb1    n1     vss    vss    rppd w=0.5u l=20u b=0
 
 * bit 2
@@ -28,7 +22,6 @@ XC2b    sec    n2     cap_cmim w=4.24u l=4.24u
 XC2c    sec    n2     cap_cmim w=4.24u l=4.24u
 XC2d    sec    n2     cap_cmim w=4.24u l=4.24u
 XS2     n2     sec2   vss    vss    sg13_lv_nmos w=32u l=0.13u ng=8
-XCg2    sec2   vss    cap_cmim w=11.55u l=11.55u
 XRb2    n2     vss    vss    rppd w=0.5u l=20u b=0
 
 * bit 3
@@ -41,7 +34,6 @@ XC3f    sec    n3     cap_cmim w=4.24u l=4.24u
 XC3g    sec    n3     cap_cmim w=4.24u l=4.24u
 XC3h    sec    n3     cap_cmim w=4.24u l=4.24u
 XS3     n3     sec3   vss    vss    sg13_lv_nmos w=64u l=0.13u ng=16
-XCg3    sec3   vss    cap_cmim w=16.33u l=16.33u
 XRb3    n3     vss    vss    rppd w=0.5u l=20u b=0
 
 .ends trim_sec
