@@ -668,10 +668,10 @@ def damper(sheet, x, y, plate_right):
 # ----------------------------------------------------------------------------
 
 PORTS = ["gate", "src", "out", "sec", "vdd", "vss", "band", "sec0", "sec1", "sec2", "sec3", "gs0", "gs1", "gs2", "gs3"]
-TRIM_GS  = {"unit": 3.46, "groups": [(8, 88.0, 16, "gs3"), (4, 44.0, 8, "gs2"), (2, 22.0, 4, "gs1"), (1, 11.0, 2, "gs0")]}
+TRIM_GS  = {"unit": 4.03, "groups": [(8, 120.0, 16, "gs3"), (4, 60.0, 8, "gs2"), (2, 30.0, 4, "gs1"), (1, 15.0, 2, "gs0")]}
 TRIM_SEC = {"unit": 4.24, "groups": [(8, 64.0, 16, "sec3"), (4, 32.0, 8, "sec2"), (2, 16.0, 4, "sec1"), (1, 8.0, 2, "sec0")]}
 BAND     = {"unit": 9.6, "groups": [(8, 80.0, 16, "band")]}
-FIXED    = (3.68, 10.1)     # gate-source MIM beside trim_gs, width and height, or None
+FIXED    = (3.68, 9.25)     # gate-source MIM beside trim_gs, width and height, or None
 
 
 def core(sheet):
