@@ -10,6 +10,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from duet.tables import rst_table  # noqa: E402
+
 LOGS = ROOT / "build" / "crossings"
 CONFIGS = [ROOT / "signoff" / "duet.limits.toml", ROOT / "signoff" / "duet.toml"]
 BENCHES = ["startup", "power", "function", "stability", "bias_loop", "bias_states", "rf"]
@@ -165,15 +169,6 @@ def summary(crossings):
 # ----------------------------------------------------------------------------
 # Tables of doc/crossings.rst
 # ----------------------------------------------------------------------------
-
-def rst_table(header, body):
-    widths = [max(len(line[column]) for line in [header] + body)
-              for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    def row(cells):
-        return "  ".join(f"{cell:<{width}}" for cell, width in zip(cells, widths)).rstrip()
-    return [rule, row(header), rule] + [row(cells) for cells in body] + [rule]
-
 
 def figure_table(crossings, figures):
     header = ["Figure", "Unit"] + [crossing.name for crossing in crossings]

@@ -11,11 +11,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import rf  # noqa: E402
 from duet import measure, ngspice, trim, twoport  # noqa: E402
-from duet.ngspice import Ngspice, SimulationError  # noqa: E402
+from duet.blocks import BAND_STATE  # noqa: E402
+from duet.ngspice import Ngspice, SimulationError, netlist_kind  # noqa: E402
+from duet.testfloor import BAND, Bench, trim_part  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Sweeps
@@ -27,8 +27,6 @@ SWEEP_POINTS = 551              # 10 MHz steps, every band edge on the sweep
 K_SWEEP = "dec 200 0.1e9 20e9"
 K_CODES = (0, 8, 15)
 SUPPLY_MA = (1.0, 20.0)         # a bias outside this did not start
-
-BAND_STATE = {"low": 1, "high": 0}
 
 
 # ----------------------------------------------------------------------------
@@ -75,7 +73,7 @@ def match_curves(bench, band, sec, gs):
                "gain_db": measure.db(gain), "nf_db": measure.noise_figure_db(noise)}
     write_table(bench.workdir / f"match_{band}.csv", columns)
 
-    low, high = rf.BAND[band]
+    low, high = BAND[band]
     return {
         f"s11_{band}_max_db": measure.band_max(freq, columns["s11_db"], low, high)[0],
         f"gain_{band}_min_db": measure.band_min(freq, columns["gain_db"], low, high)[0],
@@ -116,10 +114,6 @@ def stability_curves(sim, vdd, workdir, band):
 # Bench
 # ----------------------------------------------------------------------------
 
-def netlist_kind(netlist):
-    return "schematic" if rf.mid_node(netlist).endswith(".xamp.mid") else "extracted layout"
-
-
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -127,7 +121,7 @@ def main():
     ngspice.write_spiceinit(workdir)
 
     # trim search at the test floor's conditions
-    bench, result, _ = rf.trim_part(header, netlist, workdir, "duet curves bench")
+    bench, result, _ = trim_part(header, netlist, workdir, "duet curves bench")
     bench.sim.close()
     figures = {"trim_sec_code": result.sec, "trim_gs_code": result.gs}
 
@@ -135,7 +129,7 @@ def main():
     corner_deck = workdir / "corner.sp"
     ngspice.write_lna_deck(corner_deck, header, netlist, "duet curves bench, corner")
     sim = Ngspice(corner_deck, workdir)
-    bench = rf.Bench(sim, vdd, workdir)
+    bench = Bench(sim, vdd, workdir)
     for band in ("low", "high"):
         figures.update(match_curves(bench, band, result.sec, result.gs))
     sim.close()

@@ -13,11 +13,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import rf  # noqa: E402
 from duet import measure, ngspice, trim  # noqa: E402
+from duet.blocks import BAND_STATE, CENTRE  # noqa: E402
 from duet.ngspice import Ngspice, SimulationError  # noqa: E402
+from duet.testfloor import trim_part  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Conditions
@@ -57,7 +57,7 @@ def write_tone_deck(path, header, netlist, band, sec, gs):
         f".include {netlist}\n"
         f".include {ROOT / 'circuit' / 'duet_lna.sp'}\n"
         f".include {ROOT / 'benches' / 'fixture.sp'}\n"
-        f".param band={rf.BAND_STATE[band]} sec={sec} gs={gs}\n"
+        f".param band={BAND_STATE[band]} sec={sec} gs={gs}\n"
         "Vtone1  src    tone2  dc 0 sin(0 0 1e9)\n"
         "Vtone2  tone2  0      dc 0 sin(0 0 1e9)\n"
         "Rin     src    rf_in  50\n"
@@ -126,7 +126,7 @@ def settled(first, second, limit, what, failures):
 # ----------------------------------------------------------------------------
 
 def compression(transient, band, failures):
-    centre = rf.CENTRE[band]
+    centre = CENTRE[band]
     window = TONE_CYCLES[band] / centre
     points = []
 
@@ -164,7 +164,7 @@ def compression(transient, band, failures):
 # ----------------------------------------------------------------------------
 
 def intercept(transient, band, failures):
-    centre = rf.CENTRE[band]
+    centre = CENTRE[band]
     low, high = centre - SPACING / 2, centre + SPACING / 2
     products = {"low": 2 * low - high, "high": 2 * high - low}
     window = 1 / SPACING
@@ -218,7 +218,7 @@ def intercept(transient, band, failures):
 
 def main():
     band = sys.argv[1] if len(sys.argv) == 2 else None
-    if band not in rf.CENTRE:
+    if band not in CENTRE:
         raise SimulationError("usage: linearity.py low|high")
     workdir = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -226,12 +226,12 @@ def main():
     started = time.monotonic()
 
     # production trim at the test floor's conditions, as in the rf bench
-    bench, codes, _ = rf.trim_part(header, netlist, workdir, "duet linearity bench")
+    bench, codes, _ = trim_part(header, netlist, workdir, "duet linearity bench")
     bench.sim.close()
 
     deck = workdir / "tones.sp"
     write_tone_deck(deck, header, netlist, band, codes.sec, codes.gs)
-    record = {"band": band, "band_state": rf.BAND_STATE[band], "centre_hz": rf.CENTRE[band],
+    record = {"band": band, "band_state": BAND_STATE[band], "centre_hz": CENTRE[band],
               "corner": os.environ.get("SIGNOFF_CORNER", ""), "netlist": netlist,
               "sec": codes.sec, "gs": codes.gs, "step_s": STEP,
               "settle_s": [TONE_SETTLE, TWO_TONE_SETTLE],

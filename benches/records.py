@@ -14,9 +14,11 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from crossings import rst_table
-
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from duet.tables import rst_table  # noqa: E402
+
 RUNS = ROOT / "build" / "records"
 TOUCHSTONE = RUNS / "touchstone"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]

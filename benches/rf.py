@@ -4,140 +4,28 @@
 # ----------------------------------------------------------------------------
 
 import os
-import re
 import sys
 from pathlib import Path
-
-import skrf
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from duet import measure, ngspice, trim  # noqa: E402
+from duet.blocks import CENTRE  # noqa: E402
 from duet.ngspice import Ngspice, SimulationError  # noqa: E402
+from duet.testfloor import BAND, Bench, mid_node, trim_part  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Conditions
 # ----------------------------------------------------------------------------
 
-# Production trim runs at the test floor's supply and temperature; the part
-# then keeps its codes at every supply and temperature it meets.
-TRIM_VDD = 1.2
-TRIM_TEMP = 27
-
-CENTRE = {"low": 2.45e9, "high": 5.25e9}
-BAND = {"low": (2.40e9, 2.50e9), "high": (5.15e9, 5.35e9)}
-BAND_STATE = {"low": 1, "high": 0}
-WINDOW_POINTS = 176     # 0.19% steps at the bottom of each window
 BAND_POINTS = 41        # both band centres fall on the sweep
-NOISE_POINTS = 11       # 2.45 GHz falls on the low band's sweep
 MIN_CORE_MA = 1.0
-GM_FREQUENCY = 10e6
 
 
 # ----------------------------------------------------------------------------
-# Bench steps
+# Figures of one band
 # ----------------------------------------------------------------------------
-
-class Bench:
-    def __init__(self, sim, vdd, workdir):
-        self.sim, self.vdd, self.workdir = sim, vdd, workdir
-        self.noise_runs = 0
-
-    def set_codes(self, band, sec, gs):
-        ngspice.set_codes(self.sim, self.vdd, BAND_STATE[band], sec, gs)
-
-    def ac(self, name, points, low, high, *vectors):
-        data = self.workdir / f"{name}.txt"
-        self.sim.run(f"ac lin {points} {low} {high}",
-                     "let s11 = 2*v(rf_in)-1",  # 1 V source behind 50 ohm
-                     "let gain = v(rf_out)/v(rf_in)",
-                     f"wrdata {data} {' '.join(vectors)}")
-        return measure.read_wrdata(data, len(vectors))
-
-    def window_sweep(self, band, sec, gs):
-        """Touchstone file of S11 over the band's trim window."""
-        self.set_codes(band, sec, gs)
-        low, high = trim.WINDOWS[band]
-        freq, (s11,) = self.ac(f"window_{band}", WINDOW_POINTS, low, high, "s11")
-        path = self.workdir / f"{band}_sec{sec}_gs{gs}.s1p"
-        network = skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"),
-                               s=s11.reshape(-1, 1, 1), z0=50)
-        network.write_touchstone(str(path.with_suffix("")))
-        return path
-
-    def minimum(self, band, sec, gs):
-        """Frequency of the S11 minimum in the band's window, None on an edge."""
-        frequency, edge = trim.s11_minimum(self.window_sweep(band, sec, gs), band)
-        return None if edge else frequency
-
-    def noise(self, low, high):
-        self.noise_runs += 1
-        data = self.workdir / f"noise{self.noise_runs}.txt"
-        self.sim.run(f"noise v(rf_out) vin lin {NOISE_POINTS} {low} {high}",
-                     "setplot previous",
-                     f"wrdata {data} inoise_spectrum")
-        freq, (noise,) = measure.read_wrdata(data, 1, complex_values=False)
-        return freq, measure.noise_figure_db(noise)
-
-    def supply_gain_db(self, frequency):
-        self.sim.run("alter vin acmag=0", "alter vsup acmag=1")
-        freq, (out,) = self.ac("supply", 1, frequency, frequency, "v(rf_out)")
-        self.sim.run("alter vin acmag=1", "alter vsup acmag=0")
-        return float(measure.db(out[0]))
-
-    def operating_point(self, mid):
-        """gm, drain current and Vds of M1, taken at the core's ports.
-
-        The current is the one in the top-level Ls, which is never extracted,
-        and gm is its small-signal part over v(gate) - v(src) at a frequency
-        where the gate-source capacitances carry under 0.1% of it. Device
-        probes are not used, since an extracted M1 is 28 renumbered fingers.
-        """
-        rp, current, vds = ngspice.parse_values(self.sim.run(
-            "op",
-            "let op_rp = @r.xdut.xls.r2[resistance]",
-            "let op_id = l.xdut.xls.l1#branch + v(xdut.src)/op_rp",
-            f"let op_vds = v({mid}) - v(xdut.src)",
-            'echo "values $&op_rp $&op_id $&op_vds"'))
-        gm, = ngspice.parse_values(self.sim.run(
-            f"ac lin 1 {GM_FREQUENCY} {GM_FREQUENCY}",
-            f"let op_is = l.xdut.xls.l1#branch + v(xdut.src)/{rp}",
-            "let op_gm = real(op_is/(v(xdut.gate) - v(xdut.src)))",
-            'echo "values $&op_gm"'))
-        return gm, current, vds
-
-
-def trim_part(header, netlist, workdir, title):
-    """The production trim at the test floor's supply and temperature.
-
-    Returns the bench, still open at those conditions, the codes, and
-    whether the search accepted them.
-    """
-    deck = workdir / "trim.sp"
-    ngspice.write_lna_deck(deck, header, netlist, f"{title}, trim", vdd=TRIM_VDD, temp=TRIM_TEMP)
-    bench = Bench(Ngspice(deck, workdir), TRIM_VDD, workdir)
-    try:
-        return bench, trim.search(bench.window_sweep), True
-    except trim.OutOfRange as error:
-        # the part is measured where the search left it, so that its rows
-        # show how far off it is rather than no figures
-        if error.best is None:
-            raise
-        print(f"trim search failed: {error}; measured at the nearest pair it met, "
-              f"sec={error.best.sec} gs={error.best.gs}")
-        return bench, error.best, False
-
-
-def mid_node(netlist):
-    """Name of M1's drain, which a schematic and an extraction spell apart."""
-    text = Path(netlist).read_text()
-    if re.search(r"^\.subckt\s+cascode\s", text, re.M | re.I):
-        return "xdut.xcore.xamp.mid"
-    if re.search(r"\bxamp_mid\b", text, re.I):
-        return "xdut.xcore.xamp_mid"
-    raise SimulationError(f"{netlist}: neither a cascode subcircuit nor a net xamp_mid")
-
 
 def after_trim(bench, band, sec, gs, trimmed_minimum):
     """Figures of one band in its own band state, at the trimmed codes."""

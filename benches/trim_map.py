@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 
 import csv
-import dataclasses
 import math
 import os
 import sys
@@ -19,18 +18,16 @@ from scipy import interpolate, optimize  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import model as bench  # noqa: E402
-from curves import netlist_kind  # noqa: E402
-from duet import measure, model, ngspice, trim  # noqa: E402
-from duet.ngspice import Ngspice, SimulationError  # noqa: E402
+from duet import blocks, measure, model, ngspice, trim  # noqa: E402
+from duet.blocks import BlockError, band_networks, block_network  # noqa: E402
+from duet.ngspice import Ngspice, SimulationError, netlist_kind  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Codes, sweeps and files
 # ----------------------------------------------------------------------------
 
-CENTRE = bench.CENTRE
+CENTRE = blocks.CENTRE
 BANDS = list(CENTRE)
 CODES = trim.CODES
 MID_SCALE = trim.MID_SCALE
@@ -57,62 +54,13 @@ class MapError(ValueError):
 
 
 # ----------------------------------------------------------------------------
-# Core matrices at every code pair
+# Minima
 # ----------------------------------------------------------------------------
-
-def combine(by_sec, by_gs):
-    """Core matrices at every (sec, gs) from the two rows through mid-scale.
-
-    by_sec[s] is taken at (s, 8) and by_gs[g] at (8, g), and both hold the
-    same (8, 8) entry. The banks sit on separate nodes, so each bank's change
-    from mid-scale adds on its own: Y(s, g) = Y(8, g) + Y(s, 8) - Y(8, 8).
-    """
-    by_sec, by_gs = np.asarray(by_sec), np.asarray(by_gs)
-    if by_sec.shape != by_gs.shape or by_sec.shape[0] != CODES:
-        raise MapError(f"rows of {by_sec.shape} and {by_gs.shape}, expected {CODES} "
-                       "matrices of one shape in each")
-    mid = by_sec[MID_SCALE]
-    if not np.array_equal(mid, by_gs[MID_SCALE]):
-        raise MapError("the two rows differ at mid-scale, expected one measurement")
-    return by_sec[:, None] + by_gs[None, :] - mid
-
-
-def block_network(block, band, design, temp, sec, gs):
-    """The model bench's network of one band state at one code pair.
-
-    Every plot is destroyed afterwards, because ngspice slows down as they
-    pile up (from 2 s to 6 s a network after 20 networks).
-    """
-    net = block.network(band, design, temp, sec, gs)
-    block.sim.run("destroy all")
-    return net
-
-
-def band_networks(block, design, temp, band):
-    """Model network of one band state at every (sec, gs), indexed [sec][gs]."""
-    pairs = [(sec, MID_SCALE) for sec in range(CODES)]
-    pairs += [(MID_SCALE, gs) for gs in range(CODES) if gs != MID_SCALE]
-    measured = {pair: block_network(block, band, design, temp, *pair) for pair in pairs}
-    rows = {"by_sec": [measured[sec, MID_SCALE] for sec in range(CODES)],
-            "by_gs": [measured[MID_SCALE, gs] for gs in range(CODES)]}
-
-    matrices = {name: combine([getattr(net, name) for net in rows["by_sec"]],
-                              [getattr(net, name) for net in rows["by_gs"]])
-                for name in ("conductance", "capacitance")}
-    mid = measured[MID_SCALE, MID_SCALE]
-    return [[dataclasses.replace(mid, **{name: tuple(map(tuple, matrix[sec, gs]))
-                                         for name, matrix in matrices.items()})
-             for gs in range(CODES)] for sec in range(CODES)]
-
 
 def admittance(net, band):
     w = 2 * math.pi * CENTRE[band]
     return np.asarray(net.conductance) + 1j * w * np.asarray(net.capacitance)
 
-
-# ----------------------------------------------------------------------------
-# Minima
-# ----------------------------------------------------------------------------
 
 def model_minimum(net, band, sec, gs):
     root = net.roots_hz()[BANDS.index(band)]
@@ -130,10 +78,10 @@ def window_side(frequency, band):
 def transistor_minimum(sim, vdd, workdir, band, sec, gs):
     """S11 minimum of the LNA deck, swept past the window so that a minimum
     outside it is still found."""
-    ngspice.set_codes(sim, vdd, bench.BAND_STATE[band], sec, gs)
+    ngspice.set_codes(sim, vdd, blocks.BAND_STATE[band], sec, gs)
     low, high = trim.WINDOWS[band]
     per_decade = math.ceil(math.log(10) / math.log1p(SWEEP_STEP))
-    minimum, edge = bench.lna_s11_minimum(
+    minimum, edge = blocks.lna_s11_minimum(
         sim, workdir, f"sweep_{band}_{sec}_{gs}",
         f"dec {per_decade} {low / SWEEP_REACH:.6g} {high * SWEEP_REACH:.6g}")
     if edge:
@@ -303,14 +251,14 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     ngspice.write_spiceinit(workdir)
-    design = bench.design_values()
-    temp = bench.temperature(header)
+    design = blocks.design_values()
+    temp = blocks.temperature(header)
 
     # core at its ports, combined and direct
     deck = workdir / "block.sp"
-    bench.write_block_deck(deck, header, netlist, design)
+    blocks.write_block_deck(deck, header, netlist, design)
     sim = Ngspice(deck, workdir)
-    block = bench.Block(sim, vdd)
+    block = blocks.Block(sim, vdd)
     networks = {band: band_networks(block, design, temp, band) for band in BANDS}
     direct = {(band, sec, gs): block_network(block, band, design, temp, sec, gs)
               for band in BANDS for sec, gs in CHECK_PAIRS}
@@ -376,6 +324,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, MapError, model.ModelError, measure.MeasureError) as error:
+    except (SimulationError, MapError, BlockError, model.ModelError, measure.MeasureError) as error:
         print(f"trim map bench failed: {error}", file=sys.stderr)
         sys.exit(1)

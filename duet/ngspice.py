@@ -121,3 +121,13 @@ def set_codes(sim, vdd, band_state, sec, gs):
         commands.append(f"alter vsec{bit} dc={vdd * (sec >> bit & 1)}")
         commands.append(f"alter vgs{bit} dc={vdd * (gs >> bit & 1)}")
     sim.run(*commands)
+
+
+def netlist_kind(netlist):
+    """'schematic' or 'extracted layout', told apart by how M1's drain is spelt."""
+    text = Path(netlist).read_text()
+    if re.search(r"^\.subckt\s+cascode\s", text, re.M | re.I):
+        return "schematic"
+    if re.search(r"\bxamp_mid\b", text, re.I):
+        return "extracted layout"
+    raise SimulationError(f"{netlist}: neither a cascode subcircuit nor a net xamp_mid")

@@ -14,6 +14,8 @@ sys.path.insert(0, str(ROOT / "doc" / "plots"))
 
 import trim_map  # noqa: E402
 import trim_map_record as record  # noqa: E402
+from duet import blocks  # noqa: E402
+from duet.blocks import BlockError  # noqa: E402
 from trim_map import CODES, MapError  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -25,7 +27,7 @@ def test_known_pair_is_combined():
     codes = np.arange(CODES, dtype=float)
     by_sec = codes + 10 * 8         # Y(s, g) = s + 10 g at g = 8
     by_gs = 8 + 10 * codes          # and at s = 8
-    combined = trim_map.combine(by_sec, by_gs)
+    combined = blocks.combine(by_sec, by_gs)
     assert combined[3, 5] == 53
     assert combined.shape == (CODES, CODES)
 
@@ -34,7 +36,7 @@ def test_banks_that_add_are_combined_exactly():
     rng = np.random.default_rng(1)
     direct = (rng.normal(size=(4, 4)) + rng.normal(size=(CODES, 1, 4, 4))
               + rng.normal(size=(1, CODES, 4, 4)))
-    combined = trim_map.combine(direct[:, 8], direct[8, :])
+    combined = blocks.combine(direct[:, 8], direct[8, :])
     assert np.allclose(combined, direct, rtol=0, atol=1e-12)
 
 
@@ -44,8 +46,8 @@ def test_banks_that_add_are_combined_exactly():
     (np.zeros((CODES, 4, 4)), np.zeros((CODES, 3, 3))),
 ])
 def test_rows_that_do_not_fit_fail(by_sec, by_gs):
-    with pytest.raises(MapError):
-        trim_map.combine(by_sec, by_gs)
+    with pytest.raises(BlockError):
+        blocks.combine(by_sec, by_gs)
 
 
 # ----------------------------------------------------------------------------
