@@ -3,6 +3,7 @@
 # model.py  match model against the transistors, mid-scale codes
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -12,8 +13,12 @@ sys.path.insert(0, str(ROOT))
 
 from duet import measure, model, ngspice, trim  # noqa: E402
 from duet.blocks import (BAND_STATE, CENTRE, MID_SCALE, WINDOW_POINTS, Block,  # noqa: E402
-                         design_values, lna_s11_minimum, temperature, write_block_deck)
+                         block_network, design_values, lna_s11_minimum, temperature,
+                         write_block_deck)
 from duet.ngspice import Ngspice, SimulationError  # noqa: E402
+
+BANKS = ("sec", "gs")
+SIDE_CODES = (MID_SCALE - 1, MID_SCALE + 1)
 
 
 # ----------------------------------------------------------------------------
@@ -37,6 +42,41 @@ def transistor_figures(sim, vdd, workdir, band):
     return minimum, float(measure.noise_figure_db(noise[0]))
 
 
+# ----------------------------------------------------------------------------
+# Per-code sensitivity of the model's minima
+# ----------------------------------------------------------------------------
+
+def codes(bank, code):
+    """(sec, gs) with one bank at code and the other at mid-scale."""
+    return (code, MID_SCALE) if bank == "sec" else (MID_SCALE, code)
+
+
+def sensitivities(minima):
+    """Step of each minimum for one code of each bank, in percent of the band
+    centre, and the ratio of each band's own bank to the other.
+
+    minima[band, bank, code] holds the model's minimum (Hz) with that bank at
+    code and the other at mid-scale, for the codes either side of it. A
+    higher code lowers the minimum, so a step is positive.
+    """
+    figures = {}
+    for band in CENTRE:
+        for bank in BANKS:
+            below, above = (minima.get((band, bank, code)) for code in SIDE_CODES)
+            if not all(value is not None and math.isfinite(value) for value in (below, above)):
+                raise model.ModelError(f"{band} band, {bank} bank: minima {below} and {above} "
+                                       f"at codes {SIDE_CODES}, expected two numbers")
+            figures[f"sens_{band}_{bank}_pct"] = (below - above) / 2 / CENTRE[band] * 100
+
+    for band in CENTRE:
+        own = figures[f"sens_{band}_{trim.BANK[band]}_pct"]
+        other = figures[f"sens_{band}_{trim.BANK[trim.OTHER[band]]}_pct"]
+        if other == 0:
+            raise model.ModelError(f"{band} band: the other bank does not move the minimum")
+        figures[f"ratio_{band}"] = own / other
+    return figures
+
+
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -51,6 +91,12 @@ def main():
     sim = Ngspice(deck, workdir)
     block = Block(sim, vdd)
     networks = {band: block.network(band, design, temp) for band in CENTRE}
+    side_minima = {}
+    for index, band in enumerate(CENTRE):
+        for bank in BANKS:
+            for code in SIDE_CODES:
+                net = block_network(block, band, design, temp, *codes(bank, code))
+                side_minima[band, bank, code] = model.s11_minimum(net, net.roots_hz()[index])
     sim.close()
 
     # transistors
@@ -78,6 +124,7 @@ def main():
             f"gm_{band}_ms": net.gm * 1e3,
             f"c2_{band}_ff": (net.c2 + net.c_sec) * 1e15,
         })
+    figures.update(sensitivities(side_minima))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

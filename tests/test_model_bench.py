@@ -1,11 +1,19 @@
 # ----------------------------------------------------------------------------
-# test_model_blocks.py  design values that the model bench reads
+# test_model_bench.py  design values and code sensitivities of the model bench
 # ----------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
 
 import pytest
 
-from duet import blocks
-from duet.ngspice import SimulationError
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import model as bench  # noqa: E402
+from duet import blocks  # noqa: E402
+from duet.model import ModelError  # noqa: E402
+from duet.ngspice import SimulationError  # noqa: E402
 
 
 @pytest.mark.parametrize("text, value", [("100f", 100e-15), ("4.1n", 4.1e-9), ("20.3u", 20.3e-6),
@@ -46,3 +54,56 @@ def test_design_values_come_from_the_circuit():
         assert values[name] > 0, name
     assert 0 < values["k"] < 1
     assert values["c_pad"] == pytest.approx(100e-15)
+
+
+# ----------------------------------------------------------------------------
+# Sensitivities either side of mid-scale
+# ----------------------------------------------------------------------------
+
+STEPS = {("low", "sec"): 14.7e6, ("low", "gs"): 7.35e6,      # Hz a code
+         ("high", "sec"): 31.5e6, ("high", "gs"): 21e6}
+
+
+def side_minima(steps):
+    return {(band, bank, code): centre - steps[band, bank] * (code - 8)
+            for band, centre in blocks.CENTRE.items() for bank in ("sec", "gs")
+            for code in (7, 9)}
+
+
+def test_sensitivities_of_known_steps():
+    figures = bench.sensitivities(side_minima(STEPS))
+    assert figures["sens_low_sec_pct"] == pytest.approx(0.6)
+    assert figures["sens_low_gs_pct"] == pytest.approx(0.3)
+    assert figures["sens_high_sec_pct"] == pytest.approx(0.6)
+    assert figures["sens_high_gs_pct"] == pytest.approx(0.4)
+    assert figures["ratio_low"] == pytest.approx(2.0)
+    assert figures["ratio_high"] == pytest.approx(2 / 3)
+
+
+def test_swapped_banks_swap_the_figures():
+    swapped = {(band, "gs" if bank == "sec" else "sec"): step
+               for (band, bank), step in STEPS.items()}
+    figures = bench.sensitivities(side_minima(swapped))
+    assert figures["sens_low_gs_pct"] == pytest.approx(0.6)
+    assert figures["sens_high_sec_pct"] == pytest.approx(0.4)
+    assert figures["ratio_low"] == pytest.approx(0.5)
+    assert figures["ratio_high"] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("key, value", [(("low", "sec", 7), None), (("high", "gs", 9), math.nan),
+                                        (("low", "gs", 9), math.inf)])
+def test_missing_or_non_finite_minimum_fails(key, value):
+    minima = side_minima(STEPS)
+    if value is None:
+        del minima[key]
+    else:
+        minima[key] = value
+    with pytest.raises(ModelError, match=f"{key[0]} band, {key[1]} bank"):
+        bench.sensitivities(minima)
+
+
+def test_bank_that_does_not_move_fails():
+    steps = dict(STEPS)
+    steps["high", "sec"] = 0.0
+    with pytest.raises(ModelError, match="high band"):
+        bench.sensitivities(side_minima(steps))
