@@ -51,6 +51,12 @@ def after_trim(bench, band, sec, gs, trimmed_minimum):
     return figures
 
 
+def code_margin(codes):
+    """Codes left between the trimmed pair and the nearer end of either bank."""
+    top = trim.CODES - 1
+    return min(codes.sec, top - codes.sec, codes.gs, top - codes.gs)
+
+
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -65,7 +71,8 @@ def main():
     bench.sim.close()
     figures = {"trim_accepted": int(accepted),
                "trim_sec_code": result.sec, "trim_gs_code": result.gs,
-               "trim_sweeps": result.sweeps, "trim_gm1_ms": trim_gm * 1e3,
+               "trim_sweeps": result.sweeps, "trim_code_margin": code_margin(result),
+               "trim_gm1_ms": trim_gm * 1e3,
                "trim_id1_ma": trim_current * 1e3}
     trimmed_minimum = {"low": result.low_minimum, "high": result.high_minimum}
 

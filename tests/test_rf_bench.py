@@ -2,12 +2,17 @@
 # test_rf_bench.py  code setting and operating point of the rf bench
 # ----------------------------------------------------------------------------
 
+import sys
 from pathlib import Path
 
 import pytest
 
-from duet import ngspice, testfloor
-from duet.ngspice import SimulationError
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import rf  # noqa: E402
+from duet import ngspice, testfloor  # noqa: E402
+from duet.ngspice import SimulationError  # noqa: E402
+from duet.trim import Trim  # noqa: E402
 
 
 class Recorder:
@@ -96,3 +101,8 @@ def test_netlist_kind(tmp_path):
     with pytest.raises(SimulationError):
         ngspice.netlist_kind(empty)
 
+
+
+@pytest.mark.parametrize("sec, gs, margin", [(8, 4, 4), (8, 8, 7), (0, 8, 0), (3, 15, 0), (14, 6, 1)])
+def test_code_margin_is_the_nearer_end_of_either_bank(sec, gs, margin):
+    assert rf.code_margin(Trim(sec, gs, 2.45e9, 5.25e9, 20)) == margin
