@@ -34,8 +34,10 @@ $(LAYOUT): layout/duet_core.py
 
 tt: $(VENV)/ready $(LAYOUT)
 	@for bench in $(BENCHES); do \
+	  printf "%-12s" $$bench; start=$$(date +%s); \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/$$bench.tt.log 2>&1 \
-	    || { cat build/$$bench.tt.log; exit 1; }; \
+	    || { echo "failed after $$(( $$(date +%s) - start )) s"; cat build/$$bench.tt.log; exit 1; }; \
+	  echo "$$(( $$(date +%s) - start )) s"; \
 	done
 	@echo "Figures at tt on the extracted core (signoff sim, no mismatch):"
 	@head -n 2 build/signoff/duet.sim.rf/spec/table.md
