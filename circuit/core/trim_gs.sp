@@ -7,35 +7,35 @@
 * fixed part of the gate-source total
 XCfix   gate   src    cap_cmim w=3.68u l=9.25u
 
-* bit 0: 24 fF units, each with 15 um of switch, keep every bit Q above 30 at 5.25 GHz
-XC0a    gate   n0     cap_cmim w=4.03u l=4.03u
-XS0     n0     gs0    src    vss    sg13_lv_nmos w=15u l=0.13u ng=2
+* bit 0: 38 fF units, each with 23 um of switch, keep every bit Q above 30 at 5.25 GHz
+XC0a    gate   n0     cap_cmim w=5u l=5u
+XS0     n0     gs0    src    vss    sg13_lv_nmos w=23u l=0.13u ng=2
 XRb0    n0     vss    vss    rppd w=0.5u l=20u b=0
 
 * bit 1
-XC1a    gate   n1     cap_cmim w=4.03u l=4.03u
-XC1b    gate   n1     cap_cmim w=4.03u l=4.03u
-XS1     n1     gs1    src    vss    sg13_lv_nmos w=30u l=0.13u ng=4
+XC1a    gate   n1     cap_cmim w=5u l=5u
+XC1b    gate   n1     cap_cmim w=5u l=5u
+XS1     n1     gs1    src    vss    sg13_lv_nmos w=46u l=0.13u ng=4
 XRb1    n1     vss    vss    rppd w=0.5u l=20u b=0
 
 * bit 2
-XC2a    gate   n2     cap_cmim w=4.03u l=4.03u
-XC2b    gate   n2     cap_cmim w=4.03u l=4.03u
-XC2c    gate   n2     cap_cmim w=4.03u l=4.03u
-XC2d    gate   n2     cap_cmim w=4.03u l=4.03u
-XS2     n2     gs2    src    vss    sg13_lv_nmos w=60u l=0.13u ng=8
+XC2a    gate   n2     cap_cmim w=5u l=5u
+XC2b    gate   n2     cap_cmim w=5u l=5u
+XC2c    gate   n2     cap_cmim w=5u l=5u
+XC2d    gate   n2     cap_cmim w=5u l=5u
+XS2     n2     gs2    src    vss    sg13_lv_nmos w=92u l=0.13u ng=8
 XRb2    n2     vss    vss    rppd w=0.5u l=20u b=0
 
 * bit 3
-XC3a    gate   n3     cap_cmim w=4.03u l=4.03u
-XC3b    gate   n3     cap_cmim w=4.03u l=4.03u
-XC3c    gate   n3     cap_cmim w=4.03u l=4.03u
-XC3d    gate   n3     cap_cmim w=4.03u l=4.03u
-XC3e    gate   n3     cap_cmim w=4.03u l=4.03u
-XC3f    gate   n3     cap_cmim w=4.03u l=4.03u
-XC3g    gate   n3     cap_cmim w=4.03u l=4.03u
-XC3h    gate   n3     cap_cmim w=4.03u l=4.03u
-XS3     n3     gs3    src    vss    sg13_lv_nmos w=120u l=0.13u ng=16
+XC3a    gate   n3     cap_cmim w=5u l=5u
+XC3b    gate   n3     cap_cmim w=5u l=5u
+XC3c    gate   n3     cap_cmim w=5u l=5u
+XC3d    gate   n3     cap_cmim w=5u l=5u
+XC3e    gate   n3     cap_cmim w=5u l=5u
+XC3f    gate   n3     cap_cmim w=5u l=5u
+XC3g    gate   n3     cap_cmim w=5u l=5u
+XC3h    gate   n3     cap_cmim w=5u l=5u
+XS3     n3     gs3    src    vss    sg13_lv_nmos w=184u l=0.13u ng=16
 XRb3    n3     vss    vss    rppd w=0.5u l=20u b=0
 
 .ends trim_gs
