@@ -16,6 +16,6 @@ XCdc    rf_in  pri    cap_cmim w=38.3u l=38.3u
 * flattens that minimum.
 Xtx     pri    gate   sec    vss    transformer lp=4.1n ls=3n k=0.6
 
-* C2: fixed part; trim_sec adds about 0.25 pF at mid-scale
+* C2: fixed part; trim_sec adds about 0.35 pF at mid-scale
 XC2     sec    vss    cap_cmim w=20.55u l=20.55u
 .ends match
