@@ -99,6 +99,20 @@ trim-map: $(VENV)/ready $(LAYOUT)
 	  --records doc/records.rst
 
 # ----------------------------------------------------------------------------
+# Tuning study, outside CI
+# ----------------------------------------------------------------------------
+
+TUNING_RUN := signoff sim benches/tuning.toml tuning --corner tt,ss_hot,ss_cold,ff_cold \
+              --samples 0 -j 2 --out build/tuning
+
+.PHONY: tuning
+
+tuning: $(VENV)/ready $(LAYOUT)
+	@echo "$(TUNING_RUN)"
+	@$(TUNING_RUN) > build/tuning.log 2>&1 || { cat build/tuning.log; exit 1; }
+	python3 benches/tuning.py build/tuning --out build/tuning/study.json
+
+# ----------------------------------------------------------------------------
 # Records, outside CI
 # ----------------------------------------------------------------------------
 

@@ -88,7 +88,7 @@ One attempt was made: the gate-source unit was raised from 3.46 to 3.9 um square
 
 The second attempt changed the trim procedure instead of the circuit. A bank that runs out of range now stays at its end code, and once the coordinate search ends the other bank is stepped one code at a time towards the stranded centre, with the first bank re-trimmed at each step. Of the pairs measured on both bands, the one with the smallest worse error is kept. Because the two banks move both minima almost alike, one secondary code buys back about two gate-source codes at a cost of about 0.6% on the 2.45 GHz minimum, which the 2% row leaves room for. Samples 2 and 9 now trim to secondary 10 and gate-source 12, and the corner's worst errors over its ten samples are 0.51% (low band) and 0.99% (high band), from `signoff sim signoff/duet.toml rf --corner x_ss_cap_bcs --samples 10` on the extracted core. The same run at tt and ss_hot with ten samples each chose the same codes as before for every sample. A search that still cannot bracket a centre now names the nearest pair it met, and the rf bench measures the part there, so a part out of range shows its residual error instead of no figures, and the project's trim_accepted row fails it whatever that error is.
 
-The range is marginal at the other end too. A layout change that only moved the bias's channel tracks (each net listed once in the two-row channel, where vss and vdd had taken two track slots) shifted the extraction enough that, in CI, two of the 40 samples at the locked corners ran out at gate-source code 0 (ss_hot sample 5 left the 5.25 GHz minimum at 5.2466 GHz with the secondary code at 6), and the x_ss_cap_bcs corner lost three samples instead of two. The change was reverted, and the wasted track slots remain.
+The range is marginal at the other end too. A layout change that only moved the bias's channel tracks (each net listed once in the two-row channel, where vss and vdd had taken two track slots) shifted the extraction enough that, in CI, two of the 40 samples at the locked corners ran out at gate-source code 0 (ss_hot sample 5 left the 5.25 GHz minimum at 5.2466 GHz with the secondary code at 6), and the x_ss_cap_bcs corner lost three samples instead of two. The change was reverted at the time. It was made again with the staggered match of section 14, whose banks keep two codes of range at each end, and the channel now lists each net once.
 
 12. Match model off by 5.5% in the high band
 --------------------------------------------
@@ -99,3 +99,19 @@ The first model took the core as a two-port at its gate and source, with the out
 -------------------------------------
 
 The trim search of section 11 took 7 to 37 sweeps a part in the sign-off run, against a budget of 16. Cause: each re-trim bisected its bank over codes 0 to 15 again, and with the banks as measured (a secondary code moves the 2.45 GHz minimum by 0.59% and the 5.25 GHz one by 0.57%, a gate-source code by 0.30% and 0.41%) each round of the coordinate search closed only 29% of the gap to the pair that centres both minima, and about three pairs along a diagonal could end it. On linear models of those banks (tests/test_trim.py, 169 parts whose centring pair lies anywhere in codes 2 to 13), the search took up to 27 sweeps and ended more than one code from the centring pair on 120 parts; on banks that act 1.5 times as much on their own band as on the other it took up to 35. Fix: each bank trim steps to the code that its measured shift per code predicts instead of bisecting, and after the first round each band's minimum is fitted as a plane in both codes. Of the pairs within one code of where both planes meet their centres, the one they predict best is swept on both bands and kept once the refitted planes still predict it best. On the same models the search takes at most 15 sweeps a part (10.1 to 10.7 on average), ends within one code of the centring pair on every part, and its worse trimmed error is no larger than before (0.21% at most with the measured banks). It has not yet been run in a sign-off.
+
+14. Banks that did not act independently
+----------------------------------------
+
+On the signed-off core one secondary code moved the 5.25 GHz minimum 0.63% and one gate-source code 0.71% at mid-scale (model bench, codes 7 and 9, tt), so the 5.25 GHz minimum followed the secondary bank almost as much as its own (ratio 1.13) and the codes of the mismatch samples wandered along a valley of the trim map. Cause: with the 10 pF DC block the gate loop (DC block, Lg + Ls and the gate-source total in series) and the secondary sat at 3.09 and 3.05 GHz, tuned synchronously. Lower Lg with more gate-source capacitance, a larger gate-source bank and less capacitance from gate to ground were tried on the model first (Tuning study, section 2). Each raised one ratio at the cost of the other, and the ratio at ff_cold stayed under 1.5. The DC block is in series with the gate loop, and a smaller one tunes the loop up without touching M1. Fix: a 2.2 pF DC block, which puts the gate loop at 3.12 GHz against the secondary's 2.93 GHz (model at tt), with the bank units enlarged for range (section 16).
+
+15. Even bank steps withdrawn
+-----------------------------
+
+The binary banks step unevenly: on the signed-off core the gate-source bank moved the 5.25 GHz minimum 0.42% from code 0 to 1 and 1.23% from code 7 to 8. A MIM from each switch gate to vss (50 fF per unit) was added, because an off switch's gate, fed only through the pin's 1 kohm driver, follows the RF through its overlap, and on the bank alone this made the steps even. In the core the steps stayed uneven (0.24% and 0.70% on the schematic), since each bit's own fixed parasitics on its switch node remain. The model study with the evened steps gave lower ratios (1.21 to 1.41 in the 2.45 GHz band for the 4 pF DC block against 1.75 to 1.76 without) and left the gate-source bank with too little reach at ff_cold. The MIMs were withdrawn. The search copes with the uneven steps (section 13), and the largest step sets the worst quantisation error (half of about 1.1% in the 5.25 GHz band).
+
+16. Gate-source range against the 2.45 GHz ratio
+------------------------------------------------
+
+With the 3 pF DC block and 24 fF gate-source units, the rf bench at the test floor's conditions trimmed the gate-source bank to code 5 at ss_hot and ss_cold and to code 15 at the x_ss_cap_bcs corner, without mismatch, which leaves no code to spare. Cause: the MIM corner alone moves the 5.25 GHz minimum by about 4.7% each way, and the bank's step (about 0.9% a code at mid-scale, less towards code 15) spread the corners over ten codes. Units of 32 fF brought the codes within 4 to 11 but lowered ratio_low to 1.39-1.41, because the larger bank also pulls the 2.45 GHz minimum. Fix: 38 fF gate-source units, 34 fF secondary units (from 27 fF), which restore the 2.45 GHz ratio, and the 2.2 pF DC block, which raises both ratios together. On the extracted core without mismatch the ratios are 1.88 to 1.91 and 1.64 to 1.77, and the codes lie within 3 to 11 (`signoff sim signoff/duet.toml rf model --corner tt,ss_hot,ss_cold,ff_cold,x_ss_cap_bcs --samples 0`).
+
