@@ -119,3 +119,37 @@ The revision (a bias that holds gm, the drawn core, sign-off on its extraction, 
      - Costs the 30-minute aim
      - Faults on short benches, and the rf bench timed on the extracted core.
      - Measured on 8 cores: the rf bench takes about 20 s a run on the extracted core, a whole signoff run of signoff/duet.toml 16 minutes at six jobs (the iip3 bench alone 6 minutes, the circuit fault 85 s), and of signoff/duet_core.toml 3 minutes. The planted faults are on the function row at tt and on LVS.
+
+4. Findings on the revision for independent banks
+-------------------------------------------------
+
+The revision that makes the banks act independently was reviewed by hand calculation with the last sign-off's figures and by driving the committed trim search from a straight-line model of the banks. The findings on the search and the noise budget are covered as the table shows. The findings on the power-down and gain-step modes (W1, W2 and W5) come with those modes, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W3
+     - The search re-trimmed each bank over its whole range, so parts anywhere in codes 2 to 13 took 4 to 22 sweeps with own-to-other ratios of 2.2 and 2.35, and up to 28 with ratios of 1.5.
+     - Breaks the budget of 16 sweeps a part whatever the stagger
+     - Each bank trim steps to the code that its measured shift per code predicts, and after the first round both minima are fitted as planes in both codes and the pair they predict best is swept (Design failures, section 13).
+     - tests/test_trim.py drives the search over 169 parts on three sets of linear bank sensitivities and counts sweeps. The trim_sweeps row (at most 16) runs the search on the extracted core at five corners with ten mismatch samples each.
+   * - W4
+     - A stagger that costs 0.8-1.4 dB over 2.40-2.50 GHz takes the worst noise figure from 3.15 dB to 3.95-4.55 dB.
+     - Breaks a 4.0 dB budget over most of the recommended region
+     - The weakest stagger that reaches a ratio of 1.5 is sought on the model first, with its noise figure predicted before the circuit changes (Tuning study, section 2). The budget is 4.3 dB at every corner and 3.5 dB at tt over 2.40-2.50 GHz, and 4.5 dB over 5.15-5.35 GHz.
+     - The nf_low_budget, nf_low_budget_tt and nf_high_budget rows on the rf bench's figures at every corner.
+
+The reading notes of the same review are listed below with what was done.
+
+- The trim map showed the two centre contours nearly parallel, and the datasheet said that the gate-source bank acts mainly on the 5.25 GHz match when it did not. The match was staggered (Tuning study), the ratio_low and ratio_high rows hold it at every corner, and the datasheet's trim section now states the sensitivities from the model bench's figures.
+- The 'tool:' row is true: the extraction gives rfmode = 1 to plain nMOS whose gates share a net with an RF device. It stays in the pending file.
+- `make` was silent for minutes. It now names each bench as it starts and gives its time as it ends, and the two-tone bench uses an 8 ps step and a window that opens at 6 ns (Records, section 3 gives the longer record).
+- K falls below 1 above 20 GHz at the cold corners in the 5.25 GHz band state. This belongs to the stability row up to 50 GHz of the modes' revision and is not built yet.
+- Benches imported benches. The shared code is in duet/ (blocks, testfloor, tables), and no bench imports another.
+- The layout's two-row channel gave vss and vdd two track slots each. Each net now has one (Design failures, section 11).
