@@ -8,7 +8,7 @@ Duet dual-band LNA
 1. Description
 --------------
 
-Duet is a low-noise amplifier for a Wi-Fi and Bluetooth combo receiver on IHP SG13G2, built from sg13_lv devices at 1.2 V. One input pin, RF_IN, is matched at 2.45 GHz and 5.25 GHz at the same time by a dual-resonant transformer match in series with the gate of an inductively degenerated cascode. The primary (Lg, 4.1 nH) couples with k = 0.6 to a secondary (L2, 3 nH) that is tuned by a MIM capacitor C2. The input reactance then vanishes at two frequencies, one set mainly by the gate-source loop and one mainly by the secondary. The output is an LC tank (LL, 2.85 nH) whose band switch adds a MIM bank for the 2.45 GHz band.
+Duet is a low-noise amplifier for a Wi-Fi and Bluetooth combo receiver on IHP SG13G2, built from sg13_lv devices at 1.2 V. One input pin, RF_IN, is matched at 2.45 GHz and 5.25 GHz at the same time by a dual-resonant transformer match in series with the gate of an inductively degenerated cascode. The primary (Lg, 4.1 nH) couples with k = 0.6 to a secondary (L2, 3 nH) that is tuned by a MIM capacitor C2. The input reactance then vanishes at two frequencies. The DC block sits in series with the gate loop and tunes it above the secondary, so that the 5.25 GHz match is set mainly by the gate loop and the 2.45 GHz match mainly by the secondary. The output is an LC tank (LL, 2.85 nH) whose band switch adds a MIM bank for the 2.45 GHz band.
 
 Process, supply and temperature move both matched frequencies by several percent, so two 4-bit binary MIM banks pull them back to the band centres. The secondary bank (sec) acts mainly on the 2.45 GHz match and the gate-source bank (gs) mainly on the 5.25 GHz match. The codes are found once in production at 1.2 V and 27 C and are held at every supply and temperature. The bias holds M1's gm, not its current, to keep the trimmed match in place: a replica loop sets the gm of one of M1's own RF fingers, with copies of the cascode whose drains follow the supply as M1's does.
 
@@ -16,7 +16,7 @@ The block diagram below shows the signal path.
 
 ::
 
-             10 pF      Lg 4.1 nH (k = 0.6)                        VDD --LL 2.85 nH--+
+            2.2 pF      Lg 4.1 nH (k = 0.6)                        VDD --LL 2.85 nH--+
   RF_IN --||------[ primary ]------+ gate                                             |
                                    |        +--------------+  out                     +--> RF_OUT
                                trim_gs      | M2  100 um   |----------+---------------+    (mixer)
@@ -27,7 +27,7 @@ The block diagram below shows the signal path.
              |                      |                |          bias (replica loop) --> vbias
             VSS                    VSS              VSS              decap VDD-VSS
 
-The drawn core, duet_core, contains the cascode, the bias, both trim banks, the band switch and the supply decoupling. The top cell duet_lna adds the match's two kit MIMs (the 10 pF DC block and C2) and the coils. The IP contains no logic, and its trim and band pins are static.
+The drawn core, duet_core, contains the cascode, the bias, both trim banks, the band switch and the supply decoupling. The top cell duet_lna adds the match's two kit MIMs (the 2.2 pF DC block and C2) and the coils. The IP contains no logic, and its trim and band pins are static.
 
 2. Pins
 -------
@@ -37,7 +37,7 @@ The pins of duet_lna are listed below.
 =========  ======  ============================================================
 Pin        Type    Function
 =========  ======  ============================================================
-rf_in      RF in   input, AC-coupled by the 10 pF DC block
+rf_in      RF in   input, AC-coupled by the 2.2 pF DC block
 rf_out     RF out  output into the mixer, DC at VDD through LL
 vdd        supply  1.2 V
 vss        ground

@@ -1,11 +1,11 @@
 # Duet: dual-band LNA on IHP SG13G2
 
-Duet is a low-noise amplifier IP for a Wi-Fi and Bluetooth combo receiver on IHP SG13G2, at 1.2 V with sg13_lv devices. One input pin, RF_IN, is matched at 2.45 GHz and 5.25 GHz at once by a dual-resonant transformer match in series with the gate of an inductively degenerated cascode. The LC load is switched between the two bands by the BAND pin, and two 4-bit MIM banks, trimmed in production, pull the two matched frequencies back to the band centres. The coils and the transformer are lumped models with Q of 10 and k of 0.6, outside the core.
+Duet is a low-noise amplifier IP for a Wi-Fi and Bluetooth combo receiver on IHP SG13G2, at 1.2 V with sg13_lv devices. One input pin, RF_IN, is matched at 2.45 GHz and 5.25 GHz at once by a dual-resonant transformer match in series with the gate of an inductively degenerated cascode. A 2.2 pF DC block in series with the gate loop tunes it above the secondary, so that each trim bank moves its own band's match at least 1.5 times as far as the other's. The LC load is switched between the two bands by the BAND pin, and two 4-bit MIM banks, trimmed in production, pull the two matched frequencies back to the band centres. The coils and the transformer are lumped models with Q of 10 and k of 0.6, outside the core.
 
 ## 1. Block diagram
 
 ```
-           10 pF      Lg 4.1 nH (k = 0.6)                           VDD --LL 2.85 nH--+
+          2.2 pF      Lg 4.1 nH (k = 0.6)                           VDD --LL 2.85 nH--+
 RF_IN --||------[ primary ]------+ gate                                                |
                                  |        +--------------+  out                         +--> RF_OUT
                              trim_gs      | M2  100 um   |------------+-----------------+    (mixer)
@@ -25,7 +25,7 @@ The pins are listed in the table below.
 
 | Pin | Function |
 |---|---|
-| rf_in | RF input, AC-coupled by the 10 pF DC block |
+| rf_in | RF input, AC-coupled by the 2.2 pF DC block |
 | rf_out | RF output into the mixer, DC at VDD through LL |
 | vdd, vss | 1.2 V supply and ground |
 | band | 1 selects the 2.45 GHz band, 0 the 5.25 GHz band |
@@ -81,6 +81,7 @@ make crossings    # block benches at the crossings, outside CI, recorded in the 
 make sparams      # Touchstone files for integrators, outside CI, recorded in the Records document
 make linearity    # compression and intercept in both bands, outside CI, recorded in the Records document
 make trim-map     # both minima over every code pair from the model, outside CI, recorded in the Records document
+make tuning       # the stagger study of the match on the model, outside CI, recorded in the Tuning study document
 make plots        # the datasheet's curves and layout picture, outside CI, into doc/plots/
 ```
 
@@ -99,4 +100,4 @@ The project is laid out as follows.
 | duet/ | production trim procedure, match model, ngspice pipe and RF measurement functions |
 | tests/ | unit tests; planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | datasheet, records, design review, design failures and crossings; doc/plots/ holds the datasheet's plots and their generators |
+| doc/ | datasheet, records, tuning study, design review, design failures and crossings; doc/plots/ holds the datasheet's plots and their generators |
