@@ -18,6 +18,11 @@ NOISE_POINTS = 11       # 2.45 GHz falls on the low band's sweep
 GM_FREQUENCY = 10e6
 NODES        = {"schematic": "xdut.xcore.xamp.mid", "extracted layout": "xdut.xcore.xamp_mid"}
 
+# Datasheet shift of each S11 minimum per code of (sec, gs), as a fraction of
+# its band centre: the model's mid-scale figures on the extracted core at tt.
+# The trim search takes its first step from mid-scale with them.
+SENSITIVITY  = {"low": (0.0085, 0.0045), "high": (0.0064, 0.0109)}
+
 
 # ----------------------------------------------------------------------------
 # Bench steps
@@ -106,7 +111,7 @@ def trim_part(header, netlist, workdir, title):
     ngspice.write_lna_deck(deck, header, netlist, f"{title}, trim", vdd=TRIM_VDD, temp=TRIM_TEMP)
     bench = Bench(Ngspice(deck, workdir), TRIM_VDD, workdir)
     try:
-        return bench, trim.search(bench.window_sweep), True
+        return bench, trim.search(bench.window_sweep, prior=SENSITIVITY), True
     except trim.OutOfRange as error:
         # the part is measured where the search left it, so that its rows
         # show how far off it is rather than no figures

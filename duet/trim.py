@@ -17,6 +17,8 @@ JOINT_STEPS = 2       # pairs the joint step may sweep before it settles
 SETTLE = 1e-4         # worse relative error by which a swept pair may miss the
                       # best pair predicted and still be kept
 MAX_GUESSES = 4       # predicted codes a bank trim tries before it bisects
+PRIOR_STEPS = 6       # pairs swept after the step from mid-scale
+PRIOR_WEIGHT = 0.01   # weight of the prior's slopes in a plane fit
 BANK = {"low": "sec", "high": "gs"}     # each band's own bank
 OTHER = {"low": "high", "high": "low"}
 
@@ -238,28 +240,54 @@ def pair(band, own, held):
     return (own, held) if band == "low" else (held, own)
 
 
-def plane(minima, at):
+def plane(minima, at, slopes=None):
     """(frequency, per sec code, per gs code) of a plane fitted to the
     minima {(sec, gs): Hz} at the pair `at`, each weighted by its nearness
-    to `at`; None unless the pairs span both codes."""
-    if len(minima) < 3:
+    to `at`; None unless the pairs span both codes.
+
+    Given slopes, the prior shift per (sec, gs) code in Hz, minima that do
+    not span both codes are enough: the plane then takes its slope across
+    the line of the pairs (or in both directions, from a single pair) from
+    the prior.
+    """
+    if not minima:
         return None
     codes = np.array(list(minima), float) - at
     x = np.column_stack([np.ones(len(codes)), codes])
-    if np.linalg.matrix_rank(x) < 3:
-        return None
+    y = np.array(list(minima.values()))
     w = 1 / (1 + np.sum(codes ** 2, axis=1))
-    fit, *_ = np.linalg.lstsq(x * w[:, None], np.array(list(minima.values())) * w, rcond=None)
+    x, y = x * w[:, None], y * w
+    if np.linalg.matrix_rank(x) < 3:
+        if not slopes:
+            return None
+        x = np.vstack([x, [[0, PRIOR_WEIGHT, 0], [0, 0, PRIOR_WEIGHT]]])
+        y = np.append(y, np.array(slopes) * PRIOR_WEIGHT)
+    fit, *_ = np.linalg.lstsq(x, y, rcond=None)
     return tuple(fit)
 
 
-def search(sweep, low_centre=2.45e9, high_centre=5.25e9):
+def search(sweep, low_centre=2.45e9, high_centre=5.25e9, prior=None):
     """Trim codes (sec, gs) putting the S11 minima nearest the band centres.
 
     sweep(band, sec, gs) returns the path of a Touchstone file: band "low"
     is measured with BAND=1 over the low window, "high" with BAND=0 over the
-    high window.  It starts as a coordinate search from mid-scale: trim sec
-    on the low band with gs held, then gs on the high band with sec held.
+    high window.
+
+    Given a prior, the shift of each band's minimum per (sec, gs) code at
+    mid-scale as a fraction of its centre ({"low": (sec, gs), "high": (sec,
+    gs)}), both bands are swept at mid-scale first, and the search goes
+    straight to the pair that the prior says centres both minima (rounded,
+    held within the codes).  There both bands are swept, and the planes,
+    fitted to the sweeps with the prior standing in for any direction they
+    do not span, pick the pair predicted best within one code of where they
+    meet their centres, as in the joint step below (at most PRIOR_STEPS
+    pairs, and if they do not settle, the best pair swept).  When a minimum
+    leaves its window or the centres' pair lies out of range, the coordinate
+    search below takes over from the last pair swept, with the prior's shift
+    per code as the first step of a bank that lacks a measured one.
+
+    Without a prior it starts as a coordinate search from mid-scale: trim
+    sec on the low band with gs held, then gs on the high band with sec held.
 
     Then the joint step.  The low band is swept at the new gs (a neighbour
     if gs did not move), at the sec code just found and then at the one its
@@ -311,7 +339,7 @@ def search(sweep, low_centre=2.45e9, high_centre=5.25e9):
             lines.setdefault(line, {})[code] = freq
         lines = {line: codes for line, codes in lines.items() if len(codes) >= 2}
         if not lines:
-            return None
+            return slopes[band][0 if band == "low" else 1] if prior else None
         codes = lines[min(lines, key=lambda line: abs(line - held))]
         a, b = sorted(codes, key=lambda code: abs(code - own))[:2]
         return (codes[b] - codes[a]) / (b - a)
@@ -323,12 +351,13 @@ def search(sweep, low_centre=2.45e9, high_centre=5.25e9):
                          own, f"{band} band, {BANK[band]} bank ({other}={held})",
                          own_slope(band, own, held))
 
-    def aim(at):
+    def aim(at, with_prior=False):
         """(codes, worse) from both bands' planes fitted near `at`: codes, the
         fractional (sec, gs) where both meet their centres, and worse(pair),
         the worse relative error they predict there.  None if a plane is
         unknown or codes lie out of range."""
-        fits = plane(minima("low"), at), plane(minima("high"), at)
+        fits = tuple(plane(minima(band), at, slopes[band] if with_prior else None)
+                     for band in ("low", "high"))
         if None in fits:
             return None
         (low, low_sec, low_gs), (high, high_sec, high_gs) = fits
@@ -390,6 +419,56 @@ def search(sweep, low_centre=2.45e9, high_centre=5.25e9):
                 measure(band, *at)
         return nearest()
 
+    def from_prior():
+        """(Trim, None) from the step that the prior asks for and the planes
+        after it, or (None, pair) to hand the coordinate search the pair
+        to start from."""
+        at = (MID_SCALE, MID_SCALE)
+        errors = []
+        for band in ("low", "high"):
+            freq, _ = measure(band, *at)
+            if freq is None:
+                return None, at
+            errors.append(freq / centres[band] - 1)
+        shift = np.linalg.solve([prior["low"], prior["high"]], errors)
+        at = tuple(int(np.clip(np.floor(MID_SCALE + code + 0.5), 0, CODES - 1))
+                   for code in shift)
+        for _ in range(PRIOR_STEPS):
+            error = [relative_error(measure(band, *at), centres[band]) for band in centres]
+            if None in error:
+                return None, at
+            aimed = aim(at, with_prior=True)
+            if aimed is None:
+                return None, at
+            codes, worse = aimed
+            box = sorted((sec, gs) for sec in {int(np.floor(codes[0])), int(np.ceil(codes[0]))}
+                         for gs in {int(np.floor(codes[1])), int(np.ceil(codes[1]))}
+                         if 0 <= sec < CODES and 0 <= gs < CODES)
+            best = min(box, key=lambda p: worse(*p))
+            if at in box and max(error) <= worse(*best) + SETTLE:
+                if all(plane(minima(band), at) is not None for band in centres):
+                    return Trim(*at, cache["low", *at][0], cache["high", *at][0],
+                                len(cache)), None
+                # The pairs swept lie on a line, so the planes lean on the
+                # prior across it. Sweep the neighbour off the line that they
+                # predict best before the pair is kept.
+                swept = [p for p in minima("low") if p in minima("high")]
+                off = [p for p in neighbours(at) if rank(swept + [p]) > rank(swept)]
+                if not off:
+                    return nearest(), None
+                for band in centres:
+                    measure(band, *min(off, key=lambda p: worse(*p)))
+                continue
+            at = best
+        return nearest(), None
+
+    def rank(pairs):
+        return np.linalg.matrix_rank(np.column_stack([np.ones(len(pairs)), pairs]))
+
+    def neighbours(at):
+        return [(at[0] + d_sec, at[1] + d_gs) for d_sec in (-1, 0, 1) for d_gs in (-1, 0, 1)
+                if (d_sec or d_gs) and 0 <= at[0] + d_sec < CODES and 0 <= at[1] + d_gs < CODES]
+
     def walk(band, side, sec, gs):
         """Step the other bank towards the band's centre, re-trimming the
         band's own bank each time, until the band is bracketed and the other
@@ -424,8 +503,16 @@ def search(sweep, low_centre=2.45e9, high_centre=5.25e9):
         sec, gs = best
         return Trim(sec, gs, cache["low", sec, gs][0], cache["high", sec, gs][0], len(cache))
 
-    # coordinate search, with the joint step after its first round
     sec, gs = MID_SCALE, MID_SCALE
+    if prior:
+        slopes = {band: tuple(-per_code * centres[band] for per_code in prior[band])
+                  for band in centres}
+        trim, start = from_prior()
+        if trim is not None:
+            return trim
+        sec, gs = start
+
+    # coordinate search, with the joint step after its first round
     for round_ in range(MAX_ROUNDS):
         new_sec, low_side = retrim("low", sec, gs)
         new_gs, high_side = retrim("high", gs, new_sec)

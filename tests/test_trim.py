@@ -761,3 +761,195 @@ def test_retrim_when_the_secondary_code_moves_by_one(tmp_path):
                             ("high", 7, 8), ("high", 7, 9), ("high", 7, 10),
                             ("low", 7, 10), ("low", 6, 10), ("high", 6, 10)]
     assert trim.sweeps == 9
+
+
+# ----------------------------------------------------------------------------
+# The search given the datasheet sensitivities
+# ----------------------------------------------------------------------------
+
+# Shift of each minimum per code of (sec, gs) at mid-scale, as a fraction of
+# its band centre: the datasheet figures that the test floor passes.
+DATASHEET = {"low": (0.0085, 0.0045), "high": (0.0064, 0.0109)}
+# quoted worst and mean sweeps a part over the linear grid, with the prior
+PRIOR_SWEEP_FIGURES = {}
+
+
+@pytest.fixture(scope="module")
+def grid_with_prior(tmp_path_factory):
+    """The search given the datasheet prior over every part of a linear
+    set's grid: by set name, {ideal pair: (Trim, sweeps asked for)}."""
+    runs = {}
+
+    def run(name):
+        if name not in runs:
+            folder = tmp_path_factory.mktemp(name.replace(" ", "_") + "_prior")
+            parts = {}
+            for ideal in itertools.product(IDEAL_CODES, IDEAL_CODES):
+                device = Device(folder, *centred_at(ideal, SENSITIVITIES[name]))
+                parts[ideal] = search(device, prior=DATASHEET), device.calls
+            runs[name] = parts
+        return runs[name]
+    return run
+
+
+@pytest.mark.parametrize("name", SENSITIVITIES)
+def test_with_prior_every_part_ends_within_one_code_of_its_ideal_pair(grid_with_prior, name):
+    for ideal, (trim, calls) in grid_with_prior(name).items():
+        assert abs(trim.sec - ideal[0]) <= 1 and abs(trim.gs - ideal[1]) <= 1, ideal
+        assert worse_error(trim) < 0.02, ideal
+        assert trim.sweeps == len(calls) == len(set(calls)), ideal
+        assert calls[:2] == [("low", MID_SCALE, MID_SCALE), ("high", MID_SCALE, MID_SCALE)]
+
+
+@pytest.mark.parametrize("name", SWEEP_CASES)
+def test_with_prior_every_part_takes_at_most_16_sweeps(grid_with_prior, name):
+    worst = max(trim.sweeps for trim, _ in grid_with_prior(name).values())
+    assert worst <= MAX_SWEEPS
+
+
+def test_prior_that_is_exact_goes_to_the_pair_in_one_step(tmp_path):
+    """Linear banks with the datasheet sensitivities themselves: the step
+    from mid-scale lands on the rounded centring pair. The pairs swept are
+    then on a line, so one neighbour off it is swept before the pair is kept."""
+    device = Device(tmp_path, *centred_at((3.3, 4.8), DATASHEET))
+    trim = search(device, prior=DATASHEET)
+    assert (trim.sec, trim.gs) == (3, 5)
+    assert device.calls == [("low", 8, 8), ("high", 8, 8), ("low", 3, 5), ("high", 3, 5),
+                            ("low", 4, 4), ("high", 4, 4)]
+    assert trim.sweeps == 6
+
+
+@pytest.mark.parametrize("sec_at, gs_at, end", [(8.0, 22.0, 15), (8.0, -7.0, 0)])
+def test_with_prior_out_of_reach_still_names_the_nearest_pair(tmp_path, sec_at, gs_at, end):
+    low, high = linear_device(sec_at, gs_at, d_low=20e6, d_high=40e6)
+    with pytest.raises(OutOfRange) as caught:
+        search(Device(tmp_path, low, high), prior=DATASHEET)
+    assert caught.value.best is not None and caught.value.best.gs == end
+
+
+# ----------------------------------------------------------------------------
+# Sweeps a part on binary banks with uneven steps
+# ----------------------------------------------------------------------------
+
+# Every bit of a bank falls short of its binary weight by a fixed deficit, in
+# units of the LSB, so the carries into bit 3 are the largest steps. The
+# shift per unit also falls by a third from code 0 to code 15.
+DEFICIT = {"sec": 0.10, "gs": 0.35}
+FALL = 1 / 3
+
+
+def bank_units(code, deficit):
+    """Units of a bank at a code, fractional codes taken on the straight
+    line between the codes either side."""
+    def units(c):
+        return c - deficit * bin(c).count("1")
+    lower = min(int(np.floor(code)), CODES - 2)
+    return units(lower) + (code - lower) * (units(lower + 1) - units(lower))
+
+
+def bank_pull(code, deficit):
+    """Shift of a minimum at a code, per unit at code 0."""
+    units, top = bank_units(code, deficit), bank_units(CODES - 1, deficit)
+    return units - FALL * units ** 2 / (2 * top)
+
+
+def nonlinear_scale(datasheet):
+    """Shift per unit of pull, per band and bank, that gives the datasheet's
+    central differences over codes 7 and 9."""
+    scale = {}
+    for band, moves in datasheet.items():
+        scale[band] = tuple(move * 2 / (bank_pull(9, DEFICIT[bank]) - bank_pull(7, DEFICIT[bank]))
+                            for move, bank in zip(moves, ("sec", "gs")))
+    return scale
+
+
+def nonlinear_part(ideal, datasheet=DATASHEET):
+    """(low, high) minima of a part on uneven banks, meeting both centres at
+    the fractional pair `ideal`."""
+    scale = nonlinear_scale(datasheet)
+
+    def minimum(band, centre):
+        per_sec, per_gs = scale[band]
+
+        def pull(sec, gs):
+            return per_sec * bank_pull(sec, DEFICIT["sec"]) + per_gs * bank_pull(gs, DEFICIT["gs"])
+        error = pull(*ideal)
+        return lambda sec, gs: centre * (1 + error - pull(sec, gs))
+    return minimum("low", LOW_CENTRE), minimum("high", HIGH_CENTRE)
+
+
+def largest_step(datasheet=DATASHEET):
+    """The largest shift of either minimum by one code of either bank."""
+    scale = nonlinear_scale(datasheet)
+    return max(per_unit * abs(bank_pull(code + 1, DEFICIT[bank]) - bank_pull(code, DEFICIT[bank]))
+               for band in scale for per_unit, bank in zip(scale[band], ("sec", "gs"))
+               for code in range(CODES - 1))
+
+
+# Parts at corners: the datasheet figures are the typical ones, and the slow
+# set has its sensitivities scaled as a corner part may have them.
+NONLINEAR_SETS = {"typical": DATASHEET,
+                  "skewed": {"low": (0.0070, 0.0050), "high": (0.0075, 0.0090)}}
+
+
+@pytest.fixture(scope="module")
+def uneven_parts(tmp_path_factory):
+    """The search over a grid of parts on uneven banks, by (set, prior):
+    {ideal pair: (Trim, worse error of the best pair)}."""
+    runs = {}
+
+    def run(name, prior):
+        if (name, prior) not in runs:
+            folder = tmp_path_factory.mktemp(f"uneven_{name}_{prior}")
+            parts = {}
+            for ideal in itertools.product(IDEAL_CODES, IDEAL_CODES):
+                low, high = nonlinear_part(ideal, NONLINEAR_SETS[name])
+
+                def worse(sec, gs):
+                    return max(abs(low(sec, gs) / LOW_CENTRE - 1),
+                               abs(high(sec, gs) / HIGH_CENTRE - 1))
+                best = min(worse(sec, gs) for sec in range(CODES) for gs in range(CODES))
+                device = Device(folder, low, high)
+                trim = search(device, prior=DATASHEET) if prior == "prior" else search(device)
+                parts[ideal] = trim, best
+            runs[name, prior] = parts
+        return runs[name, prior]
+    return run
+
+
+UNEVEN_CASES = [pytest.param(name, prior, id=f"{name}-{prior}")
+                for name in NONLINEAR_SETS for prior in ("prior", "no prior")]
+
+# Without the prior the coordinate search pays for the uneven steps. These
+# sets stay listed as misses, with their worst part.
+UNEVEN_MISSES = {("typical", "no prior"): 18, ("skewed", "no prior"): 24}
+UNEVEN_SWEEP_CASES = [
+    pytest.param(name, prior, id=f"{name}-{prior}", marks=pytest.mark.xfail(
+        strict=True, reason=f"{UNEVEN_MISSES[name, prior]} sweeps, more than 16"))
+    if (name, prior) in UNEVEN_MISSES else pytest.param(name, prior, id=f"{name}-{prior}")
+    for name in NONLINEAR_SETS for prior in ("prior", "no prior")]
+
+
+def test_uneven_banks_have_the_steps_quoted():
+    """gs on the high band: the 7 to 8 step is the largest, several times
+    the 0 to 1 and 8 to 9 steps, and every step of a bank is smaller near
+    code 15 than its own bits near code 0."""
+    def move(code):
+        return bank_pull(code + 1, DEFICIT["gs"]) - bank_pull(code, DEFICIT["gs"])
+    assert move(7) == max(move(code) for code in range(CODES - 1))
+    assert move(7) > 2 * move(0) and move(7) > 2.5 * move(8)
+    assert move(14) < move(0)
+
+
+@pytest.mark.parametrize("name, prior", UNEVEN_CASES)
+def test_uneven_banks_every_part_ends_near_its_best_pair(uneven_parts, name, prior):
+    slack = largest_step(NONLINEAR_SETS[name]) / 2
+    for ideal, (trim, best) in uneven_parts(name, prior).items():
+        assert worse_error(trim) <= best + slack, ideal
+
+
+@pytest.mark.parametrize("name, prior", UNEVEN_SWEEP_CASES)
+def test_uneven_banks_every_part_takes_at_most_16_sweeps(uneven_parts, name, prior):
+    counts = [trim.sweeps for trim, _ in uneven_parts(name, prior).values()]
+    print(f"{name}, {prior}: worst {max(counts)}, mean {np.mean(counts):.2f} sweeps a part")
+    assert max(counts) <= MAX_SWEEPS
