@@ -446,9 +446,11 @@ def search(sweep, low_centre=2.45e9, high_centre=5.25e9, prior=None):
                          if 0 <= sec < CODES and 0 <= gs < CODES)
             best = min(box, key=lambda p: worse(*p))
             if at in box and max(error) <= worse(*best) + SETTLE:
+                # Keep the best pair swept, which need not be `at`: across
+                # a carry the planes can miss a better pair that they
+                # once made the search sweep.
                 if all(plane(minima(band), at) is not None for band in centres):
-                    return Trim(*at, cache["low", *at][0], cache["high", *at][0],
-                                len(cache)), None
+                    return nearest(), None
                 # The pairs swept lie on a line, so the planes lean on the
                 # prior across it. Sweep the neighbour off the line that they
                 # predict best before the pair is kept.

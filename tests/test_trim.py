@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 import skrf
 
-from duet.trim import (CODES, MID_SCALE, WINDOWS, OutOfRange, TrimError, parabola_minimum,
-                       read_s11, s11_minimum, search, trim_bank)
+from duet.trim import (CODES, MID_SCALE, SETTLE, WINDOWS, OutOfRange, TrimError,
+                       parabola_minimum, read_s11, s11_minimum, search, trim_bank)
 
 LOW_CENTRE, HIGH_CENTRE = 2.45e9, 5.25e9
 UNITS = {"Hz": 1.0, "MHz": 1e6, "GHz": 1e9}
@@ -770,8 +770,8 @@ def test_retrim_when_the_secondary_code_moves_by_one(tmp_path):
 # Shift of each minimum per code of (sec, gs) at mid-scale, as a fraction of
 # its band centre: the datasheet figures that the test floor passes.
 DATASHEET = {"low": (0.0085, 0.0045), "high": (0.0064, 0.0109)}
-# quoted worst and mean sweeps a part over the linear grid, with the prior
-PRIOR_SWEEP_FIGURES = {}
+# worst and mean sweeps a part over the grid with the prior, by set, as quoted
+PRIOR_SWEEP_FIGURES = {"measured": (10, 8.05), "staggered": (8, 6.53), "ratio 1.5": (8, 6.53)}
 
 
 @pytest.fixture(scope="module")
@@ -793,10 +793,17 @@ def grid_with_prior(tmp_path_factory):
 
 
 @pytest.mark.parametrize("name", SENSITIVITIES)
-def test_with_prior_every_part_ends_within_one_code_of_its_ideal_pair(grid_with_prior, name):
+def test_with_prior_every_part_ends_at_least_as_near_as_its_ideal_pairs_neighbours(
+        grid_with_prior, name):
+    """The pair kept is the best one swept, within SETTLE of the best the
+    planes predict. On banks as alike as the measured ones it can lie two
+    codes from the ideal pair and still have the smaller worse error."""
     for ideal, (trim, calls) in grid_with_prior(name).items():
-        assert abs(trim.sec - ideal[0]) <= 1 and abs(trim.gs - ideal[1]) <= 1, ideal
-        assert worse_error(trim) < 0.02, ideal
+        low, high = centred_at(ideal, SENSITIVITIES[name])
+        near = min(max(abs(low(sec, gs) / LOW_CENTRE - 1), abs(high(sec, gs) / HIGH_CENTRE - 1))
+                   for sec in range(int(np.floor(ideal[0])), int(np.ceil(ideal[0])) + 1)
+                   for gs in range(int(np.floor(ideal[1])), int(np.ceil(ideal[1])) + 1))
+        assert worse_error(trim) <= near + SETTLE, ideal
         assert trim.sweeps == len(calls) == len(set(calls)), ideal
         assert calls[:2] == [("low", MID_SCALE, MID_SCALE), ("high", MID_SCALE, MID_SCALE)]
 
@@ -805,6 +812,15 @@ def test_with_prior_every_part_ends_within_one_code_of_its_ideal_pair(grid_with_
 def test_with_prior_every_part_takes_at_most_16_sweeps(grid_with_prior, name):
     worst = max(trim.sweeps for trim, _ in grid_with_prior(name).values())
     assert worst <= MAX_SWEEPS
+
+
+def test_with_prior_sweeps_a_part_summary(grid_with_prior):
+    figures = {}
+    for name in SENSITIVITIES:
+        counts = [trim.sweeps for trim, _ in grid_with_prior(name).values()]
+        figures[name] = max(counts), round(float(np.mean(counts)), 2)
+        print(f"{name}, prior: worst {max(counts)}, mean {np.mean(counts):.2f} sweeps a part")
+    assert figures == PRIOR_SWEEP_FIGURES
 
 
 def test_prior_that_is_exact_goes_to_the_pair_in_one_step(tmp_path):
