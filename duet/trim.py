@@ -280,11 +280,14 @@ def search(sweep, low_centre=2.45e9, high_centre=5.25e9, prior=None):
     held within the codes).  There both bands are swept, and the planes,
     fitted to the sweeps with the prior standing in for any direction they
     do not span, pick the pair predicted best within one code of where they
-    meet their centres, as in the joint step below (at most PRIOR_STEPS
-    pairs, and if they do not settle, the best pair swept).  When a minimum
-    leaves its window or the centres' pair lies out of range, the coordinate
-    search below takes over from the last pair swept, with the prior's shift
-    per code as the first step of a bank that lacks a measured one.
+    meet their centres, as in the joint step below.  Once the pair swept is
+    the one they predict best (within SETTLE), a neighbour off the line of
+    the pairs swept is swept too if the planes still lean on the prior, and
+    then the best pair swept is returned; so it is after PRIOR_STEPS pairs
+    that do not settle.  When a minimum leaves its window or the centres'
+    pair lies out of range, the coordinate search below takes over from the
+    last pair swept, with the prior's shift per code as the first step of a
+    bank that lacks a measured one.
 
     Without a prior it starts as a coordinate search from mid-scale: trim
     sec on the low band with gs held, then gs on the high band with sec held.
@@ -446,14 +449,13 @@ def search(sweep, low_centre=2.45e9, high_centre=5.25e9, prior=None):
                          if 0 <= sec < CODES and 0 <= gs < CODES)
             best = min(box, key=lambda p: worse(*p))
             if at in box and max(error) <= worse(*best) + SETTLE:
-                # Keep the best pair swept, which need not be `at`: across
-                # a carry the planes can miss a better pair that they
-                # once made the search sweep.
+                # Return the best pair swept rather than `at`, because across
+                # a carry the planes can pass over a better pair swept before.
                 if all(plane(minima(band), at) is not None for band in centres):
                     return nearest(), None
-                # The pairs swept lie on a line, so the planes lean on the
-                # prior across it. Sweep the neighbour off the line that they
-                # predict best before the pair is kept.
+                # The pairs swept lie on a line, and the planes take the
+                # prior across it. Sweep the neighbour off that line that
+                # they predict best before anything is kept.
                 swept = [p for p in minima("low") if p in minima("high")]
                 off = [p for p in neighbours(at) if rank(swept + [p]) > rank(swept)]
                 if not off:
