@@ -12,9 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from duet import measure, model, ngspice, trim  # noqa: E402
-from duet.blocks import (BAND_STATE, CENTRE, MID_SCALE, WINDOW_POINTS, Block,  # noqa: E402
-                         block_network, design_values, lna_s11_minimum, temperature,
-                         write_block_deck)
+from duet.blocks import (BAND_STATE, CENTRE, MID_SCALE, WINDOW_POINTS,  # noqa: E402
+                         block_network, lna_s11_minimum, open_block)
 from duet.ngspice import Ngspice, SimulationError  # noqa: E402
 
 BANKS = ("sec", "gs")
@@ -81,15 +80,9 @@ def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    ngspice.write_spiceinit(workdir)
-    design = design_values()
-    temp = temperature(header)
 
     # block simulations
-    deck = workdir / "block.sp"
-    write_block_deck(deck, header, netlist, design)
-    sim = Ngspice(deck, workdir)
-    block = Block(sim, vdd)
+    block, design, temp = open_block(workdir, header, netlist, vdd)
     networks = {band: block.network(band, design, temp) for band in CENTRE}
     side_minima = {}
     for index, band in enumerate(CENTRE):
@@ -97,7 +90,7 @@ def main():
             for code in SIDE_CODES:
                 net = block_network(block, band, design, temp, *codes(bank, code))
                 side_minima[band, bank, code] = model.s11_minimum(net, net.roots_hz()[index])
-    sim.close()
+    block.sim.close()
 
     # transistors
     deck = workdir / "lna.sp"

@@ -250,19 +250,13 @@ def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    ngspice.write_spiceinit(workdir)
-    design = blocks.design_values()
-    temp = blocks.temperature(header)
 
     # core at its ports, combined and direct
-    deck = workdir / "block.sp"
-    blocks.write_block_deck(deck, header, netlist, design)
-    sim = Ngspice(deck, workdir)
-    block = blocks.Block(sim, vdd)
+    block, design, temp = blocks.open_block(workdir, header, netlist, vdd)
     networks = {band: band_networks(block, design, temp, band) for band in BANDS}
     direct = {(band, sec, gs): block_network(block, band, design, temp, sec, gs)
               for band in BANDS for sec, gs in CHECK_PAIRS}
-    sim.close()
+    block.sim.close()
 
     # model over the grid
     minima = {band: np.array([[model_minimum(networks[band][sec][gs], band, sec, gs)

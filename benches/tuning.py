@@ -23,7 +23,7 @@ sys.path.insert(0, str(ROOT))
 
 from duet import blocks, model, ngspice, trim  # noqa: E402
 from duet.tables import rst_table  # noqa: E402
-from duet.ngspice import Ngspice, SimulationError  # noqa: E402
+from duet.ngspice import SimulationError  # noqa: E402
 
 CENTRE = {"low": 2.45e9, "high": 5.25e9}
 BAND_EDGES = {"low": (2.40e9, 2.50e9), "high": (5.15e9, 5.35e9)}
@@ -52,14 +52,7 @@ def record():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    ngspice.write_spiceinit(workdir)
-    design = blocks.design_values()
-    temp = blocks.temperature(header)
-
-    deck = workdir / "block.sp"
-    blocks.write_block_deck(deck, header, netlist, design)
-    sim = Ngspice(deck, workdir)
-    block = blocks.Block(sim, vdd)
+    block, design, temp = blocks.open_block(workdir, header, netlist, vdd)
     rows = {}
     for band in BANDS:
         rows[band] = {
@@ -67,7 +60,7 @@ def record():
                        for code in range(CODES)],
             "by_gs": [to_dict(blocks.block_network(block, band, design, temp, MID, code))
                       for code in range(CODES)]}
-    sim.close()
+    block.sim.close()
     (workdir / NETWORK_FILE).write_text(json.dumps(
         {"corner": os.environ.get("SIGNOFF_CORNER", ""), "rows": rows}))
     print(f"networks = {2 * 2 * CODES}")

@@ -182,6 +182,15 @@ class Block:
 # Core matrices at every code pair
 # ----------------------------------------------------------------------------
 
+
+def open_block(workdir, header, netlist, vdd):
+    """The core's block deck in one ngspice process: (Block, design values, temperature)."""
+    ngspice.write_spiceinit(workdir)
+    design = design_values()
+    deck = Path(workdir) / "block.sp"
+    write_block_deck(deck, header, netlist, design)
+    return Block(ngspice.Ngspice(deck, workdir), vdd), design, temperature(header)
+
 def combine(by_sec, by_gs):
     """Core matrices at every (sec, gs) from the two rows through mid-scale.
 
