@@ -192,9 +192,9 @@ The plots below come from ``make plots`` (``signoff sim benches/plots.toml curve
 .. image:: plots/noise.png
 .. image:: plots/rollett_k.png
 
-The least Rollett factor over 0.1 to 20 GHz is 2.37 (ff_cold, BAND = 0, code 0) at the top of the sweep, where it is still falling. The coil models are fitted at the band centres only, so the stability above 20 GHz is not shown.
+The least Rollett factor over 0.1 to 20 GHz is 2.61 (ff_cold, BAND = 0, code 0) at the top of the sweep, where it is still falling. The coil models are fitted at the band centres only, so the stability above 20 GHz is not shown.
 
-The trim map below comes from ``make trim-map`` (``signoff sim benches/trim_map.toml trim_map --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/trim_map``, run on 2026-12-23). It gives both minima that the model predicts over every code pair at each corner's own supply and temperature, with the model's error at five code pairs against the transistors (0.59% at most). Its figures are in the Records document, section 4.
+The trim map below comes from ``make trim-map`` (``signoff sim benches/trim_map.toml trim_map --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/trim_map``, run on 2026-12-23). It gives both minima that the model predicts over every code pair at each corner's own supply and temperature, with the model's error at five code pairs against the transistors (1.57% at most, at the code extreme sec 15, gs 0). Its figures are in the Records document, section 4.
 
 .. image:: plots/trim_map.png
 
