@@ -17,7 +17,7 @@ RF_IN --||------[ primary ]------+ gate                                         
           VSS                    VSS              VSS                decap VDD-VSS
 ```
 
-The drawn core, duet_core, holds the cascode, the bias, both trim banks, the band switch and the decoupling. Each block is one SPICE subcircuit in `circuit/core/`; the match, the coils and the top cell duet_lna are in `circuit/`. The layout is drawn by `layout/duet_core.py` from the kit's SG13_dev cells, and make writes it to `build/gds/duet_core.gds` (127,900 um2, 250 by 511 um).
+The drawn core, duet_core, holds the cascode, the bias, both trim banks, the band switch and the decoupling. Each block is one SPICE subcircuit in `circuit/core/`; the match, the coils and the top cell duet_lna are in `circuit/`. The layout is drawn by `layout/duet_core.py` from the kit's SG13_dev cells, and make writes it to `build/gds/duet_core.gds` (141,200 um2, 276 by 511 um).
 
 The bias holds M1's gm, not its current, so that trim codes set once at 1.2 V and 27 C hold at every supply and temperature. Two replica branches copy the cascode, each an M2 copy with its gate on VDD over an M1 copy, so that their drains follow the supply as M1's does. An error amplifier makes the two branch currents equal, and the degeneration of the wide branch then sets the gm of the replica finger, which is one of M1's own 10 um RF fingers drawn in M1's row.
 
@@ -34,41 +34,38 @@ The pins are listed in the table below.
 
 ## 2. Results
 
-Every figure below is from the extracted layout of duet_core inside the schematic top cell, from one `signoff run signoff/duet.toml` at commit 5667850 over the four corners of the specification (tt, ss_hot, ss_cold and ff_cold) and the project corner of slow transistors with bcs passives (ss/bcs), with ten mismatch samples on the trim and bias rows. The rf bench trims each part at 1.2 V and 27 C and holds its codes at the corner's own supply and temperature. The table gives the typical figure and the worst over corners and samples, and the datasheet (Duet dual-band LNA, section 4) gives every row with its conditions, the model's accuracy, the trim procedure and the curves.
+Every figure below is from the extracted layout of duet_core inside the schematic top cell, from one `signoff run signoff/duet.toml` at commit b5c250f over the four corners of the specification (tt, ss_hot, ss_cold and ff_cold) and the project corner of slow transistors with bcs passives (ss/bcs), with ten mismatch samples on the trim and bias rows. The rf bench trims each part at 1.2 V and 27 C and holds its codes at the corner's own supply and temperature. The table gives the typical figure and the worst over corners and samples, and the datasheet (Duet dual-band LNA, section 4) gives every row with its conditions, the model's accuracy, the trim procedure and the curves.
 
 | Figure | tt | Worst | Limit |
 |---|---|---|---|
-| S11, 2.40-2.50 GHz, worst | -18.9 dB | -18.0 dB (ff_cold) | -8 dB |
-| S11, 5.15-5.35 GHz, worst | -17.6 dB | -16.4 dB (ss_hot) | -8 dB |
-| S11 minimum from 2.45 GHz after trim | 0.25 % | 0.51 % (ss/bcs, sample 4) | 2 % |
-| S11 minimum from 5.25 GHz after trim | 0.49 % | 1.08 % (ss_hot, sample 8) | 2 % |
-| S11 minima from the centres at code 8 (untrimmed) | 1.10 %, 2.12 % | 4.35 %, 5.81 % | printed |
-| Gain into the mixer load, 2.40-2.50 GHz, least | 22.9 dB | 20.5 dB (ss_hot) | 10 dB |
-| Gain into the mixer load, 5.15-5.35 GHz, least | 28.1 dB | 27.4 dB (ss_hot) | 10 dB |
-| Noise figure, 2.40-2.50 GHz, worst | 2.72 dB | 3.15 dB (ss_hot) | 5.0 dB |
-| Noise figure, 5.15-5.35 GHz, worst | 2.75 dB | 3.41 dB (ss_hot) | 5.5 dB |
-| Noise figure at 2.45 GHz | 2.48 dB | | 4.0 dB (stretch, tt) |
-| Gain less supply-to-output gain, 2.45 / 5.25 GHz | 37.4 / 51.6 dB | 36.4 / 50.1 dB (ss/bcs) | 20 dB |
-| Rollett K, least over 0.1-20 GHz | 3.25 | 2.37 (ff_cold) | 1 |
-| Transient gain of a 2.45 and a 5.25 GHz tone, least | 22.8 dB | 20.2 dB (ss_cold), see below | 10 dB |
+| S11, 2.40-2.50 GHz, worst | -18.7 dB | -18.7 dB (tt) | -8 dB |
+| S11, 5.15-5.35 GHz, worst | -16.1 dB | -15.0 dB (ss_hot) | -8 dB |
+| S11 minimum from 2.45 GHz after trim | 0.39 % | 0.64 % (ss_cold, sample 5) | 2 % |
+| S11 minimum from 5.25 GHz after trim | 0.55 % | 1.64 % (ss_cold, sample 5) | 2 % |
+| S11 minima from the centres at code 8 (untrimmed) | 1.59 %, 2.91 % | 5.27 %, 7.27 % | printed |
+| Gain into the mixer load, 2.40-2.50 GHz, least | 21.3 dB | 18.9 dB (ss_hot) | 10 dB |
+| Gain into the mixer load, 5.15-5.35 GHz, least | 26.8 dB | 26.2 dB (ss/bcs) | 10 dB |
+| Noise figure, 2.40-2.50 GHz, worst | 3.17 dB | 3.83 dB (ss_hot) | 5.0 dB |
+| Noise figure, 5.15-5.35 GHz, worst | 3.39 dB | 3.97 dB (ss_hot) | 5.5 dB |
+| Noise figure at 2.45 GHz | 2.86 dB | | 4.0 dB (stretch, tt) |
+| Gain less supply-to-output gain, 2.45 / 5.25 GHz | 36.4 / 50.9 dB | 35.2 / 49.0 dB (ss/bcs) | 20 dB |
+| Rollett K, least over 0.1-20 GHz | 4.21 | 2.61 (ff_cold) | 1 |
+| Transient gain of a 2.45 and a 5.25 GHz tone, least | 20.7 dB | see below | 10 dB |
 | Core current after supply ramps | 5.91 mA | 4.70 mA (ss_cold) | 1 mA |
-| Start-up time, supply at 90% to core current within 5% | 1.18 us | 1.50 us (ss_cold) | 10 us |
+| Start-up time, supply at 90% to core current within 5% | 0.36 us | 1.05 us (ss/bcs) | 10 us |
 | Supply power | 7.77 mW | | 10 mW (tt) |
-| Model's matched frequencies against the transistors', 2.45 / 5.25 GHz | 0.13 / 0.01 % | 0.15 / 0.24 % (ss_hot) | 3 % |
-| IIP3 at 2.45 GHz | -1.31 dBm | | -12 dBm (stretch, tt) |
-| Bias loop phase margin, least | 71.8 deg | 62.5 deg (ff_cold, sample 6) | 45 deg (project row) |
+| Model's matched frequencies against the transistors', 2.45 / 5.25 GHz | 0.04 / 0.00 % | 0.06 % (ss_hot) / 0.35 % (ff_cold) | 3 % |
+| IIP3 at 2.45 GHz, codes 8 | 0.40 dBm | | -12 dBm (stretch, tt) |
+| Own-to-other bank ratio, 2.45 / 5.25 GHz (model) | 1.86 / 1.65 | 1.85 (ss_cold) / 1.58 (ff_cold) | 1.5 (project rows) |
+| Trimmed codes' margin to either end of a bank, least | 3 | 2 (ss_hot and ss_cold, sample 5) | 2 (project row) |
+| Trim sweeps a part, most | 8 | 10 (ss/bcs, sample 6) | 16 (project row) |
+| Bias loop phase margin, least | 70.7 deg | 62.6 deg (ff_cold, sample 6) | 45 deg (project row) |
 
-The verdict of that run is SIGNOFF OPEN, with one row open: the transient gain cannot be measured on the extraction at ss_hot, because the extraction gives the RF device model to plain bias devices and the transient then stops at its first step. This is a fault of the sign-off tool's extraction and is listed as such in `signoff/pending`, where `make standin` holds the schematic to the row at ss_hot (18.9 dB). The drawn core's own configuration (`signoff/duet_core.toml`) passes DRC and LVS with its layout fault caught. The two circuit faults (a DC block a decimal place too small, and the transformer's windings swapped, which moves both of the model's matched frequencies) are caught by the typical function row and the trim_high row.
+The noise-figure budgets of the staggered match (project rows, at most 4.3 dB over 2.40-2.50 GHz at every corner and 3.5 dB at tt, and 4.5 dB over 5.15-5.35 GHz) hold on the nominal runs, which those rows judge. One mismatch sample (ss_hot, sample 5, whose M1 gm is 44.6 mS after the bias's mismatch) reaches 4.36 dB over 2.40-2.50 GHz.
 
-Schematic and extraction are compared at tt, codes 8 and 8, in the table below (`signoff sim signoff/duet.toml rf --corner tt --samples 0`, with and without `--schematic`, and an ac sweep of the same netlists for the schematic's minima). The match is centred on the extraction, and the schematic can no longer be trimmed at tt: its 5.25 GHz minimum lies below the centre even at gate-source code 0. On the first drawn core, before the match was re-centred, the 5.25 GHz minimum lay 9.8% above its centre on the extraction against 0.55% on the schematic (Design failures, section 9).
+The verdict of that run is SIGNOFF OPEN, with one row open: the transient gain cannot be measured on the extraction at ss_hot, because the extraction gives the RF device model to plain bias devices and the transient then stops at its first step. This is a fault of the sign-off tool's extraction and is listed as such in `signoff/pending`, where `make standin` holds the schematic to the row at ss_hot (16.3 dB). On the extraction the transient gain is 20.7 dB at tt, 17.3 dB at ss_cold, 22.3 dB at ff_cold and 21.2 dB at ss/bcs. The drawn core's own configuration (`signoff/duet_core.toml`, run at the same commit) passes DRC and LVS with its layout fault caught. The two circuit faults (a DC block a decimal place too small, and the transformer's windings swapped, which moves both of the model's matched frequencies) are caught by the typical function row and the trim_low row.
 
-| Figure at codes 8 and 8 | Schematic | Extracted |
-|---|---|---|
-| gm of M1 at the ports | 57.3 mS | 57.3 mS |
-| S11 minimum, low band | 2.404 GHz (-1.9 %) | 2.422 GHz (-1.1 %) |
-| S11 minimum, high band | 5.082 GHz (-3.2 %) | 5.138 GHz (-2.1 %) |
-| S11 at the low minimum | -26.3 dB | -27.3 dB |
-| S11 at the high minimum | -27.9 dB | -18.6 dB |
+The schematic and the extraction were last compared on the core before the staggered match (datasheet, section 7), and that comparison was not run again.
 
 ## 3. Use
 
