@@ -70,69 +70,105 @@ Trim                        once, at 1.2 V and 27 C
 4. Electrical characteristics
 -----------------------------
 
-The table below gives every row of the specification, with its typical figure (tt: 1.2 V, 27 C) and its worst over the four sign-off corners, tt, ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs), and the project corner of slow transistors with bcs passives (1.08 V, -40 C). The trim rows also run ten mismatch samples at each corner. Every figure comes from the extracted layout of duet_core inside the schematic top cell, from one run of ``signoff run signoff/duet.toml`` at commit 5667850 on 2026-12-23.
+The table below gives every row of the specification, with its typical figure (tt: 1.2 V, 27 C) and its worst over the four sign-off corners, tt, ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs), and the project corner of slow transistors with bcs passives (1.08 V, -40 C). The trim rows also run ten mismatch samples at each corner. Every figure comes from the extracted layout of duet_core inside the schematic top cell, from one run of ``signoff run signoff/duet.toml`` at commit b5c250f on 2026-12-23.
 
 The limits are the specification's. A stretch row is printed but gates nothing, and the untrimmed errors have no limit.
 
 =======================================================  ===========  ============================  ================
 Figure                                                   Typical      Worst, where                  Limit
 =======================================================  ===========  ============================  ================
-S11 over 2.40-2.50 GHz after trim, worst                 -18.9 dB     -18.0 dB, ff_cold             -8 dB at most
-S11 over 5.15-5.35 GHz after trim, worst                 -17.6 dB     -16.4 dB, ss_hot              -8 dB at most
-S11 minimum from 2.45 GHz after trim                     0.25 %       0.51 %, ss/bcs sample 4       2 % at most
-S11 minimum from 5.25 GHz after trim                     0.49 %       1.08 %, ss_hot sample 8       2 % at most
-S11 minimum from 2.45 GHz at codes 8 (untrimmed)         1.10 %       4.35 %                        printed
-S11 minimum from 5.25 GHz at codes 8 (untrimmed)         2.12 %       5.81 %                        printed
-Gain into the mixer load, 2.40-2.50 GHz, least           22.9 dB      20.5 dB, ss_hot               10 dB at least
-Gain into the mixer load, 5.15-5.35 GHz, least           28.1 dB      27.4 dB, ss_hot               10 dB at least
-Noise figure over 2.40-2.50 GHz, worst                   2.72 dB      3.15 dB, ss_hot               5.0 dB at most
-Noise figure over 5.15-5.35 GHz, worst                   2.75 dB      3.41 dB, ss_hot               5.5 dB at most
-In-band gain less supply gain at 2.45 GHz                37.4 dB      36.4 dB, ss/bcs               20 dB at least
-In-band gain less supply gain at 5.25 GHz                51.6 dB      50.1 dB, ss/bcs               20 dB at least
-Rollett K over 0.1-20 GHz, BAND = 1, least               3.25         3.09, ff_cold                 1 at least
-Rollett K over 0.1-20 GHz, BAND = 0, least               3.25         2.37, ff_cold                 1 at least
-abs(D) over 0.1-20 GHz, largest                          0.936        0.940, ss/bcs                 1 at most
-Transient gain of a 2.45 and a 5.25 GHz tone, least      22.8 dB      20.2 dB, ss_cold (ss_hot:     10 dB at least
+S11 over 2.40-2.50 GHz after trim, worst                 -18.7 dB     -18.7 dB, tt                  -8 dB at most
+S11 over 5.15-5.35 GHz after trim, worst                 -16.1 dB     -15.0 dB, ss_hot              -8 dB at most
+S11 minimum from 2.45 GHz after trim                     0.39 %       0.64 %, ss_cold sample 5      2 % at most
+S11 minimum from 5.25 GHz after trim                     0.55 %       1.64 %, ss_cold sample 5      2 % at most
+S11 minimum from 2.45 GHz at codes 8 (untrimmed)         1.59 %       5.27 %                        printed
+S11 minimum from 5.25 GHz at codes 8 (untrimmed)         2.91 %       7.27 %                        printed
+Gain into the mixer load, 2.40-2.50 GHz, least           21.3 dB      18.9 dB, ss_hot               10 dB at least
+Gain into the mixer load, 5.15-5.35 GHz, least           26.8 dB      26.2 dB, ss/bcs               10 dB at least
+Noise figure over 2.40-2.50 GHz, worst                   3.17 dB      3.83 dB, ss_hot               5.0 dB at most
+Noise figure over 5.15-5.35 GHz, worst                   3.39 dB      3.97 dB, ss_hot               5.5 dB at most
+In-band gain less supply gain at 2.45 GHz                36.4 dB      35.2 dB, ss/bcs               20 dB at least
+In-band gain less supply gain at 5.25 GHz                50.9 dB      49.0 dB, ss/bcs               20 dB at least
+Rollett K over 0.1-20 GHz, BAND = 1, least               4.21         3.92, ff_cold                 1 at least
+Rollett K over 0.1-20 GHz, BAND = 0, least               4.21         2.61, ff_cold                 1 at least
+abs(D) over 0.1-20 GHz, largest                          0.938        0.941, ss/bcs                 1 at most
+Transient gain of a 2.45 and a 5.25 GHz tone, least      20.7 dB      17.3 dB, ss_cold (ss_hot:     10 dB at least
                                                                       see below)
 Core current after fast and slow supply ramps            5.91 mA      4.70 mA, ss_cold              1 mA at least
-Start-up, supply at 90% to current within 5%             1.18 us      1.50 us, ss_cold              10 us at most
+Start-up, supply at 90% to current within 5%             0.36 us      1.05 us, ss/bcs               10 us at most
 Supply power                                             7.77 mW                                    10 mW at most, tt
-Model against transistors, 2.45 GHz minimum              0.13 %       0.15 %, ss_hot                3 % at most
-Model against transistors, 5.25 GHz minimum              0.01 %       0.24 %, ss_hot                3 % at most
-Noise figure at 2.45 GHz (stretch)                       2.48 dB                                    4.0 dB at most
-IIP3 at 2.45 GHz, codes 8 (stretch)                      -1.31 dBm                                  -12 dBm at least
-Bias loop phase margin (project row)                     71.8 deg     62.5 deg, ff_cold sample 6    45 deg at least
+Model against transistors, 2.45 GHz minimum              0.04 %       0.06 %, ss_hot                3 % at most
+Model against transistors, 5.25 GHz minimum              0.00 %       0.35 %, ff_cold               3 % at most
+Noise figure at 2.45 GHz (stretch)                       2.86 dB                                    4.0 dB at most
+IIP3 at 2.45 GHz, codes 8 (stretch)                      0.40 dBm                                   -12 dBm at least
+Own-to-other ratio, 2.45 GHz (project row, model)        1.86         1.85, ss_cold                 1.5 at least
+Own-to-other ratio, 5.25 GHz (project row, model)        1.65         1.58, ff_cold                 1.5 at least
+Trimmed codes' margin to a bank's end (project row)      3            2, ss_hot and ss_cold         2 at least
+                                                                      sample 5
+Trim sweeps a part (project row)                         8            10, ss/bcs sample 6           16 at most
+Bias loop phase margin (project row)                     70.7 deg     62.6 deg, ff_cold sample 6    45 deg at least
 =======================================================  ===========  ============================  ================
 
 In this table ss/bcs is the project corner of slow transistors with bcs passives. The typical figures of the trim rows are the worst of the ten samples at tt. The supply power is 10.6 mW at ff, 85 C and 1.32 V (Crossings, section 3), where the specification sets no limit.
 
-The transient gain cannot be measured on the extraction at ss_hot, because the extraction gives the RF device model to plain bias devices and the transient then stops at its first step. This fault of the sign-off tool is listed in the pending file, and the schematic is held to the row at ss_hot instead (18.9 dB). The transient gain on the extraction is 22.8 dB at tt, 20.2 dB at ss_cold, 23.9 dB at ff_cold and 22.8 dB at the slow transistor, bcs passive corner.
+The transient gain cannot be measured on the extraction at ss_hot, because the extraction gives the RF device model to plain bias devices and the transient then stops at its first step. This fault of the sign-off tool is listed in the pending file, and the schematic is held to the row at ss_hot instead (16.3 dB, ``make standin``). The transient gain on the extraction is 20.7 dB at tt, 17.3 dB at ss_cold, 22.3 dB at ff_cold and 21.2 dB at the slow transistor, bcs passive corner.
+
+The noise-figure budgets of the staggered match (project rows, at most 4.3 dB over 2.40-2.50 GHz at every corner and 3.5 dB at tt, and 4.5 dB over 5.15-5.35 GHz) are judged on the nominal runs and hold there. One mismatch sample reaches 4.36 dB over 2.40-2.50 GHz (ss_hot, sample 5, whose bias mismatch leaves M1 at 44.6 mS).
 
 5. Trim
 -------
 
-5.1 Errors before and after trim
+5.1 Bank sensitivities
+......................
+
+The DC block tunes the gate loop above the secondary, so the secondary bank acts mainly on the 2.45 GHz match and the gate-source bank mainly on the 5.25 GHz match. The move of each minimum for one code at mid-scale (codes 7 and 9, the other bank at 8, each band in its own band state) is given below in percent of the band centre, from the model bench in the sign-off run of section 4.
+
+=======  =============  ============  ============  =============  =========  ==========
+Corner   2.45 GHz, sec  2.45 GHz, gs  5.25 GHz, gs  5.25 GHz, sec  Ratio low  Ratio high
+=======  =============  ============  ============  =============  =========  ==========
+tt       0.85 %         0.46 %        1.10 %        0.67 %         1.86       1.65
+ss_hot   0.85 %         0.46 %        1.00 %        0.59 %         1.85       1.69
+ss_cold  0.86 %         0.46 %        1.01 %        0.59 %         1.85       1.70
+ff_cold  0.85 %         0.45 %        1.27 %        0.81 %         1.88       1.58
+ss/bcs   0.85 %         0.45 %        1.36 %        0.84 %         1.88       1.62
+=======  =============  ============  ============  =============  =========  ==========
+
+The banks are binary and their steps are uneven. Each bit carries a fixed share of parasitic capacitance on its switch node, so the step at a carry (7 to 8 most of all) is larger than the step of bit 0, and the steps shrink towards code 15. The figures above span the 7-to-8 carry. The trim map in the Records document (section 4) gives both minima over every code pair.
+
+5.2 Errors before and after trim
 ................................
 
-At mid-scale codes (8 and 8) the S11 minima lie up to 4.35% from 2.45 GHz and 5.81% from 5.25 GHz over the corners. After trim every minimum lies within 0.51% (2.45 GHz) and 1.08% (5.25 GHz) of its centre, over every corner and mismatch sample, against 2%. One step of either bank moves a minimum by 0.3 to 0.6%. Because both banks move both minima, the search trades one secondary code against about two gate-source codes where one bank runs out.
+At mid-scale codes (8 and 8) the S11 minima lie up to 5.27% from 2.45 GHz and 7.27% from 5.25 GHz over the corners, most of it from the MIM corner. After trim every minimum lies within 0.64% (2.45 GHz) and 1.64% (5.25 GHz) of its centre, over every corner and mismatch sample, against 2%. The codes that the search picks at the test floor, over the ten mismatch samples and the nominal part of each corner, are given below.
 
-5.2 Trimming a part
+=======  ==============  =============  ======
+Corner   Secondary code  Gate-source    Sweeps
+=======  ==============  =============  ======
+tt       7 to 9          3 to 7         6 to 8
+ss_hot   4 to 6          2 to 5         6 to 8
+ss_cold  4 to 6          2 to 5         6 to 8
+ff_cold  10 to 12        6 to 11        6 to 9
+ss/bcs   10 to 11        8 to 12        6 to 10
+=======  ==============  =============  ======
+
+ss_hot and ss_cold share their codes because the trim is made at the same process, supply and temperature. Every part keeps at least two codes to either end of both banks.
+
+5.3 Trimming a part
 ...................
 
 The production trim procedure is ``duet.trim.search``. It needs S11 sweeps of the part at the code pairs it asks for, at 1.2 V and 27 C, each band in its own band state: 2.15 to 2.85 GHz with BAND = 1 and 4.6 to 6.1 GHz with BAND = 0, with steps of 0.2% of frequency or finer. The sweeps are Touchstone files (.s1p, or .s2p, of which S11 is read) as a network analyser writes them, in any frequency unit and format.
 
-The search starts at mid-scale, trims the secondary bank on the 2.45 GHz minimum and then the gate-source bank on the 5.25 GHz minimum, and repeats until neither code changes. If one bank runs out of range, the other is stepped towards the stranded centre. It took 7 to 37 sweeps per part in the sign-off run. The example below drives it from an analyser.
+The search sweeps both bands at mid-scale and steps straight to the pair that the bank sensitivities of section 5.1 (at tt) predict. It then fits each band's minimum as a plane in both codes from the sweeps taken, sweeps the pair that the planes predict best, and keeps the best pair measured once the planes settle. If a band cannot be bracketed, one bank is stepped towards the stranded centre with the other re-trimmed. It took 6 to 10 sweeps a part in the sign-off run. The example below drives it from an analyser.
 
 ::
 
-   from duet import trim
+   from duet import testfloor, trim
 
    def sweep(band, sec, gs):
        set_pins(band=1 if band == "low" else 0, sec=sec, gs=gs)
        low, high = trim.WINDOWS[band]
        return analyser.measure_s1p(low, high, step=0.001)   # path of the file
 
-   codes = trim.search(sweep)
+   codes = trim.search(sweep, prior=testfloor.SENSITIVITY)
    write_trim_pins(codes.sec, codes.gs)
 
 The search fails with ``trim.TrimError`` on a truncated, coarse or garbled sweep, or when no code pair brings a minimum to its centre. In the second case the error (``trim.OutOfRange``) names the nearest pair it measured, so that the part's residual error can be logged before it is rejected.
@@ -148,21 +184,21 @@ The model bench compares the model with the transistors' own S11 minima at mid-s
 Corner          2.45 GHz min  model         error    5.25 GHz min  model         error    NF 2.45 GHz     NF 5.25 GHz
                 transistors                          transistors                          model / trans.  model / trans.
 ==============  ============  ============  =======  ============  ============  =======  ==============  ==============
-tt              2.4229 GHz    2.4197 GHz    0.13 %   5.1387 GHz    5.1381 GHz    0.01 %   2.31 / 2.52 dB  3.23 / 2.91 dB
-ss_hot          2.3528 GHz    2.3493 GHz    0.15 %   4.9452 GHz    4.9332 GHz    0.24 %   3.33 / 3.63 dB  4.03 / 3.67 dB
-ss_cold         2.3435 GHz    2.3403 GHz    0.14 %   4.9636 GHz    4.9580 GHz    0.11 %   2.40 / 2.59 dB  2.95 / 2.60 dB
-ff_cold         2.4975 GHz    2.4949 GHz    0.10 %   5.3312 GHz    5.3394 GHz    0.15 %   1.57 / 1.72 dB  2.51 / 2.25 dB
-ss/bcs          2.4993 GHz    2.4961 GHz    0.13 %   5.3360 GHz    5.3402 GHz    0.08 %   1.59 / 1.77 dB  2.55 / 2.34 dB
+tt              2.4110 GHz    2.4100 GHz    0.04 %   5.0974 GHz    5.0973 GHz    0.00 %   3.07 / 3.26 dB  3.92 / 3.58 dB
+ss_hot          2.3264 GHz    2.3250 GHz    0.06 %   4.8686 GHz    4.8541 GHz    0.30 %   4.64 / 4.94 dB  4.94 / 4.56 dB
+ss_cold         2.3209 GHz    2.3197 GHz    0.05 %   4.8893 GHz    4.8806 GHz    0.18 %   3.44 / 3.64 dB  3.68 / 3.30 dB
+ff_cold         2.5058 GHz    2.5056 GHz    0.01 %   5.3612 GHz    5.3800 GHz    0.35 %   1.99 / 2.13 dB  2.99 / 2.71 dB
+ss/bcs          2.5065 GHz    2.5061 GHz    0.02 %   5.3659 GHz    5.3807 GHz    0.28 %   2.02 / 2.20 dB  3.05 / 2.81 dB
 ==============  ============  ============  =======  ============  ============  =======  ==============  ==============
 
-The limit is 3%. The noise figures are those at the band centres, at mid-scale codes.
+The limit is 3%. The noise figures are those at the band centres, at mid-scale codes, where the corners' untrimmed minima lie up to 7% away, so they are higher than the trimmed figures of section 4.
 
 The noise figure from the model leaves out the cascode device, the bias and the mixer's noise, and takes the core's drain noise at the band centre.
 
 7. Schematic and extracted layout
 ---------------------------------
 
-The match is centred on the extracted core. The table below compares schematic and extraction at tt, codes 8 and 8 (``signoff sim signoff/duet.toml rf --corner tt --samples 0``, with and without ``--schematic``, and an ac sweep of the same netlists for the schematic's minima). The extraction writes each RF finger as its own device, with less gate capacitance than the schematic's RF cell, and the schematic's 5.25 GHz minimum lies below its centre even at gate-source code 0, so a part built from the schematic alone could not be trimmed.
+The match is centred on the extracted core. The table below compares schematic and extraction at tt, codes 8 and 8, on the core before the staggered match (10 pF DC block, ``signoff sim signoff/duet.toml rf --corner tt --samples 0`` at commit 5667850, with and without ``--schematic``). It was not run again for the staggered match. The extraction writes each RF finger as its own device, with less gate capacitance than the schematic's RF cell.
 
 =========================  ===================  ===================
 Figure at codes 8 and 8    Schematic            Extracted
@@ -177,7 +213,7 @@ S11 at the high minimum    -27.9 dB             -18.6 dB
 8. Layout
 ---------
 
-duet_core is drawn by one KLayout script from the kit's SG13_dev cells and measures 250 by 511 um (127,900 um2). The RF path runs in a line from the gate port through M1 and M2 to the out port. The gate-source bank sits beside M1, the secondary bank at the sec port, the band switch at out, and the bias beside M1, with the decoupling filling the rest. The core passes the kit's DRC with no violation and matches its schematic in LVS (``signoff run signoff/duet_core.toml`` at commit 5667850 on 2026-12-23, which also caught the planted layout fault, an open bank unit, by LVS).
+duet_core is drawn by one KLayout script from the kit's SG13_dev cells and measures 276 by 511 um (141,200 um2). The RF path runs in a line from the gate port, placed beside M1, through M1 and M2 to the out port. The gate-source bank sits beside M1, the secondary bank at the sec port, the band switch at out, and the bias beside M1, with the decoupling filling the rest. The core passes the kit's DRC with no violation and matches its schematic in LVS (``signoff run signoff/duet_core.toml`` at commit b5c250f on 2026-12-23, which also caught the planted layout fault, an open bank unit, by LVS).
 
 .. image:: plots/layout.png
    :width: 50%
@@ -201,7 +237,7 @@ The trim map below comes from ``make trim-map`` (``signoff sim benches/trim_map.
 10. Long records
 ----------------
 
-S-parameter files from 0.1 to 20 GHz for each corner, band state and codes 0, 8 and 15 are written by ``make sparams``, and the compression point and intercept of both bands by ``make linearity``. Their figures and the runs that made them are in the Records document, sections 2 and 3. At tt with the trimmed codes the 1 dB input compression point is -13.7 dBm at 2.45 GHz and -18.7 dBm at 5.25 GHz, and IIP3 is -1.79 dBm and -7.09 dBm.
+S-parameter files from 0.1 to 20 GHz for each corner, band state and codes 0, 8 and 15 are written by ``make sparams``, and the compression point and intercept of both bands by ``make linearity``. Their figures and the runs that made them are in the Records document, sections 2 and 3. Both records were made on the core before the staggered match (10 pF DC block) and were not run again for it. On that core, at tt with the trimmed codes, the 1 dB input compression point was -13.7 dBm at 2.45 GHz and -18.7 dBm at 5.25 GHz, and IIP3 was -1.79 dBm and -7.09 dBm.
 
 11. Not contained
 -----------------
