@@ -16,7 +16,7 @@
 .include ../circuit/core/band_switch.sp
 .include ../circuit/core/decap.sp
 .include surroundings.sp
-.param band=1 sec=8 gs=8
+.param band=1 sec=8 gs=8 en=1 gain=1
 
 * quiet input port
 Rin     rf_in  0      50
@@ -25,7 +25,7 @@ Rin     rf_in  0      50
 Xmatch   rf_in  gate   sec    0      match
 XLs      src    0      coil l={duet_ls}
 XLL      vdd    rf_out coil l={duet_ll}
-Xcas     gate   src    rf_out vbias  vdd    0      cascode
+Xcas     gate   src    rf_out vbias  gain   vdd    0      cascode
 Xgs      gate   src    gs0    gs1    gs2    gs3    vdd    0      trim_gs
 Xsec     sec    sec0   sec1   sec2   sec3   vdd    0      trim_sec
 Xband    rf_out band   vdd    0      band_switch

@@ -5,7 +5,7 @@
 
 .include ../circuit/duet_lna.sp
 .include fixture.sp
-.param band=1 sec=8 gs=8
+.param band=1 sec=8 gs=8 en=1 gain=1
 
 * -40 dBm available from 50 ohm
 .param vtone=6.325m

@@ -5,7 +5,7 @@
 
 .include ../circuit/duet_lna.sp
 .include fixture.sp
-.param band=1 sec=8 gs=8
+.param band=1 sec=8 gs=8 en=1 gain=1
 
 * tones
 * The 20 MHz spacing puts both tones and both IM3 products (2.42 and

@@ -57,7 +57,7 @@ def write_tone_deck(path, header, netlist, band, sec, gs):
         f".include {netlist}\n"
         f".include {ROOT / 'circuit' / 'duet_lna.sp'}\n"
         f".include {ROOT / 'benches' / 'fixture.sp'}\n"
-        f".param band={BAND_STATE[band]} sec={sec} gs={gs}\n"
+        f".param band={BAND_STATE[band]} sec={sec} gs={gs} en=1 gain=1\n"
         "Vtone1  src    tone2  dc 0 sin(0 0 1e9)\n"
         "Vtone2  tone2  0      dc 0 sin(0 0 1e9)\n"
         "Rin     src    rf_in  50\n"

@@ -5,7 +5,7 @@
 
 .include ../circuit/duet_lna.sp
 .include fixture.sp
-.param band=1 sec=8 gs=8
+.param band=1 sec=8 gs=8 en=1 gain=1
 
 * ports
 Vp1     rf_in  0      dc 0 ac 1 portnum 1 z0 50

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 * The deck that includes this file drives node rf_in through its own 50 ohm
-* port and sets the parameters band, sec and gs (codes 0 to 15).
+* port and sets the parameters band, sec and gs (codes 0 to 15), en and gain.
 
 * supply
 Vsup    sup    0      {vdd}
@@ -20,6 +20,8 @@ Vgs0    cgs0   0      {vdd*(floor(gs/1)-2*floor(gs/2))}
 Vgs1    cgs1   0      {vdd*(floor(gs/2)-2*floor(gs/4))}
 Vgs2    cgs2   0      {vdd*(floor(gs/4)-2*floor(gs/8))}
 Vgs3    cgs3   0      {vdd*(floor(gs/8)-2*floor(gs/16))}
+Ven     cen    0      {vdd*en}
+Vgain   cgain  0      {vdd*gain}
 Rband   cband  band   1k
 Rsec0   csec0  sec0   1k
 Rsec1   csec1  sec1   1k
@@ -29,6 +31,8 @@ Rgs0    cgs0   gs0    1k
 Rgs1    cgs1   gs1    1k
 Rgs2    cgs2   gs2    1k
 Rgs3    cgs3   gs3    1k
+Ren     cen    en     1k
+Rgain   cgain  gain   1k
 
 * pad and ESD, part of the pad ring
 Cpad    rf_in  0      100f

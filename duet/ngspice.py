@@ -93,7 +93,7 @@ def write_lna_deck(path, header, netlist, title, vdd=None, temp=None):
         f".include {netlist}\n"
         f".include {ROOT / 'circuit' / 'duet_lna.sp'}\n"
         f".include {ROOT / 'benches' / 'fixture.sp'}\n"
-        ".param band=1 sec=8 gs=8\n"
+        ".param band=1 sec=8 gs=8 en=1 gain=1\n"
         "Vin     src    0      dc 0 ac 1\n"
         "Rin     src    rf_in  50 noisy=0\n"
         ".end\n")
@@ -107,7 +107,7 @@ def write_two_port_deck(path, header, netlist, title):
         f".include {netlist}\n"
         f".include {ROOT / 'circuit' / 'duet_lna.sp'}\n"
         f".include {ROOT / 'benches' / 'fixture.sp'}\n"
-        ".param band=1 sec=8 gs=8\n"
+        ".param band=1 sec=8 gs=8 en=1 gain=1\n"
         "Vp1     rf_in  0      dc 0 ac 1 portnum 1 z0 50\n"
         "Vp2     p2     0      dc 0 ac 1 portnum 2 z0 50\n"
         "Cblock  p2     rf_out 10n\n"

@@ -2,7 +2,7 @@
 * bias.sp  replica bias that holds M1's gm
 * ----------------------------------------------------------------------------
 
-.subckt bias vbias vdd vss
+.subckt bias vbias en vdd vss
 Xreplica vbias  ma     mb     vdd    vss    bias_replica
 Xamp     ma     mb     vbias  vdd    vss    bias_amp
 .ends bias

@@ -2,7 +2,7 @@
 * cascode.sp  inductively degenerated cascode gain stage
 * ----------------------------------------------------------------------------
 
-.subckt cascode gate src out vbias vdd vss
+.subckt cascode gate src out vbias gain vdd vss
 
 * input device: 14 RF cells of two 10 um fingers, about 22 uA/um, gm near 64 mS
 * The RF model puts a fixed 40 ohm of gate resistance in every instance, so
