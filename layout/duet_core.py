@@ -60,7 +60,9 @@ BIAS = [
     ("Pi2",   "pmos", 40.0,  2.0,  4,   ("vbias", "mb",    "tail", "vdd")),
     ("Pt",    "pmos", 40.0,  1.0,  4,   ("tail",  "pt",    "vdd",  "vdd")),
     ("Pd",    "pmos", 20.0,  1.0,  2,   ("pt",    "pt",    "vdd",  "vdd")),
-    ("Ms3",   "pmos", 1.0,   2.0,  1,   ("nst",   "vss",   "vdd",  "vdd")),
+    ("Ms3",   "pmos", 1.0,   2.0,  1,   ("nst",   "enb",   "vdd",  "vdd")),
+    ("Pu",    "pmos", 1.0,   0.13, 1,   ("pt",    "en",    "vdd",  "vdd")),
+    ("Ip",    "pmos", 1.0,   0.13, 1,   ("enb",   "en",    "vdd",  "vdd")),
     ("M2a",   "nmos", 3.8,   0.3,  1,   ("ma",    "vdd",   "vdd",  "vss")),
     ("M2b",   "nmos", 3.8,   0.3,  1,   ("mb",    "vdd",   "vdd",  "vss")),
     ("Mb",    "nmos", 80.0,  0.2,  8,   ("mb",    "vbias", "nr",   "vss")),
@@ -69,7 +71,11 @@ BIAS = [
     ("Nl2",   "nmos", 3.0,   2.0,  1,   ("vbias", "na",    "vss",  "vss")),
     ("Ms1",   "nmos", 4.0,   0.13, 1,   ("vdd",   "nst",   "vbias", "vss")),
     ("Ms2",   "nmos", 2.0,   1.0,  1,   ("nst",   "vbias", "vss",  "vss")),
-    ("Rt",    "rppd", 0.5,   27.0, 1,   ("pt",    "vss")),
+    ("Rt",    "rppd", 0.5,   27.0, 1,   ("pt",    "nt")),
+    ("Mt",    "nmos", 5.0,   0.13, 1,   ("nt",    "en",    "vss",  "vss")),
+    ("Ms4",   "nmos", 1.0,   0.13, 1,   ("nst",   "enb",   "vss",  "vss")),
+    ("Moff",  "nmos", 2.0,   0.13, 1,   ("vbias", "enb",   "vss",  "vss")),
+    ("In",    "nmos", 0.5,   0.13, 1,   ("enb",   "en",    "vss",  "vss")),
     ("Cf",    "cmim", 20.0,  20.0, 1,   ("vbias", "vss")),
 ]
 
@@ -79,6 +85,26 @@ INVERTER = [
     ("Mn",    "nmos", 1.0,   0.13, 1,   ("bandn", "band",  "vss", "vss")),
     ("Rb",    "rppd", 0.5,   40.0, 1,   ("nb",    "bandn")),
 ]
+
+# gain steering drivers: one inverter for each cascode gate line, and the
+# inverted gain pin for the out-side lines
+GAIN_DRIVERS = [
+    ("Gp",    "pmos", 2.0,   0.13, 1,   ("gainb", "gain",  "vdd", "vdd")),
+    ("Op1",   "pmos", 2.0,   0.13, 1,   ("gout1", "gainb", "vdd", "vdd")),
+    ("Vp1",   "pmos", 2.0,   0.13, 1,   ("gvdd1", "gain",  "vdd", "vdd")),
+    ("Op2",   "pmos", 2.0,   0.13, 1,   ("gout2", "gainb", "vdd", "vdd")),
+    ("Vp2",   "pmos", 2.0,   0.13, 1,   ("gvdd2", "gain",  "vdd", "vdd")),
+    ("Op3",   "pmos", 2.0,   0.13, 1,   ("gout3", "gainb", "vdd", "vdd")),
+    ("Vp3",   "pmos", 2.0,   0.13, 1,   ("gvdd3", "gain",  "vdd", "vdd")),
+    ("Gn",    "nmos", 1.0,   0.13, 1,   ("gainb", "gain",  "vss", "vss")),
+    ("On1",   "nmos", 1.0,   0.13, 1,   ("gout1", "gainb", "vss", "vss")),
+    ("Vn1",   "nmos", 1.0,   0.13, 1,   ("gvdd1", "gain",  "vss", "vss")),
+    ("On2",   "nmos", 1.0,   0.13, 1,   ("gout2", "gainb", "vss", "vss")),
+    ("Vn2",   "nmos", 1.0,   0.13, 1,   ("gvdd2", "gain",  "vss", "vss")),
+    ("On3",   "nmos", 1.0,   0.13, 1,   ("gout3", "gainb", "vss", "vss")),
+    ("Vn3",   "nmos", 1.0,   0.13, 1,   ("gvdd3", "gain",  "vss", "vss")),
+]
+GATE_NETS = ["gout1", "gvdd1", "gout2", "gvdd2", "gout3", "gvdd3"]     # M2's steered cells, bottom up
 
 # replica: one finger of M1's kind, drawn among M1's cells
 REPLICA = {"w": 10.0, "l": 0.13}
@@ -229,21 +255,27 @@ def at(x, y, turn=pya.DTrans.R0):
 
 RF_CELL = {"w": 20.0, "l": 0.13, "ng": "2", "rfmode": 1}
 M1_ROWS = ["dummy"] + ["cell"] * 7 + ["replica"] + ["cell"] * 7 + ["dummy"]
-M2_ROWS = ["dummy"] + ["cell"] * 5 + ["dummy"]
+M2_LENGTH = 0.16
+
+# cascode column: the fixed part on vdd, then each steering pair, its out cell first
+M2_ROWS = ["dummy"] + ["fixed"] * 2 + ["out", "vdd"] * 3 + ["dummy"]
 SHARED  = 0.38      # guard ring overlap of stacked RF cells
 
 # strap columns over an RF cell, from its left edge
 GATE_LINE  = (0.76, 0.96)
 SOURCE_BAR = (2.0, 5.4)
 DRAIN_BAR  = (6.0, 11.05)
+OUT_BAR    = (6.0, 8.3)     # M2's drain bar, split for the steered cells
+VDD_BAR    = (8.75, 11.05)
+GATE_RIGHT = (11.32, 11.52)
 RING_RIGHT = (11.93, 12.25)
 
 
-def rf_stack(sheet, x, y, roles):
+def rf_stack(sheet, x, y, roles, length=RF_CELL["l"]):
     """RF cells stacked upward on shared guard rings: [(role, y, height, Metal2 strips)]."""
     rows = []
     for role in roles:
-        params = dict(RF_CELL, w=REPLICA["w"], ng="1") if role == "replica" else RF_CELL
+        params = dict(RF_CELL, w=REPLICA["w"], ng="1") if role == "replica" else dict(RF_CELL, l=length)
         cell = sheet.cell("rfnmos", **params)
         sheet.place(cell, at(x, y))
         height = cell.dbbox().height()
@@ -277,14 +309,33 @@ def rf_straps(sheet, x, rows, gate_via=True):
             sheet.via("via2", x + bar[0], strip.bottom, x + bar[1], strip.top, edge=(0.05, 0.005))
 
 
+def cascode_straps(sheet, x, rows):
+    """M2's cells: sources to mid, drains to out or vdd, gates to vdd or out to the right on Metal2."""
+    stubs = []
+    for role, y, height, strips in rows:
+        if role == "dummy":
+            continue
+        for index, strip in enumerate(strips):
+            bar = SOURCE_BAR if index % 2 == 0 else (VDD_BAR if role == "vdd" else OUT_BAR)
+            sheet.via("via2", x + bar[0], strip.bottom, x + bar[1], strip.top, edge=(0.05, 0.005))
+        line, first = (GATE_LINE, 0) if role == "fixed" else (GATE_RIGHT, 1)
+        for n in range(first, int((height - 2.2) // 0.41) + 1 - first):
+            sheet.rect("via1", x + line[0] + 0.005, y + 1.1 + n * 0.41, x + line[1] - 0.005, y + 1.29 + n * 0.41)
+        if role != "fixed":
+            sheet.rect("metal2", x + GATE_RIGHT[0], y + 1.0, x + GATE_RIGHT[1], y + height - 1.0)
+            stubs.append((role, sheet.rect("metal2", x + GATE_RIGHT[0], y + 1.2, x + 13.2, y + 2.7)))
+    return stubs
+
+
 def cascode(sheet, x, y):
     """M1 and M2 columns side by side, with the feed resistor to the left of M1."""
     first = rf_stack(sheet, x, y, M1_ROWS)
     replica = next(row for row in first if row[0] == "replica")
-    x2, y2 = x + 12.28 - SHARED, y
-    second = rf_stack(sheet, x2, y2, M2_ROWS)
+    # M2's cells are longer than M1's, so their guard rings' contacts do not line up and the columns keep apart
+    x2, y2 = x + 12.78, y
+    second = rf_stack(sheet, x2, y2, M2_ROWS, M2_LENGTH)
     rf_straps(sheet, x, first)
-    rf_straps(sheet, x2, second)
+    anchors_stubs = cascode_straps(sheet, x2, second)
     cells = [row for row in first if row[0] == "cell"]
     low, high = cells[0][1] + 1.0, cells[-1][1] + cells[-1][2] - 1.0
     anchors = {}
@@ -320,14 +371,17 @@ def cascode(sheet, x, y):
     # source and mid: Metal3 bars over the columns, mid bridged to M2's sources
     anchors["src"] = sheet.rect("metal3", x + SOURCE_BAR[0], low, x + SOURCE_BAR[1], high)
     anchors["mid"] = sheet.rect("metal3", x + DRAIN_BAR[0], low, x + DRAIN_BAR[1], high)
-    cells2 = [row for row in second if row[0] == "cell"]
+    cells2 = [row for row in second if row[0] != "dummy"]
     low2, high2 = cells2[0][1] + 1.0, cells2[-1][1] + cells2[-1][2] - 1.0
     sheet.rect("metal3", x + DRAIN_BAR[0], low2, x2 + SOURCE_BAR[1], high2)
-    anchors["out"] = sheet.rect("metal3", x2 + DRAIN_BAR[0], low2, x2 + DRAIN_BAR[1], high2)
+    anchors["out"] = sheet.rect("metal3", x2 + OUT_BAR[0], low2, x2 + OUT_BAR[1], high2)
 
-    # M2's gate line, out above its column
+    # M2's gate line, out above its column, with the steered cells' vdd drains
     top2 = second[-1][1] + second[-1][2]
     anchors["vdd"] = sheet.rect("metal2", x2 + GATE_LINE[0], low2, x2 + GATE_LINE[1], top2 + 2.0)
+    sheet.rect("metal3", x2 + VDD_BAR[0], low2, x2 + VDD_BAR[1], top2 + 2.0)
+    sheet.rect("metal3", x2 + GATE_LINE[0] - 0.2, top2 + 1.0, x2 + VDD_BAR[1], top2 + 2.0)
+    anchors["stubs"] = anchors_stubs
     return anchors
 
 
@@ -667,7 +721,8 @@ def damper(sheet, x, y, plate_right):
 # Core
 # ----------------------------------------------------------------------------
 
-PORTS = ["gate", "src", "out", "sec", "vdd", "vss", "band", "sec0", "sec1", "sec2", "sec3", "gs0", "gs1", "gs2", "gs3"]
+PORTS = ["gate", "src", "out", "sec", "vdd", "vss", "band", "sec0", "sec1", "sec2", "sec3", "gs0", "gs1", "gs2", "gs3",
+         "en", "gain"]
 TRIM_GS  = {"unit": 5.0, "groups": [(8, 184.0, 16, "gs3"), (4, 92.0, 8, "gs2"), (2, 46.0, 4, "gs1"), (1, 23.0, 2, "gs0")]}
 TRIM_SEC = {"unit": 4.74, "groups": [(8, 80.0, 16, "sec3"), (4, 40.0, 8, "sec2"), (2, 20.0, 4, "sec1"), (1, 10.0, 2, "sec0")]}
 BAND     = {"unit": 9.6, "groups": [(8, 80.0, 16, "band")]}
@@ -678,8 +733,10 @@ def core(sheet):
     labels = {}
 
     # bias above trim_gs, drawn first so that the cascode's vbias and ma lines keep clear of it
-    ref = two_rows(sheet, 12.0, 112.0, BIAS)
+    ref = two_rows(sheet, 14.0, 112.0, BIAS)
     bias_right = max(track.right for track in ref["tracks"].values())
+    enable = ref["tracks"]["en", "lower"]
+    labels["en"] = ("metal4", enable.left + 0.5, enable.center().y)
 
     # gate-source bank and its fixed MIM, the cascode to their right
     gs = bank(sheet, 0.0, 3.0, TRIM_GS["unit"], TRIM_GS["groups"], 0.0, "right")
@@ -748,6 +805,21 @@ def core(sheet):
     labels["out"] = ("topmetal1", out["band"].right - 1.0, out["band"].center().y)
     sheet.rect("metal4", level.right, tracks["band", "lower"].bottom, edge, tracks["band", "lower"].top)
     labels["band"] = ("metal4", edge - 0.5, tracks["band", "lower"].center().y)
+
+    # gain drivers above the band bank, each steered cell's gate stub down to its own track
+    x_gain = x_driver + 28.0
+    steer = two_rows(sheet, x_gain, 52.0, GAIN_DRIVERS)
+    for n, ((role, stub), net) in enumerate(zip(amp["stubs"], GATE_NETS)):
+        level = steer["tracks"][net, "lower"]
+        x_riser = level.left - 0.8 - n * TRACK
+        sheet.rect("metal2", stub.right, stub.bottom, x_riser + 0.15, stub.top)
+        sheet.rect("via2", x_riser - 0.095, stub.center().y - 0.095, x_riser + 0.095, stub.center().y + 0.095)
+        low, high = sorted((stub.center().y, level.center().y))
+        sheet.rect("metal3", x_riser - 0.15, low - 0.25, x_riser + 0.15, high + 0.25)
+        sheet.rect("via3", x_riser - 0.095, level.center().y - 0.095, x_riser + 0.095, level.center().y + 0.095)
+        sheet.rect("metal4", x_riser - 0.15, level.bottom, level.left, level.top)
+    gain = steer["tracks"]["gain", "lower"]
+    labels["gain"] = ("metal4", gain.right - 0.5, gain.center().y)
 
     # secondary bank above the driver, its codes out to the right edge
     y_sec = 104.0
