@@ -9,10 +9,55 @@
 * M1 is split over m cells rather than drawn as one many-finger device.
 XM1     mid    gate   src    vss    sg13_lv_nmos w=20u l=0.13u ng=2 m=14 rfmode=1
 
-* cascode: 100 um keeps its drain near 70 fF and Vds1 above 0.3 V
-XM2     out    vdd    mid    vss    sg13_lv_nmos w=20u l=0.13u ng=2 m=5 rfmode=1
-
 * gate feed: 77 squares, 20 kohm, adds under 0.1 dB of noise figure
 XRfeed  vbias  gate   vss    rppd w=0.5u l=38.5u b=0
 
+* ----------------------------------------------------------------------------
+* Cascode and gain steering
+* ----------------------------------------------------------------------------
+
+* Five cells are on in either state, so mid sees the same width and M1 the
+* same drain voltage. Low gain moves three of the five to vdd.
+* The cells are 0.18 um long: at 0.13 um the kit's threshold is higher, and
+* Vds1 at slow transistors, 1.08 V and -40 C was 0.291 V against 0.322 V.
+
+* fixed part: two cells that stay on out
+XM2     out    vdd    mid    vss    sg13_lv_nmos w=20u l=0.18u ng=2 m=2 rfmode=1
+
+* phase of the gain pin for the out-side gates
+XMgp    gainb  gain   vdd    vdd    sg13_lv_pmos w=2u l=0.13u ng=1
+XMgn    gainb  gain   vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
+
+* steering segments
+Xseg1   out    mid    gain   gainb  vdd    vss    cascode_segment
+Xseg2   out    mid    gain   gainb  vdd    vss    cascode_segment
+Xseg3   out    mid    gain   gainb  vdd    vss    cascode_segment
+
 .ends cascode
+
+* ----------------------------------------------------------------------------
+* Steering segment
+* ----------------------------------------------------------------------------
+
+* Each gate line has its own driver and MIM, so no driver input sits on an
+* RF gate net. The extraction would give such a driver the RF model.
+
+.subckt cascode_segment out mid gain gainb vdd vss
+
+* pair: one cell to out in high gain, its twin to vdd in low gain
+XMout   out    gout   mid    vss    sg13_lv_nmos w=20u l=0.18u ng=2 m=1 rfmode=1
+XMvdd   vdd    gvdd   mid    vss    sg13_lv_nmos w=20u l=0.18u ng=2 m=1 rfmode=1
+
+* gate drivers: rail to rail, so an on cell has the fixed part's Vgs
+XMop    gout   gainb  vdd    vdd    sg13_lv_pmos w=2u l=0.13u ng=1
+XMon    gout   gainb  vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
+XMvp    gvdd   gain   vdd    vdd    sg13_lv_pmos w=2u l=0.13u ng=1
+XMvn    gvdd   gain   vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
+
+* RF grounds: 1 pF is 30 ohm at 5.25 GHz against a cell's gate
+* A driver's kilohms would leave the cascode gate floating at RF, and a
+* cascode's gate impedance sets its output resistance at high frequency.
+XCout   gout   vss    cap_cmim w=25.8u l=25.8u
+XCvdd   gvdd   vss    cap_cmim w=25.8u l=25.8u
+
+.ends cascode_segment
