@@ -17,13 +17,18 @@ XRfeed  vbias  gate   vss    rppd w=0.5u l=38.5u b=0
 * ----------------------------------------------------------------------------
 
 * Five cells are on in either state, so mid sees the same width and M1 the
-* same drain voltage. Low gain moves three of the five to vdd.
+* same drain voltage. Low gain moves three of the five to vdd. Out carries
+* five drains in both states, as the 100 um cascode did.
 * The cells are 0.16 um long because the kit's threshold falls from 0.13 um
 * on. At ss, 1.08 V, -40 C with bcs passives Vds1 is 0.312 V against 0.291 V
-* at 0.13 um. Longer cells add gate capacitance on mid and move the 5.25 GHz
-* match down (0.4% at 0.16 um, 0.5% at 0.18 um).
+* at 0.13 um. The 5.25 GHz minimum at codes 8 sits 0.4% lower than with the
+* 0.13 um cascode (0.6% at 0.18 um).
+* The 5.25 GHz minimum still moves up 0.6-2.3% in low gain. A cell's
+* intrinsic gain is only about 23 at 0.7 V, nearly the same from 0.13 to
+* 0.35 um, so the out swing sets much of mid's swing, and M1's gate-drain
+* capacitance carries it to the gate. Low gain cuts the out swing by 9 dB.
 
-* fixed part: two cells that stay on out
+* fixed part: two of the five cells, on out in both states
 XM2     out    vdd    mid    vss    sg13_lv_nmos w=20u l=0.16u ng=2 m=2 rfmode=1
 
 * phase of the gain pin for the out-side gates
