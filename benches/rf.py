@@ -3,6 +3,7 @@
 # rf.py  production trim, then match, gain, noise and supply
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -27,27 +28,78 @@ MIN_CORE_MA = 1.0
 # Figures of one band
 # ----------------------------------------------------------------------------
 
+def band_sweep(freq, s11, gain, band):
+    """Worst S11, least gain and the gain at the centre (dB) of one band's sweep."""
+    low, high = BAND[band]
+    s11_db, gain_db = measure.db(s11), measure.db(gain)
+    return {"s11_max_db": measure.band_max(freq, s11_db, low, high)[0],
+            "gain_min_db": measure.band_min(freq, gain_db, low, high)[0],
+            "gain_centre_db": float(measure.at_frequency(freq, gain_db, CENTRE[band]))}
+
+
+def match(bench, band, sec, gs):
+    """S11 minimum (None on a window edge) and the band sweep, in the band's own state."""
+    minimum = bench.minimum(band, sec, gs)
+    low, high = BAND[band]
+    freq, (s11, gain) = bench.ac(f"band_{band}", BAND_POINTS, low, high, "s11", "gain")
+    return minimum, band_sweep(freq, s11, gain, band)
+
+
 def after_trim(bench, band, sec, gs, trimmed_minimum):
-    """Figures of one band in its own band state, at the trimmed codes."""
+    """Figures of one band in high gain at the trimmed codes, with its minimum and sweep."""
     figures = {}
     low, high = BAND[band]
-    minimum = bench.minimum(band, sec, gs)
+    minimum, sweep = match(bench, band, sec, gs)
     if minimum is not None:
         figures[f"trim_err_{band}_pct"] = measure.error_pct(minimum, CENTRE[band])
         if trimmed_minimum is not None:
             figures[f"drift_{band}_pct"] = measure.drift_pct(minimum, trimmed_minimum)
-
-    freq, (s11, gain) = bench.ac(f"band_{band}", BAND_POINTS, low, high, "s11", "gain")
-    figures[f"s11_{band}_max_db"] = measure.band_max(freq, measure.db(s11), low, high)[0]
-    figures[f"gain_{band}_min_db"] = measure.band_min(freq, measure.db(gain), low, high)[0]
-    centre_gain_db = float(measure.db(measure.at_frequency(freq, gain, CENTRE[band])))
+    figures[f"s11_{band}_max_db"] = sweep["s11_max_db"]
+    figures[f"gain_{band}_min_db"] = sweep["gain_min_db"]
 
     freq, nf = bench.noise(low, high)
     figures[f"nf_{band}_max_db"] = measure.band_max(freq, nf, low, high)[0]
     if band == "low":
         figures["nf_245_db"] = float(measure.at_frequency(freq, nf, CENTRE["low"]))
 
-    figures[f"supply_{band}_db"] = centre_gain_db - bench.supply_gain_db(CENTRE[band])
+    figures[f"supply_{band}_db"] = sweep["gain_centre_db"] - bench.supply_gain_db(CENTRE[band])
+    return figures, minimum, sweep
+
+
+# ----------------------------------------------------------------------------
+# Gain step
+# ----------------------------------------------------------------------------
+
+def gain_step(high, low):
+    """Step, moves of the S11 minima and M1's current change between gain states.
+
+    Each state is a dict of the band's (minimum, sweep) pairs under "low" and
+    "high" and M1's current under "id1". A minimum on a window edge (None)
+    leaves its move out, and the bench reports it.
+    """
+    for name, state in (("high", high), ("low", low)):
+        missing = [key for key in ("id1", *BAND) if key not in state]
+        if missing:
+            raise measure.MeasureError(f"{name} gain: no {', '.join(missing)}")
+
+    figures = {}
+    for band in BAND:
+        (high_minimum, high_sweep), (low_minimum, low_sweep) = high[band], low[band]
+        step = high_sweep["gain_centre_db"] - low_sweep["gain_centre_db"]
+        if not math.isfinite(step):
+            raise measure.MeasureError(f"{band} band: centre gains of {high_sweep['gain_centre_db']} "
+                                       f"and {low_sweep['gain_centre_db']} dB")
+        figures[f"lowgain_s11_{band}_max_db"] = low_sweep["s11_max_db"]
+        figures[f"lowgain_gain_{band}_min_db"] = low_sweep["gain_min_db"]
+        figures[f"gain_step_{band}_db"] = step
+        if high_minimum is not None and low_minimum is not None:
+            figures[f"lowgain_move_{band}_pct"] = measure.error_pct(low_minimum, high_minimum)
+
+    currents = high["id1"], low["id1"]
+    if not all(math.isfinite(current) and current > 0 for current in currents):
+        raise measure.MeasureError(f"M1 currents of {currents[0]} and {currents[1]} A "
+                                   "in high and low gain, expected two positive numbers")
+    figures["lowgain_id1_change_pct"] = measure.error_pct(low["id1"], high["id1"])
     return figures
 
 
@@ -92,19 +144,36 @@ def main():
                    vds1_v=vds, gm1_drift_pct=measure.drift_pct(gm, trim_gm),
                    id1_drift_pct=measure.drift_pct(current, trim_current))
 
+    high_gain = {"id1": current}
     for band in ("low", "high"):
         untrimmed = bench.minimum(band, 8, 8)
         if untrimmed is not None:
             figures[f"untrimmed_err_{band}_pct"] = measure.error_pct(untrimmed, CENTRE[band])
-        figures.update(after_trim(bench, band, result.sec, result.gs, trimmed_minimum[band]))
+        band_figures, minimum, sweep = after_trim(bench, band, result.sec, result.gs,
+                                                  trimmed_minimum[band])
+        figures.update(band_figures)
+        high_gain[band] = minimum, sweep
+
+    # low gain at the same codes, with no second trim
+    bench.set_gain("low")
+    bench.set_codes("low", result.sec, result.gs)
+    _, low_current, _ = bench.operating_point(mid)
+    if low_current * 1e3 < MIN_CORE_MA:
+        raise SimulationError(f"M1 carries {low_current * 1e3:.3f} mA in low gain: "
+                              "the bias did not hold")
+    low_gain = {"id1": low_current}
+    for band in ("low", "high"):
+        low_gain[band] = match(bench, band, result.sec, result.gs)
+    figures.update(gain_step(high_gain, low_gain))
     sim.close()
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for band in ("low", "high"):
-        for kind in ("trim", "untrimmed"):
-            if f"{kind}_err_{band}_pct" not in figures:
-                print(f"{kind}_err_{band}_pct: the S11 minimum lies on a window edge")
+        for name in (f"trim_err_{band}_pct", f"untrimmed_err_{band}_pct",
+                     f"lowgain_move_{band}_pct"):
+            if name not in figures:
+                print(f"{name}: the S11 minimum lies on a window edge")
 
 
 if __name__ == "__main__":

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 CENTRE        = {"low": 2.45e9, "high": 5.25e9}
 BAND_STATE    = {"low": 1, "high": 0}
+GAIN_STATE    = {"high": 1, "low": 0}
 MID_SCALE     = trim.MID_SCALE
 WINDOW_POINTS = 176     # 0.19% steps at the bottom of each window
 SUFFIXES      = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
@@ -96,6 +97,13 @@ def temperature(header):
 # Block simulations of the core at its ports
 # ----------------------------------------------------------------------------
 
+def set_gain(sim, vdd, gain):
+    """Drive the gain pin of a deck built on the bench surroundings."""
+    if gain not in GAIN_STATE:
+        raise SimulationError(f"gain state {gain!r}, expected one of {', '.join(GAIN_STATE)}")
+    sim.run(f"alter vgain dc={vdd * GAIN_STATE[gain]}")
+
+
 def write_block_deck(path, header, netlist, design):
     """The core on its supply and control pins, each RF port held by a source.
 
@@ -157,9 +165,10 @@ class Block:
             'echo "values $&noise_a"')
         return values[0] ** 2
 
-    def network(self, band, design, temp, sec=MID_SCALE, gs=MID_SCALE):
-        """The network of one band state, with the core taken at its band centre."""
+    def network(self, band, design, temp, sec=MID_SCALE, gs=MID_SCALE, gain="high"):
+        """The network of one band and gain state, with the core taken at its band centre."""
         ngspice.set_codes(self.sim, self.vdd, BAND_STATE[band], sec, gs)
+        set_gain(self.sim, self.vdd, gain)
         frequency = CENTRE[band]
         w = 2 * math.pi * frequency
         admittance = np.zeros((4, 4), dtype=complex)
@@ -208,13 +217,13 @@ def combine(by_sec, by_gs):
     return by_sec[:, None] + by_gs[None, :] - mid
 
 
-def block_network(block, band, design, temp, sec, gs):
-    """The network of one band state at one code pair.
+def block_network(block, band, design, temp, sec, gs, gain="high"):
+    """The network of one band and gain state at one code pair.
 
     Every plot is destroyed afterwards, because ngspice slows down as they
     pile up (from 2 s to 6 s a network after 20 networks).
     """
-    net = block.network(band, design, temp, sec, gs)
+    net = block.network(band, design, temp, sec, gs, gain)
     block.sim.run("destroy all")
     return net
 

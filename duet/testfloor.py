@@ -5,7 +5,7 @@
 import skrf
 
 from duet import measure, ngspice, trim
-from duet.blocks import BAND_STATE, WINDOW_POINTS
+from duet.blocks import BAND_STATE, WINDOW_POINTS, set_gain
 from duet.ngspice import Ngspice
 
 # Production trim runs at the test floor's supply and temperature; the part
@@ -32,12 +32,21 @@ class Bench:
     def __init__(self, sim, vdd, workdir):
         self.sim, self.vdd, self.workdir = sim, vdd, workdir
         self.noise_runs = 0
+        self.gain = "high"
 
     def set_codes(self, band, sec, gs):
         ngspice.set_codes(self.sim, self.vdd, BAND_STATE[band], sec, gs)
 
+    def set_gain(self, gain):
+        set_gain(self.sim, self.vdd, gain)
+        self.gain = gain
+
+    def file_name(self, name):
+        """A file of the bench, tagged in low gain so that both states' files are kept."""
+        return self.workdir / (name if self.gain == "high" else f"lowgain_{name}")
+
     def ac(self, name, points, low, high, *vectors):
-        data = self.workdir / f"{name}.txt"
+        data = self.file_name(f"{name}.txt")
         self.sim.run(f"ac lin {points} {low} {high}",
                      "let s11 = 2*v(rf_in)-1",  # 1 V source behind 50 ohm
                      "let gain = v(rf_out)/v(rf_in)",
@@ -49,7 +58,7 @@ class Bench:
         self.set_codes(band, sec, gs)
         low, high = trim.WINDOWS[band]
         freq, (s11,) = self.ac(f"window_{band}", WINDOW_POINTS, low, high, "s11")
-        path = self.workdir / f"{band}_sec{sec}_gs{gs}.s1p"
+        path = self.file_name(f"{band}_sec{sec}_gs{gs}.s1p")
         network = skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"),
                                s=s11.reshape(-1, 1, 1), z0=50)
         network.write_touchstone(str(path.with_suffix("")))
