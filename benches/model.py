@@ -76,6 +76,25 @@ def sensitivities(minima):
     return figures
 
 
+# ----------------------------------------------------------------------------
+# Moves of the model's minima between gain states
+# ----------------------------------------------------------------------------
+
+def gain_moves(high, low):
+    """Distance of each band's minimum in low gain from its high-gain one, in percent.
+
+    high and low map each band to the model's minimum (Hz) in that gain state.
+    """
+    figures = {}
+    for band in CENTRE:
+        pair = high.get(band), low.get(band)
+        if not all(value is not None and math.isfinite(value) and value > 0 for value in pair):
+            raise model.ModelError(f"{band} band: minima {pair[0]} and {pair[1]} in high and "
+                                   "low gain, expected two frequencies")
+        figures[f"lowgain_move_{band}_pct"] = measure.error_pct(pair[1], pair[0])
+    return figures
+
+
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -90,6 +109,8 @@ def main():
             for code in SIDE_CODES:
                 net = block_network(block, band, design, temp, *codes(bank, code))
                 side_minima[band, bank, code] = model.s11_minimum(net, net.roots_hz()[index])
+    low_gain = {band: block_network(block, band, design, temp, MID_SCALE, MID_SCALE, "low")
+                for band in CENTRE}
     block.sim.close()
 
     # transistors
@@ -99,11 +120,13 @@ def main():
     simulated = {band: transistor_figures(sim, vdd, workdir, band) for band in CENTRE}
     sim.close()
 
-    figures = {}
+    figures, high_minima, low_minima = {}, {}, {}
     for index, band in enumerate(CENTRE):
         net = networks[band]
         root = net.roots_hz()[index]
         predicted = model.s11_minimum(net, root)
+        high_minima[band] = predicted
+        low_minima[band] = model.s11_minimum(low_gain[band], low_gain[band].roots_hz()[index])
         minimum, nf = simulated[band]
         figures.update({
             f"err_{band}_pct": measure.error_pct(predicted, minimum),
@@ -118,6 +141,7 @@ def main():
             f"c2_{band}_ff": (net.c2 + net.c_sec) * 1e15,
         })
     figures.update(sensitivities(side_minima))
+    figures.update(gain_moves(high_minima, low_minima))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -107,3 +107,35 @@ def test_bank_that_does_not_move_fails():
     steps["high", "sec"] = 0.0
     with pytest.raises(ModelError, match="high band"):
         bench.sensitivities(side_minima(steps))
+
+
+# ----------------------------------------------------------------------------
+# Moves between gain states
+# ----------------------------------------------------------------------------
+
+def test_gain_moves_of_known_minima():
+    high = {"low": 2.45e9, "high": 5.25e9}
+    low = {"low": 2.45e9 * 1.003, "high": 5.25e9 * 0.9985}
+    figures = bench.gain_moves(high, low)
+    assert figures["lowgain_move_low_pct"] == pytest.approx(0.3)
+    assert figures["lowgain_move_high_pct"] == pytest.approx(0.15)
+
+
+def test_swapped_gain_states_give_distances_from_the_other_side():
+    high = {"low": 2.45e9, "high": 5.25e9}
+    low = {"low": 2.45e9 * 1.003, "high": 5.25e9 * 0.9985}
+    figures = bench.gain_moves(low, high)
+    assert figures["lowgain_move_low_pct"] == pytest.approx(0.3 / 1.003)
+    assert figures["lowgain_move_high_pct"] == pytest.approx(0.15 / 0.9985)
+
+
+@pytest.mark.parametrize("band, value", [("low", None), ("high", math.nan), ("low", 0.0),
+                                         ("high", -5.25e9)])
+def test_missing_or_garbled_low_gain_minimum_fails(band, value):
+    low = {"low": 2.451e9, "high": 5.251e9}
+    if value is None:
+        del low[band]
+    else:
+        low[band] = value
+    with pytest.raises(ModelError, match=f"{band} band"):
+        bench.gain_moves({"low": 2.45e9, "high": 5.25e9}, low)
