@@ -23,6 +23,7 @@ RUNS = ROOT / "build" / "records"
 TOUCHSTONE = RUNS / "touchstone"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 BAND_STATES = (1, 0)
+GAIN_STATES = (1, 0)
 CODES = (0, 8, 15)
 TABLE_CODE = 8
 CENTRES = {"2.45": 2.45e9, "5.25": 5.25e9}
@@ -114,6 +115,10 @@ def failure_lines(failures):
 # S-parameters
 # ----------------------------------------------------------------------------
 
+def touchstone_name(corner, band_state, gain_state, code):
+    return f"duet_lna_{corner}_band{band_state}_gain{gain_state}_code{code:02d}.s2p"
+
+
 def read_touchstone(path):
     with warnings.catch_warnings():
         warnings.simplefilter("ignore")
@@ -147,44 +152,47 @@ def sparams(corners):
         run.bench_line(corner, "sparams")
         worst = []
         for band_state in BAND_STATES:
-            for code in CODES:
-                name = f"duet_lna_{corner}_band{band_state}_code{code:02d}.s2p"
-                path = run.run_folder(corner, "sparams") / name
-                if not path.is_file():
-                    run.failures.append(f"sparams at {corner}: no {name}")
-                    continue
-                try:
-                    network = read_touchstone(path)
-                    cells = [corner, str(band_state)]
-                    for centre in CENTRES.values():
-                        cells += [f"{at(network, (0, 0), centre):.1f}",
-                                  f"{at(network, (1, 0), centre):.1f}"]
-                    worst.append(rollett(network))
-                except Exception as error:  # a garbled file is recorded, not raised
-                    run.failures.append(f"sparams at {corner}: {name}: {error}")
-                    continue
-                shutil.copy2(path, TOUCHSTONE / name)
-                copied += 1
-                if code == TABLE_CODE:
-                    rows.append(cells)
+            for gain_state in GAIN_STATES:
+                for code in CODES:
+                    name = touchstone_name(corner, band_state, gain_state, code)
+                    path = run.run_folder(corner, "sparams") / name
+                    if not path.is_file():
+                        run.failures.append(f"sparams at {corner}: no {name}")
+                        continue
+                    try:
+                        network = read_touchstone(path)
+                        cells = [corner, str(band_state), str(gain_state)]
+                        for centre in CENTRES.values():
+                            cells += [f"{at(network, (0, 0), centre):.1f}",
+                                      f"{at(network, (1, 0), centre):.1f}"]
+                        worst.append(rollett(network))
+                    except Exception as error:  # a garbled file is recorded, not raised
+                        run.failures.append(f"sparams at {corner}: {name}: {error}")
+                        continue
+                    shutil.copy2(path, TOUCHSTONE / name)
+                    copied += 1
+                    if code == TABLE_CODE:
+                        rows.append(cells)
         if worst:
             k, at_frequency, _ = min(worst)
             stability.append([corner, f"{k:.2f}", f"{at_frequency / 1e9:.2f}",
                               f"{max(item[2] for item in worst):.3f}"])
 
-    header = ["Corner", "BAND"]
+    header = ["Corner", "BAND", "GAIN"]
     for label in CENTRES:
         header += [f"S11 {label} GHz", f"S21 {label} GHz"]
+    files = len(BAND_STATES) * len(GAIN_STATES) * len(CODES)
     lines = run_lines(run, "The S-parameters")
     lines += ["", f"The table below gives the magnitudes in dB at both band centres, "
-              f"at codes sec = gs = {TABLE_CODE}, for each corner and band state.", ""]
+              f"at codes sec = gs = {TABLE_CODE}, for each corner, band state and gain state.",
+              ""]
     lines += rst_table(header, rows) if rows else ["No file was read."]
     if stability:
-        lines += ["", "The least Rollett factor K and the largest abs(D) over the six files "
+        lines += ["", f"The least Rollett factor K and the largest abs(D) over the {files} files "
                   "of each corner are given below, as a check of the files against the "
                   "stability bench.", ""]
         lines += rst_table(["Corner", "K, least", "at (GHz)", "abs(D), largest"], stability)
-    expected = len(corners) * len(BAND_STATES) * len(CODES)
+    expected = len(corners) * files
     lines += ["", f"{copied} of {expected} files were written to "
               f"``{TOUCHSTONE.relative_to(ROOT)}/``."]
     lines += failure_lines(run.failures)

@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from duet import measure, ngspice  # noqa: E402
+from duet.blocks import GAIN_STATE, set_gain  # noqa: E402
 from duet.ngspice import Ngspice, SimulationError  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -26,6 +27,7 @@ from duet.ngspice import Ngspice, SimulationError  # noqa: E402
 START, STOP = 0.1e9, 20e9
 POINTS = 399            # 50 MHz steps, so both band centres are points
 BAND_STATES = (1, 0)
+GAINS = ("high", "low")
 CODES = (0, 8, 15)
 CENTRES = {"245": 2.45e9, "525": 5.25e9}
 FIGURE_CODE = 8
@@ -33,8 +35,8 @@ MIN_CORE_MA, MAX_CORE_MA = 1.0, 20.0
 LAYOUT = ROOT / "build" / "gds" / "duet_core.gds"
 
 
-def file_name(corner, band_state, code):
-    return f"duet_lna_{corner}_band{band_state}_code{code:02d}.s2p"
+def file_name(corner, band_state, gain, code):
+    return f"duet_lna_{corner}_band{band_state}_gain{GAIN_STATE[gain]}_code{code:02d}.s2p"
 
 
 # ----------------------------------------------------------------------------
@@ -73,7 +75,14 @@ def layout_digest():
     return "sha256 " + hashlib.sha256(LAYOUT.read_bytes()).hexdigest()[:16]
 
 
-def provenance(corner, header, netlist, band_state, code):
+def core_line(netlist):
+    if ngspice.netlist_kind(netlist) == "schematic":
+        return "Core: schematic of duet_core (circuit/core/*.sp)"
+    return (f"Core: {core_description(netlist)}, capacitance only, "
+            f"from build/gds/duet_core.gds ({layout_digest()})")
+
+
+def provenance(corner, header, netlist, band_state, gain, code):
     band = "2.45 GHz" if band_state else "5.25 GHz"
     command = os.environ.get("RECORDS_COMMAND",
                              f"signoff sim benches/records.toml sparams --corner {corner}")
@@ -82,8 +91,8 @@ def provenance(corner, header, netlist, band_state, code):
         f"Corner: {corner} ({' '.join(model_sections(header))}, "
         f"{os.environ['SIGNOFF_VDD']} V, {os.environ.get('SIGNOFF_TEMP', '?')} C)",
         f"Band state: BAND = {band_state} ({band}), codes sec = gs = {code}",
-        f"Core: {core_description(netlist)}, capacitance only, "
-        f"from build/gds/duet_core.gds ({layout_digest()})",
+        f"Gain state: GAIN = {GAIN_STATE[gain]} ({gain} gain), EN = 1",
+        core_line(netlist),
         "Port 1: RF_IN behind the 100 fF pad; port 2: RF_OUT through a 10 nF DC block, "
         "mixer load (150 fF, 2 kohm) in place; both 50 ohm",
         "Surroundings: supply through 0.3 ohm and 1 nH, control pins through 1 kohm",
@@ -101,12 +110,13 @@ def add_header(path, lines):
 # Sweeps
 # ----------------------------------------------------------------------------
 
-def sweep(sim, vdd, band_state, code, path):
+def sweep(sim, vdd, band_state, gain, code, path):
     ngspice.set_codes(sim, vdd, band_state, code, code)
+    set_gain(sim, vdd, gain)
     supply, = sim.values("op", "let idd = -i(vsup)", 'echo "values $&idd"')
     if not MIN_CORE_MA < supply * 1e3 < MAX_CORE_MA:
-        raise SimulationError(f"supply current {supply * 1e3:.3f} mA at band {band_state} "
-                              f"code {code}: the bias did not start")
+        raise SimulationError(f"supply current {supply * 1e3:.3f} mA at band {band_state}, "
+                              f"{gain} gain, code {code}: the bias did not start")
     sim.run(f"sp lin {POINTS} {START} {STOP} 0", "let Rbase = 50", f"wrs2p {path}")
     if not path.is_file():
         raise SimulationError(f"ngspice wrote no {path.name}")
@@ -135,21 +145,23 @@ def main():
     sim = Ngspice(deck, workdir)
     figures = {}
     for band_state in BAND_STATES:
-        for code in CODES:
-            path = workdir / file_name(corner, band_state, code)
-            sweep(sim, vdd, band_state, code, path)
-            add_header(path, provenance(corner, header, netlist, band_state, code))
-            freq, s11, s21 = read_back(path)
-            if code != FIGURE_CODE:
-                continue
-            for name, centre in CENTRES.items():
-                figures[f"s11_{name}_band{band_state}_db"] = \
-                    float(measure.db(measure.at_frequency(freq, s11, centre)))
-                figures[f"s21_{name}_band{band_state}_db"] = \
-                    float(measure.db(measure.at_frequency(freq, s21, centre)))
+        for gain in GAINS:
+            for code in CODES:
+                path = workdir / file_name(corner, band_state, gain, code)
+                sweep(sim, vdd, band_state, gain, code, path)
+                add_header(path, provenance(corner, header, netlist, band_state, gain, code))
+                freq, s11, s21 = read_back(path)
+                if code != FIGURE_CODE:
+                    continue
+                state = f"band{band_state}_gain{GAIN_STATE[gain]}"
+                for name, centre in CENTRES.items():
+                    figures[f"s11_{name}_{state}_db"] = \
+                        float(measure.db(measure.at_frequency(freq, s11, centre)))
+                    figures[f"s21_{name}_{state}_db"] = \
+                        float(measure.db(measure.at_frequency(freq, s21, centre)))
     sim.close()
 
-    figures["files"] = len(BAND_STATES) * len(CODES)
+    figures["files"] = len(BAND_STATES) * len(GAINS) * len(CODES)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
