@@ -47,15 +47,22 @@ tt: $(VENV)/ready $(LAYOUT)
 # Crossings, outside CI
 # ----------------------------------------------------------------------------
 
+CROSSING_BENCHES := startup power function stability bias_loop bias_states rf
+MODE_BENCHES     := powerdown compression
+
 # A failing bench must not stop the loop, so the exit status comes from the
-# summary, which fails when a bench printed no figures.
+# summary, which fails when a bench printed no figures. The mode benches run
+# in a second signoff sim, so that one not yet merged fails its own figures
+# and leaves the other benches' figures in place.
 crossings: $(VENV)/ready $(LAYOUT)
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 	  echo "signoff sim at $$corner"; \
-	  signoff sim benches/crossings.toml startup power function stability bias_loop bias_states rf \
-	    --corner $$corner --samples 0 -j 2 --out build/crossings/$$corner \
-	    > build/crossings/$$corner.log 2>&1 || true; \
+	  { signoff sim benches/crossings.toml $(CROSSING_BENCHES) \
+	      --corner $$corner --samples 0 -j 2 --out build/crossings/$$corner; \
+	    signoff sim benches/crossings.toml $(MODE_BENCHES) \
+	      --corner $$corner --samples 0 -j 2 --out build/crossings/$$corner.modes; \
+	  } > build/crossings/$$corner.log 2>&1 || true; \
 	done
 	python3 benches/crossings.py $(CROSSINGS)
 

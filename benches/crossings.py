@@ -16,7 +16,9 @@ from duet.tables import rst_table  # noqa: E402
 
 LOGS = ROOT / "build" / "crossings"
 CONFIGS = [ROOT / "signoff" / "duet.limits.toml", ROOT / "signoff" / "duet.toml"]
-BENCHES = ["startup", "power", "function", "stability", "bias_loop", "bias_states", "rf"]
+BENCHES = ["startup", "power", "function", "stability", "bias_loop", "bias_states", "rf",
+           "powerdown", "compression"]
+MODE_BENCHES = ["powerdown", "compression"]
 BEGIN = ".. begin of the part written by benches/crossings.py"
 END = ".. end of the part written by benches/crossings.py"
 
@@ -46,6 +48,18 @@ MAIN_FIGURES = [
     ("rf.nf_high_max_db",     "noise figure, 5.15-5.35 GHz, worst",   "dB"),
 ]
 
+GAIN_STEP_FIGURES = [
+    ("rf.lowgain_s11_low_max_db",   "S11, 2.40-2.50 GHz, worst, low gain",         "dB"),
+    ("rf.lowgain_s11_high_max_db",  "S11, 5.15-5.35 GHz, worst, low gain",         "dB"),
+    ("rf.lowgain_gain_low_min_db",  "gain, 2.40-2.50 GHz, least, low gain",        "dB"),
+    ("rf.lowgain_gain_high_min_db", "gain, 5.15-5.35 GHz, least, low gain",        "dB"),
+    ("rf.gain_step_low_db",         "gain step at 2.45 GHz",                       "dB"),
+    ("rf.gain_step_high_db",        "gain step at 5.25 GHz",                       "dB"),
+    ("rf.lowgain_move_low_pct",     "move of the 2.45 GHz minimum between states", "%"),
+    ("rf.lowgain_move_high_pct",    "move of the 5.25 GHz minimum between states", "%"),
+    ("rf.lowgain_id1_change_pct",   "M1 current change between states",            "%"),
+]
+
 STARTUP_FIGURES = [
     ("startup.core_fast_ma",   "core current, 10 ns ramp",   "mA"),
     ("startup.settle_fast_us", "start-up time, 10 ns ramp",  "us"),
@@ -54,6 +68,7 @@ STARTUP_FIGURES = [
 ]
 
 BENCH_LINE = re.compile(r"^(%s) (\S+): (.*)$" % "|".join(BENCHES))
+ERROR_LINE = re.compile(r"^SIGNOFF ERROR: (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 FIGURE = re.compile(r"^(\w+)=(\S+)$")
 
@@ -74,9 +89,13 @@ class Crossing:
             self.failures = {bench: f"no log {log}" for bench in BENCHES}
             return
         lines = log.read_text().splitlines()
+        errors = []
         for line in lines:
             bench_match = BENCH_LINE.match(line)
             row_match = ROW_LINE.match(line)
+            error_match = ERROR_LINE.match(line)
+            if error_match:
+                errors.append(error_match.group(1))
             if bench_match:
                 self.read_bench(bench_match.group(1), bench_match.group(3))
             elif row_match:
@@ -88,7 +107,8 @@ class Crossing:
             reason = lines[-1]
         for bench in BENCHES:
             if bench not in self.failures and not self.bench_figures(bench):
-                self.failures[bench] = reason
+                named = [error for error in errors if re.search(rf"\b{bench}\b", error)]
+                self.failures[bench] = named[0] if named else reason
 
     def read_bench(self, bench, text):
         pairs = [FIGURE.match(item) for item in text.split(", ")]
@@ -178,12 +198,26 @@ def figure_table(crossings, figures):
     return rst_table(header, body)
 
 
+def mode_figure_list(crossings):
+    """Every figure that the mode benches printed at any crossing, by its own name."""
+    keys = sorted({key for crossing in crossings for bench in MODE_BENCHES
+                   for key in crossing.bench_figures(bench)})
+    return [(key, key, "") for key in keys]
+
+
 def generated_part(crossings):
     lines = [BEGIN, "",
              "The main figures of every crossing are given in the table below.", ""]
     lines += figure_table(crossings, MAIN_FIGURES)
     lines += ["", "The start-up bench gives the figures below for each supply ramp.", ""]
     lines += figure_table(crossings, STARTUP_FIGURES)
+    lines += ["", "The rf bench gives the figures below in low gain, at the codes trimmed "
+              "in high gain, and against high gain.", ""]
+    lines += figure_table(crossings, GAIN_STEP_FIGURES)
+    mode_figures = mode_figure_list(crossings)
+    if mode_figures:
+        lines += ["", "The power-down and compression benches give the figures below.", ""]
+        lines += figure_table(crossings, mode_figures)
 
     lines += ["", "The rows that signoff judged and did not find met are listed below.", ""]
     missed = [f"- {row} at {name}: {verdict}, {text}"
