@@ -67,6 +67,13 @@ STARTUP_FIGURES = [
     ("startup.settle_slow_us", "start-up time, 100 us ramp", "us"),
 ]
 
+MODE_FIGURES = [
+    ("compression.p1db_high_gain_dbm", "input P1dB at 2.45 GHz, high gain",      "dBm"),
+    ("compression.p1db_low_gain_dbm",  "input P1dB at 2.45 GHz, low gain",       "dBm"),
+    ("compression.p1db_step_db",       "input P1dB, low gain less high gain",    "dB"),
+    ("compression.gain_step_db",       "small-signal gain step at 2.45 GHz",     "dB"),
+]
+
 BENCH_LINE = re.compile(r"^(%s) (\S+): (.*)$" % "|".join(BENCHES))
 ERROR_LINE = re.compile(r"^SIGNOFF ERROR: (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
@@ -199,10 +206,11 @@ def figure_table(crossings, figures):
 
 
 def mode_figure_list(crossings):
-    """Every figure that the mode benches printed at any crossing, by its own name."""
-    keys = sorted({key for crossing in crossings for bench in MODE_BENCHES
-                   for key in crossing.bench_figures(bench)})
-    return [(key, key, "") for key in keys]
+    """The mode benches' figures: the named ones, then any other printed at a crossing."""
+    named = {key for key, _, _ in MODE_FIGURES}
+    printed = sorted({key for crossing in crossings for bench in MODE_BENCHES
+                      for key in crossing.bench_figures(bench)} - named)
+    return MODE_FIGURES + [(key, key, "") for key in printed]
 
 
 def generated_part(crossings):
@@ -214,10 +222,8 @@ def generated_part(crossings):
     lines += ["", "The rf bench gives the figures below in low gain, at the codes trimmed "
               "in high gain, and against high gain.", ""]
     lines += figure_table(crossings, GAIN_STEP_FIGURES)
-    mode_figures = mode_figure_list(crossings)
-    if mode_figures:
-        lines += ["", "The power-down and compression benches give the figures below.", ""]
-        lines += figure_table(crossings, mode_figures)
+    lines += ["", "The power-down and compression benches give the figures below.", ""]
+    lines += figure_table(crossings, mode_figure_list(crossings))
 
     lines += ["", "The rows that signoff judged and did not find met are listed below.", ""]
     missed = [f"- {row} at {name}: {verdict}, {text}"

@@ -16,6 +16,8 @@ powerdown x_ss_cap_bcs: idd_off_ua=4.2, wake_us=0.8
 SIGNOFF ERROR: there is no bench compression; there are: rf, powerdown
 """
 
+COMPRESSION = "compression x_ss_cap_bcs: p1db_high_gain_dbm=-14.2, p1db_step_db=7.5\n"
+
 
 def read(tmp_path, text):
     log = tmp_path / "x_ss_cap_bcs.log"
@@ -53,9 +55,14 @@ def test_missing_log_fails_every_bench(tmp_path):
 
 
 def test_mode_figures_are_tabled_and_rf_gain_step_rows_are_listed(tmp_path):
-    crossing = read(tmp_path, LOG)
+    crossing = read(tmp_path, LOG + COMPRESSION)
+    assert "compression" not in crossing.failures
     lines = crossings.generated_part([crossing])
     text = "\n".join(lines)
     assert "powerdown.idd_off_ua" in text and "powerdown.wake_us" in text
+    p1db = [line for line in lines if line.startswith("input P1dB, low gain less high gain")]
+    assert len(p1db) == 1 and p1db[0].split()[-1] == "7.50"
+    unprinted = [line for line in lines if line.startswith("small-signal gain step")]
+    assert unprinted[0].split()[-1] == "none"
     step = [line for line in lines if line.startswith("gain step at 2.45 GHz")]
     assert len(step) == 1 and step[0].split()[-1] == "9.10"
