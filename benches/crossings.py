@@ -68,6 +68,13 @@ STARTUP_FIGURES = [
 ]
 
 MODE_FIGURES = [
+    ("powerdown.off_ua",               "supply current with EN = 0, most",       "uA"),
+    ("powerdown.off_us",               "off time from EN falling",               "us"),
+    ("powerdown.wake_core_us",         "wake-up to the core current within 5%",  "us"),
+    ("powerdown.wake_gain_us",         "wake-up to the gain within 1 dB",        "us"),
+    ("powerdown.wake_us",              "wake-up time, longer of the two",        "us"),
+    ("powerdown.s11_off_245_db",       "S11 at 2.45 GHz with EN = 0",            "dB"),
+    ("powerdown.s11_off_525_db",       "S11 at 5.25 GHz with EN = 0",            "dB"),
     ("compression.p1db_high_gain_dbm", "input P1dB at 2.45 GHz, high gain",      "dBm"),
     ("compression.p1db_low_gain_dbm",  "input P1dB at 2.45 GHz, low gain",       "dBm"),
     ("compression.p1db_step_db",       "input P1dB, low gain less high gain",    "dB"),

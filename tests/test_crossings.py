@@ -12,7 +12,7 @@ import crossings  # noqa: E402
 LOG = """signoff sim at x_ss_cap_bcs
 rf x_ss_cap_bcs: vds1_v=0.291, gain_step_low_db=9.1, lowgain_move_low_pct=0.12
 row vds1, missed: 0.291 V (at least 0.3) at x_ss_cap_bcs
-powerdown x_ss_cap_bcs: idd_off_ua=4.2, wake_us=0.8
+powerdown x_ss_cap_bcs: off_ua=4.2, wake_us=0.8, off_early_low_ua=5.1
 SIGNOFF ERROR: there is no bench compression; there are: rf, powerdown
 """
 
@@ -31,7 +31,7 @@ def test_gain_step_and_mode_figures_are_read(tmp_path):
     crossing = read(tmp_path, LOG)
     assert crossing.figures["rf.gain_step_low_db"] == "9.1"
     assert crossing.figures["rf.lowgain_move_low_pct"] == "0.12"
-    assert crossing.figures["powerdown.idd_off_ua"] == "4.2"
+    assert crossing.figures["powerdown.off_ua"] == "4.2"
     assert crossing.rows["vds1"] == ("missed", "0.291 V (at least 0.3)")
     assert "rf" not in crossing.failures and "powerdown" not in crossing.failures
 
@@ -44,7 +44,7 @@ def test_missing_bench_fails_with_the_error_that_names_it(tmp_path):
 
 def test_garbled_mode_line_fails(tmp_path):
     crossing = read(tmp_path, LOG.replace("wake_us=0.8", "wake_us 0.8"))
-    assert crossing.failures["powerdown"] == "idd_off_ua=4.2, wake_us 0.8"
+    assert crossing.failures["powerdown"] == "off_ua=4.2, wake_us 0.8, off_early_low_ua=5.1"
     assert not crossing.bench_figures("powerdown")
 
 
@@ -59,7 +59,9 @@ def test_mode_figures_are_tabled_and_rf_gain_step_rows_are_listed(tmp_path):
     assert "compression" not in crossing.failures
     lines = crossings.generated_part([crossing])
     text = "\n".join(lines)
-    assert "powerdown.idd_off_ua" in text and "powerdown.wake_us" in text
+    off = [line for line in lines if line.startswith("supply current with EN = 0, most")]
+    assert len(off) == 1 and off[0].split()[-1] == "4.20"
+    assert "powerdown.off_early_low_ua" in text
     p1db = [line for line in lines if line.startswith("input P1dB, low gain less high gain")]
     assert len(p1db) == 1 and p1db[0].split()[-1] == "7.50"
     unprinted = [line for line in lines if line.startswith("small-signal gain step")]
