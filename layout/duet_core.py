@@ -86,25 +86,17 @@ INVERTER = [
     ("Rb",    "rppd", 0.5,   40.0, 1,   ("nb",    "bandn")),
 ]
 
-# gain steering drivers: one inverter for each cascode gate line, and the
-# inverted gain pin for the out-side lines
+# gain steering drivers, one for each cascode gate line, each line with a MIM over them
 GAIN_DRIVERS = [
     ("Gp",    "pmos", 2.0,   0.13, 1,   ("gainb", "gain",  "vdd", "vdd")),
-    ("Op1",   "pmos", 2.0,   0.13, 1,   ("gout1", "gainb", "vdd", "vdd")),
-    ("Vp1",   "pmos", 2.0,   0.13, 1,   ("gvdd1", "gain",  "vdd", "vdd")),
-    ("Op2",   "pmos", 2.0,   0.13, 1,   ("gout2", "gainb", "vdd", "vdd")),
-    ("Vp2",   "pmos", 2.0,   0.13, 1,   ("gvdd2", "gain",  "vdd", "vdd")),
-    ("Op3",   "pmos", 2.0,   0.13, 1,   ("gout3", "gainb", "vdd", "vdd")),
-    ("Vp3",   "pmos", 2.0,   0.13, 1,   ("gvdd3", "gain",  "vdd", "vdd")),
+    ("Op",    "pmos", 2.0,   0.13, 1,   ("gout",  "gainb", "vdd", "vdd")),
+    ("Vp",    "pmos", 2.0,   0.13, 1,   ("gvdd",  "gain",  "vdd", "vdd")),
     ("Gn",    "nmos", 1.0,   0.13, 1,   ("gainb", "gain",  "vss", "vss")),
-    ("On1",   "nmos", 1.0,   0.13, 1,   ("gout1", "gainb", "vss", "vss")),
-    ("Vn1",   "nmos", 1.0,   0.13, 1,   ("gvdd1", "gain",  "vss", "vss")),
-    ("On2",   "nmos", 1.0,   0.13, 1,   ("gout2", "gainb", "vss", "vss")),
-    ("Vn2",   "nmos", 1.0,   0.13, 1,   ("gvdd2", "gain",  "vss", "vss")),
-    ("On3",   "nmos", 1.0,   0.13, 1,   ("gout3", "gainb", "vss", "vss")),
-    ("Vn3",   "nmos", 1.0,   0.13, 1,   ("gvdd3", "gain",  "vss", "vss")),
+    ("On",    "nmos", 1.0,   0.13, 1,   ("gout",  "gainb", "vss", "vss")),
+    ("Vn",    "nmos", 1.0,   0.13, 1,   ("gvdd",  "gain",  "vss", "vss")),
 ]
-GATE_NETS = ["gout1", "gvdd1", "gout2", "gvdd2", "gout3", "gvdd3"]     # M2's steered cells, bottom up
+GATE_NETS = {"out": "gout", "vdd": "gvdd"}
+GATE_CAP  = 35.5            # RF ground MIM of each gate line, side
 
 # replica: one finger of M1's kind, drawn among M1's cells
 REPLICA = {"w": 10.0, "l": 0.13}
@@ -620,6 +612,28 @@ def _resistor(sheet, w, l, left, trans, terminals, found):
     return (trans * pya.DPoint(1.7 + w, 0)).x
 
 
+def rf_grounds(sheet, x, tracks):
+    """One MIM for each cascode gate line, laid over the drivers: bottom plate on the line, top plate on vss."""
+    cell = sheet.cell("cmim", w=GATE_CAP, l=GATE_CAP)
+    vss = tracks["vss", "lower"]
+    middle = (min(track.bottom for track in tracks.values()) + max(track.top for track in tracks.values())) / 2
+    low = middle - GATE_CAP / 2
+    left, bridge = x + 0.8, None
+    for net in GATE_NETS.values():
+        line = tracks[net, "lower"]
+        sheet.place(cell, at(left, low))
+        plate = sheet.shapes(cell, "topmetal1", at(left, low))[0]
+        sheet.rect("metal5", left - 2.6, low - 0.6, left, low + GATE_CAP + 0.6)
+        sheet.via("via4", left - 2.6, line.bottom, left - 0.6, line.top, edge=(0.05, 0.105))
+        sheet.rect("metal5", left - 5.4, vss.bottom - 0.8, left - 3.0, vss.top + 1.2)
+        sheet.via("via4", left - 5.4, vss.bottom, left - 3.0, vss.top, edge=(0.05, 0.105))
+        sheet.rect("topvia1", left - 4.6, vss.bottom - 0.01, left - 4.18, vss.bottom + 0.41)
+        sheet.rect("topmetal1", bridge if bridge is not None else left - 5.4, vss.bottom - 0.7, plate.left + 1.0, vss.top + 1.1)
+        bridge = plate.right - 1.0
+        left += GATE_CAP + 6.4
+    return left - 6.4 + 0.6
+
+
 # ----------------------------------------------------------------------------
 # Decoupling
 # ----------------------------------------------------------------------------
@@ -806,20 +820,24 @@ def core(sheet):
     sheet.rect("metal4", level.right, tracks["band", "lower"].bottom, edge, tracks["band", "lower"].top)
     labels["band"] = ("metal4", edge - 0.5, tracks["band", "lower"].center().y)
 
-    # gain drivers above the band bank, each steered cell's gate stub down to its own track
-    x_gain = x_driver + 28.0
-    steer = two_rows(sheet, x_gain, 52.0, GAIN_DRIVERS)
-    for n, ((role, stub), net) in enumerate(zip(amp["stubs"], GATE_NETS)):
+    # gain drivers above the band bank, the steered cells' gate stubs joined beside M2's column
+    steer = two_rows(sheet, x_driver + 16.0, 61.0, GAIN_DRIVERS)
+    grounds = rf_grounds(sheet, x_driver + 16.0, steer["tracks"])
+    x_join = {net: amp["stubs"][0][1].right + 0.6 + n * 1.2 for n, net in enumerate(GATE_NETS.values())}
+    for role, stub in amp["stubs"]:
+        net = GATE_NETS[role]
+        sheet.rect("metal2", stub.right, stub.bottom, x_join[net] + 0.3, stub.top)
+        sheet.via("via2", x_join[net] - 0.3, stub.bottom, x_join[net] + 0.3, stub.top, edge=(0.05, 0.055))
+    for net, x_line in x_join.items():
         level = steer["tracks"][net, "lower"]
-        x_riser = level.left - 0.8 - n * TRACK
-        sheet.rect("metal2", stub.right, stub.bottom, x_riser + 0.15, stub.top)
-        sheet.rect("via2", x_riser - 0.095, stub.center().y - 0.095, x_riser + 0.095, stub.center().y + 0.095)
-        low, high = sorted((stub.center().y, level.center().y))
-        sheet.rect("metal3", x_riser - 0.15, low - 0.25, x_riser + 0.15, high + 0.25)
-        sheet.rect("via3", x_riser - 0.095, level.center().y - 0.095, x_riser + 0.095, level.center().y + 0.095)
-        sheet.rect("metal4", x_riser - 0.15, level.bottom, level.left, level.top)
+        stubs = [stub for role, stub in amp["stubs"] if GATE_NETS[role] == net]
+        sheet.rect("metal3", x_line - 0.3, stubs[0].bottom, x_line + 0.3, level.top + 0.1)
+        sheet.via("via3", x_line - 0.3, level.bottom, x_line + 0.3, level.top, edge=(0.05, 0.105))
+        sheet.rect("metal4", x_line - 0.3, level.bottom, grounds, level.top)
+    sheet.rect("metal4", steer["tracks"]["vss", "lower"].left, steer["tracks"]["vss", "lower"].bottom,
+               grounds, steer["tracks"]["vss", "lower"].top)
     gain = steer["tracks"]["gain", "lower"]
-    labels["gain"] = ("metal4", gain.right - 0.5, gain.center().y)
+    labels["gain"] = ("metal4", gain.left + 0.5, gain.center().y)
 
     # secondary bank above the driver, its codes out to the right edge
     y_sec = 104.0
@@ -869,6 +887,12 @@ def core(sheet):
                 sheet.via("via3", x_link - 0.3, level.bottom, x_link + 0.3, level.top, edge=(0.05, 0.105))
     for box in (rail, sec["vss"]):
         sheet.via("via2", x_vss - 0.3, box.bottom, x_vss + 0.3, box.top, edge=(0.05, 0.105))
+    for net, x_link in (("vss", x_vss), ("vdd", edge - 0.7)):
+        level = steer["tracks"][net, "lower" if net == "vss" else "upper"]
+        above = tracks["vdd", "upper"] if net == "vdd" else level
+        sheet.rect("metal4", level.right, level.bottom, x_link + 0.3, level.top)
+        sheet.rect("metal3", x_link - 0.3, level.bottom, x_link + 0.3, above.top)
+        sheet.via("via3", x_link - 0.3, level.bottom, x_link + 0.3, level.top, edge=(0.05, 0.105))
     spine = supply["vdd"]
     sheet.stack("metal2", "metal3", gate2.left - 0.2, gate2.top - 1.0, gate2.right + 0.2, gate2.top)
     sheet.rect("metal3", gate2.left - 0.2, gate2.top - 1.0, gate2.right + 0.2, spine.top)

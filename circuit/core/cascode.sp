@@ -17,54 +17,36 @@ XRfeed  vbias  gate   vss    rppd w=0.5u l=38.5u b=0
 * ----------------------------------------------------------------------------
 
 * Five cells are on in either state, so mid sees the same width and M1 the
-* same drain voltage. Low gain moves three of the five to vdd. Out carries
-* five drains in both states, as the 100 um cascode did.
+* same drain voltage. Low gain moves three of the five to vdd.
 * The cells are 0.16 um long because the kit's threshold falls from 0.13 um
-* on. At ss, 1.08 V, -40 C with bcs passives Vds1 is 0.312 V against 0.291 V
-* at 0.13 um. The 5.25 GHz minimum at codes 8 sits 0.4% lower than with the
-* 0.13 um cascode (0.6% at 0.18 um).
-* The 5.25 GHz minimum still moves up 0.6-2.3% in low gain. A cell's
-* intrinsic gain is only about 23 at 0.7 V, nearly the same from 0.13 to
-* 0.35 um, so the out swing sets much of mid's swing, and M1's gate-drain
-* capacitance carries it to the gate. Low gain cuts the out swing by 9 dB.
+* on, which lifts Vds1 at ss, 1.08 V, -40 C with bcs passives from 0.291 to
+* 0.312 V.
+* The 5.25 GHz minimum still moves up 2-3.5% in low gain. A cell's
+* intrinsic gain is only about 23, so the out swing sets much of mid's swing,
+* and M1's gate-drain capacitance carries it to the gate. Low gain cuts the
+* out swing by 9 dB.
 
 * fixed part: two of the five cells, on out in both states
 XM2     out    vdd    mid    vss    sg13_lv_nmos w=20u l=0.16u ng=2 m=2 rfmode=1
 
-* phase of the gain pin for the out-side gates
-XMgp    gainb  gain   vdd    vdd    sg13_lv_pmos w=2u l=0.13u ng=1
-XMgn    gainb  gain   vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
-
-* steering segments
-Xseg1   out    mid    gain   gainb  vdd    vss    cascode_segment
-Xseg2   out    mid    gain   gainb  vdd    vss    cascode_segment
-Xseg3   out    mid    gain   gainb  vdd    vss    cascode_segment
-
-.ends cascode
-
-* ----------------------------------------------------------------------------
-* Steering segment
-* ----------------------------------------------------------------------------
-
-* Each gate line has its own driver and MIM, so no driver input sits on an
-* RF gate net. The extraction would give such a driver the RF model.
-
-.subckt cascode_segment out mid gain gainb vdd vss
-
-* pair: one cell to out in high gain, its twin to vdd in low gain
-XMout   out    gout   mid    vss    sg13_lv_nmos w=20u l=0.16u ng=2 m=1 rfmode=1
-XMvdd   vdd    gvdd   mid    vss    sg13_lv_nmos w=20u l=0.16u ng=2 m=1 rfmode=1
+* steered part: three cells to out in high gain, their twins to vdd in low gain
+XM2s    out    gout   mid    vss    sg13_lv_nmos w=20u l=0.16u ng=2 m=3 rfmode=1
+XM2v    vdd    gvdd   mid    vss    sg13_lv_nmos w=20u l=0.16u ng=2 m=3 rfmode=1
 
 * gate drivers: rail to rail, so an on cell has the fixed part's Vgs
+* Each gate line has its own driver, and no driver input sits on an RF gate
+* net, because the extraction would give such a driver the RF model.
+XMgp    gainb  gain   vdd    vdd    sg13_lv_pmos w=2u l=0.13u ng=1
+XMgn    gainb  gain   vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
 XMop    gout   gainb  vdd    vdd    sg13_lv_pmos w=2u l=0.13u ng=1
 XMon    gout   gainb  vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
 XMvp    gvdd   gain   vdd    vdd    sg13_lv_pmos w=2u l=0.13u ng=1
 XMvn    gvdd   gain   vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
 
-* RF grounds: 2 pF is 15 ohm at 5.25 GHz against a cell's gate
-* A driver's kilohms would leave the cascode gate floating at RF, and a
+* RF grounds: 1.9 pF each, drawn over the drivers
+* A driver's kilohms would leave the cascode gates floating at RF, and a
 * cascode's gate impedance sets its output resistance at high frequency.
-XCout   gout   vss    cap_cmim w=36.5u l=36.5u
-XCvdd   gvdd   vss    cap_cmim w=36.5u l=36.5u
+XCout   vss    gout   cap_cmim w=35.5u l=35.5u
+XCvdd   vss    gvdd   cap_cmim w=35.5u l=35.5u
 
-.ends cascode_segment
+.ends cascode
