@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from duet import measure, ngspice, trim, twoport  # noqa: E402
-from duet.blocks import BAND_STATE  # noqa: E402
+from duet.blocks import BAND_STATE, CENTRE  # noqa: E402
 from duet.ngspice import Ngspice, SimulationError, netlist_kind  # noqa: E402
 from duet.testfloor import BAND, Bench, trim_part  # noqa: E402
 
@@ -56,11 +56,30 @@ def write_table(path, columns):
 # ----------------------------------------------------------------------------
 
 def match_curves(bench, band, sec, gs):
+    """S11 and gain in the bench's gain state, with the noise figure in high gain."""
     bench.set_codes(band, sec, gs)
-    check_supply(bench.sim, f"in the {band} band state")
+    check_supply(bench.sim, f"in the {band} band state and {bench.gain} gain")
 
     freq, (s11, gain) = bench.ac(f"curves_{band}", SWEEP_POINTS, SWEEP_LOW, SWEEP_HIGH,
                                  "s11", "gain")
+    columns = {"frequency_hz": freq, "s11_db": measure.db(s11), "gain_db": measure.db(gain)}
+    if bench.gain == "high":
+        columns["nf_db"] = noise_curve(bench, band, freq)
+    write_table(bench.file_name(f"match_{band}.csv"), columns)
+
+    # figures under the rf bench's names, which tag low gain the same way
+    prefix = "" if bench.gain == "high" else "lowgain_"
+    low, high = BAND[band]
+    figures = {
+        f"{prefix}s11_{band}_max_db": measure.band_max(freq, columns["s11_db"], low, high)[0],
+        f"{prefix}gain_{band}_min_db": measure.band_min(freq, columns["gain_db"], low, high)[0],
+    }
+    if "nf_db" in columns:
+        figures[f"nf_{band}_max_db"] = measure.band_max(freq, columns["nf_db"], low, high)[0]
+    return figures, float(measure.at_frequency(freq, columns["gain_db"], CENTRE[band]))
+
+
+def noise_curve(bench, band, freq):
     data = bench.workdir / f"noise_{band}.txt"
     bench.sim.run(f"noise v(rf_out) vin lin {SWEEP_POINTS} {SWEEP_LOW} {SWEEP_HIGH}",
                   "setplot previous",
@@ -68,17 +87,20 @@ def match_curves(bench, band, sec, gs):
     noise_freq, (noise,) = measure.read_wrdata(data, 1, complex_values=False)
     if not np.allclose(noise_freq, freq, rtol=1e-9):
         raise SimulationError("the noise sweep's frequencies differ from the ac sweep's")
+    return measure.noise_figure_db(noise)
 
-    columns = {"frequency_hz": freq, "s11_db": measure.db(s11),
-               "gain_db": measure.db(gain), "nf_db": measure.noise_figure_db(noise)}
-    write_table(bench.workdir / f"match_{band}.csv", columns)
 
-    low, high = BAND[band]
-    return {
-        f"s11_{band}_max_db": measure.band_max(freq, columns["s11_db"], low, high)[0],
-        f"gain_{band}_min_db": measure.band_min(freq, columns["gain_db"], low, high)[0],
-        f"nf_{band}_max_db": measure.band_max(freq, columns["nf_db"], low, high)[0],
-    }
+def gain_states(bench, sec, gs):
+    """Curves of both bands in high gain, then in low gain at the same codes."""
+    figures, centre = {}, {}
+    for gain in ("high", "low"):
+        bench.set_gain(gain)
+        for band in ("low", "high"):
+            band_figures, centre[gain, band] = match_curves(bench, band, sec, gs)
+            figures.update(band_figures)
+    for band in ("low", "high"):
+        figures[f"gain_step_{band}_db"] = centre["high", band] - centre["low", band]
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -125,13 +147,11 @@ def main():
     bench.sim.close()
     figures = {"trim_sec_code": result.sec, "trim_gs_code": result.gs}
 
-    # match, gain and noise at the corner
+    # match, gain and noise at the corner, low gain with no second trim
     corner_deck = workdir / "corner.sp"
     ngspice.write_lna_deck(corner_deck, header, netlist, "duet curves bench, corner")
     sim = Ngspice(corner_deck, workdir)
-    bench = Bench(sim, vdd, workdir)
-    for band in ("low", "high"):
-        figures.update(match_curves(bench, band, result.sec, result.gs))
+    figures.update(gain_states(Bench(sim, vdd, workdir), result.sec, result.gs))
     sim.close()
 
     # two-port sweeps at the corner
