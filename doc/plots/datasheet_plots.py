@@ -13,6 +13,7 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.image  # noqa: E402
+import matplotlib.lines  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
@@ -29,19 +30,27 @@ COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple",
            "ff_cold": "tab:green"}
 BANDS = {"low": (2.40, 2.50), "high": (5.15, 5.35)}                 # GHz
 STATE_TITLE = {"low": "BAND = 1 (2.45 GHz state)", "high": "BAND = 0 (5.25 GHz state)"}
+GAIN_STYLES = {"high": ("-", "GAIN = 1 (high gain)"), "low": ((0, (4, 2)), "GAIN = 0 (low gain)")}
 
-MATCH_COLUMNS = ["frequency_hz", "s11_db", "gain_db", "nf_db"]
+# The curves bench writes the noise figure in high gain only.
+MATCH_COLUMNS = {"high": ["frequency_hz", "s11_db", "gain_db", "nf_db"],
+                 "low":  ["frequency_hz", "s11_db", "gain_db"]}
+MATCH_FILES = {"high": "match_{band}.csv", "low": "lowgain_match_{band}.csv"}
 STABILITY_COLUMNS = ["frequency_hz", "k_code0", "k_code8", "k_code15"]
 
 # column, file, axis label, limit in each band, kind of limit, least y range,
-# legend place
+# places of the corner legend and of the gain state key in each band, gain
+# states drawn
 CURVES = [
     ("s11_db",  "s11.png",   "S11 (dB)",          {"low": -8.0, "high": -8.0}, "max",
-     (-35, 0),  "lower center"),
+     (-35, 0),  {"low":  ("lower center", "upper right"),
+                 "high": ("lower center", "upper right")}, ("high", "low")),
     ("gain_db", "gain.png",  "Gain (dB)",         {"low": 10.0, "high": 10.0}, "min",
-     (-10, 35), "lower center"),
+     (-10, 35), {"low":  ("upper right",  "lower left"),
+                 "high": ("upper left",   "lower right")}, ("high", "low")),
     ("nf_db",   "noise.png", "Noise figure (dB)", {"low": 5.0, "high": 5.5},   "max",
-     (0, 12),   "upper right"),
+     (0, 12),   {"low":  ("upper right",  None),
+                 "high": ("upper right",  None)},          ("high",)),
 ]
 K_RANGE = (0.5, 3e4)              # room above the curves for the legend
 
@@ -86,8 +95,10 @@ class Corner:
         folder = run / "spec" / "curves" / name
         self.name = name
         self.settings = read_settings(folder / "run.txt")
-        self.match = {band: read_table(folder / f"match_{band}.csv", MATCH_COLUMNS)
-                      for band in BANDS}
+        self.match = {gain: {band: read_table(folder / MATCH_FILES[gain].format(band=band),
+                                              MATCH_COLUMNS[gain])
+                             for band in BANDS}
+                      for gain in MATCH_FILES}
         self.stability = {band: read_table(folder / f"stability_{band}.csv", STABILITY_COLUMNS)
                           for band in BANDS}
         self.date = datetime.datetime.fromtimestamp(
@@ -140,17 +151,21 @@ def save(figure, path):
 # S11, gain and noise figure
 # ----------------------------------------------------------------------------
 
-def plot_curve(corners, column, filename, label, limits, kind, y_range, place, lines, out):
+def plot_curve(corners, column, filename, label, limits, kind, y_range, place, states, lines,
+               out):
     figure, panels = plt.subplots(1, 2, figsize=CURVE_SIZE, sharey=True)
-    values = np.concatenate([corner.match[band][column] for corner in corners for band in BANDS])
+    values = np.concatenate([corner.match[gain][band][column] for corner in corners
+                             for gain in states for band in BANDS])
     bottom = min(y_range[0], 5 * np.floor(values.min() / 5))
     top = max(y_range[1], 5 * np.ceil(values.max() / 5))
     for axes, band in zip(panels, BANDS):
         shade_bands(axes)
         for corner in corners:
-            table = corner.match[band]
-            axes.plot(table["frequency_hz"] / 1e9, table[column], lw=1.1,
-                      color=COLOURS[corner.name], label=corner.label)
+            for gain in states:
+                table = corner.match[gain][band]
+                axes.plot(table["frequency_hz"] / 1e9, table[column], lw=1.1,
+                          ls=GAIN_STYLES[gain][0], color=COLOURS[corner.name],
+                          label=corner.label if gain == "high" else None)
 
         # The limit binds only over the band judged in this state, drawn
         # solid there and dashed elsewhere for reference.
@@ -165,11 +180,24 @@ def plot_curve(corners, column, filename, label, limits, kind, y_range, place, l
         axes.set_ylim(bottom, top)
         axes.set_xlabel("Frequency (GHz)")
         axes.grid(True, color="0.9", lw=0.5)
-        axes.legend(fontsize=7, loc=place)
+        legend_place, key_place = place[band]
+        legend = axes.legend(fontsize=7, loc=legend_place)
+        if key_place is not None:
+            axes.add_artist(legend)
+            key = [matplotlib.lines.Line2D([], [], color="0.3", lw=1.1, ls=GAIN_STYLES[gain][0])
+                   for gain in states]
+            axes.legend(key, [GAIN_STYLES[gain][1] for gain in states], fontsize=7,
+                        loc=key_place)
     panels[0].set_ylabel(label)
     figure.subplots_adjust(left=0.07, right=0.98, top=0.92, bottom=0.24, wspace=0.06)
+    if len(states) > 1:
+        state_line = ("Solid in high gain (GAIN = 1), dashed in low gain (GAIN = 0) at the "
+                      "same codes with no second trim, one limit for both.")
+    else:
+        state_line = f"In {' and '.join(GAIN_STYLES[gain][1] for gain in states)} only."
     footer(figure, lines + ["Band edges 2.40-2.50 and 5.15-5.35 GHz shaded. Codes trimmed "
-                            "at 1.2 V and 27 C, held at the corner."], 150)
+                            "at 1.2 V and 27 C in high gain, held at the corner. " + state_line],
+           150)
     save(figure, out / filename)
 
 
@@ -204,8 +232,8 @@ def plot_stability(corners, lines, out):
         axes.legend(fontsize=7, loc="upper center")
     panels[0].set_ylabel("Rollett K")
     figure.subplots_adjust(left=0.07, right=0.98, top=0.92, bottom=0.24, wspace=0.06)
-    footer(figure, lines + ["Worst of codes 0, 8 and 15 (both banks alike) at each corner, "
-                            "two-port sp analysis between 50 ohm ports."], 150)
+    footer(figure, lines + ["Worst of codes 0, 8 and 15 (both banks alike) at each corner "
+                            "in high gain, two-port sp analysis between 50 ohm ports."], 150)
     save(figure, out / "rollett_k.png")
 
 
@@ -248,23 +276,41 @@ def main():
     parser.add_argument("run", type=Path, help="--out folder of the signoff sim run")
     parser.add_argument("--command", required=True, help="the signoff sim command of the run")
     parser.add_argument("--target", default="make plots")
-    parser.add_argument("--layout", type=Path, required=True, help="picture from " + RENDER)
+    parser.add_argument("--layout", type=Path,
+                        help="picture from " + RENDER + ", left out on a schematic run")
     parser.add_argument("--gds", default="build/gds/duet_core.gds")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
+    parser.add_argument("--corners", default=",".join(CORNERS),
+                        help="corners of the run, with commas between them")
     args = parser.parse_args()
 
-    corners = [Corner(args.run, name) for name in CORNERS]
+    names = args.corners.split(",")
+    unknown = [name for name in names if name not in CORNERS]
+    if unknown:
+        raise PlotError(f"corners {', '.join(unknown)}, expected some of "
+                        f"{', '.join(CORNERS)}")
+    corners = [Corner(args.run, name) for name in names]
+
+    # The layout picture's footer names this run as the extracted layout's.
+    kinds = sorted({corner.settings.get("netlist", "unknown netlist") for corner in corners})
+    if args.layout is not None and kinds != ["extracted layout"]:
+        raise PlotError(f"a layout picture for a run on the {' and '.join(kinds)}, "
+                        "expected the extracted layout")
+
     lines = run_lines(corners, args.command, args.target)
-    for column, filename, label, limits, kind, y_range, place in CURVES:
-        plot_curve(corners, column, filename, label, limits, kind, y_range, place, lines,
-                   args.out)
+    for column, filename, label, limits, kind, y_range, place, states in CURVES:
+        plot_curve(corners, column, filename, label, limits, kind, y_range, place, states,
+                   lines, args.out)
     plot_stability(corners, lines, args.out)
 
-    layout_lines = [f"Drawn layout of duet_core ({args.gds}), the extracted layout of the "
-                    f"curves run of {run_date(corners)} "
-                    f"by '{args.target}': {args.command}",
-                    f"Rendered with KLayout by {RENDER}, generated by {SCRIPT}."]
-    plot_layout(args.layout, layout_lines, args.out)
+    if args.layout is None:
+        print("no --layout given: layout.png not drawn")
+    else:
+        layout_lines = [f"Drawn layout of duet_core ({args.gds}), the extracted layout of the "
+                        f"curves run of {run_date(corners)} "
+                        f"by '{args.target}': {args.command}",
+                        f"Rendered with KLayout by {RENDER}, generated by {SCRIPT}."]
+        plot_layout(args.layout, layout_lines, args.out)
 
     for corner in corners:
         for band in BANDS:
