@@ -5,8 +5,9 @@
 
 * The loop closes inside the bias block, so this bench wires the blocks of
 * duet_lna and duet_core itself, from their schematics, and opens the loop
-* between bias_amp and bias_replica. The wiring must follow duet_lna.sp and
-* duet_core.sp; the coil values and the surroundings are shared with them.
+* between bias_amp and bias_replica. The wiring must follow duet_lna.sp,
+* duet_core.sp and bias.sp; the coil values and the surroundings are shared
+* with them.
 
 .include ../circuit/duet_lna.sp
 .include ../circuit/core/cascode.sp
@@ -30,8 +31,9 @@ Xgs      gate   src    gs0    gs1    gs2    gs3    vdd    0      trim_gs
 Xsec     sec    sec0   sec1   sec2   sec3   vdd    0      trim_sec
 Xband    rf_out band   vdd    0      band_switch
 Xdecap   vdd    0      decap
+Xenable  en     enb    vdd    0      bias_enable
 Xreplica vbias  ma     mb     vdd    0      bias_replica
-Xerr     ma     mb     drive  vdd    0      bias_amp
+Xerr     ma     mb     drive  en     enb    vdd    0      bias_amp
 
 * injection: series voltage, then shunt current, both zero at DC
 Vz      vbias  drive  dc 0 ac 1

@@ -11,9 +11,11 @@
 .include ../circuit/core/bias.sp
 
 Vsup     vdd    0      {vdd}
+Ven      en     0      {vdd}
 Vforce   vbias  0      0
+Xenable  en     enb    vdd    0      bias_enable
 Xreplica vbias  ma     mb     vdd    0      bias_replica
-Xerr     ma     mb     vbias  vdd    0      bias_amp
+Xerr     ma     mb     vbias  en     enb    vdd    0      bias_amp
 
 .control
 let vmax = @vsup[dc]

@@ -3,9 +3,21 @@
 * ----------------------------------------------------------------------------
 
 .subckt bias vbias en vdd vss
+Xenable  en     enb    vdd    vss    bias_enable
 Xreplica vbias  ma     mb     vdd    vss    bias_replica
-Xamp     ma     mb     vbias  vdd    vss    bias_amp
+Xamp     ma     mb     vbias  en     enb    vdd    vss    bias_amp
 .ends bias
+
+* ----------------------------------------------------------------------------
+* Enable inverter
+* ----------------------------------------------------------------------------
+
+.subckt bias_enable en enb vdd vss
+
+* drives about 10 fF of gates in a few ns; minimum size keeps its off leakage low
+XIp     enb    en     vdd    vdd    sg13_lv_pmos w=1u l=0.13u ng=1
+XIn     enb    en     vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends bias_enable
 
 * ----------------------------------------------------------------------------
 * Replica pair
@@ -44,7 +56,7 @@ XCf     vbias  vss    cap_cmim w=20u l=20u
 * Error amplifier and start-up
 * ----------------------------------------------------------------------------
 
-.subckt bias_amp ma mb vbias vdd vss
+.subckt bias_amp ma mb vbias en enb vdd vss
 
 * input pair: pMOS at 1 uA/um, because ma falls to 0.36 V at ss_cold
 XPi1    na     ma     tail   vdd    sg13_lv_pmos w=40u l=2u ng=4
@@ -61,12 +73,25 @@ XNl2    vbias  na     vss    vss    sg13_lv_nmos w=3u l=2u ng=1
 * runs before the replica does.
 XPt     tail   pt     vdd    vdd    sg13_lv_pmos w=40u l=1u ng=4
 XPd     pt     pt     vdd    vdd    sg13_lv_pmos w=20u l=1u ng=2
-XRt     pt     vss    vss    rppd w=0.5u l=27u b=0
+XRt     pt     nt     vss    rppd w=0.5u l=27u b=0
+
+* tail switch: about 100 ohm on, under 1% of XRt's 14 kohm
+XMt     nt     en     vss    vss    sg13_lv_nmos w=5u l=0.13u ng=1
+
+* pt lift: with en low it turns XPd and XPt fully off; it only holds a node
+XPu     pt     en     vdd    vdd    sg13_lv_pmos w=1u l=0.13u ng=1
 
 * start-up: XMs1 lifts vbias until XMs2 pulls nst down against XMs3's 15 uA
 * With no replica current the input pair is cut off, so the amplifier alone
 * would leave vbias wherever it started.
 XMs1    vdd    nst    vbias  vss    sg13_lv_nmos w=4u l=0.13u ng=1
 XMs2    nst    vbias  vss    vss    sg13_lv_nmos w=2u l=1u ng=1
-XMs3    nst    vss    vdd    vdd    sg13_lv_pmos w=1u l=2u ng=1
+XMs3    nst    enb    vdd    vdd    sg13_lv_pmos w=1u l=2u ng=1
+
+* holds nst low with en low, so XMs1 cannot lift vbias against XMoff
+XMs4    nst    enb    vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
+
+* power-down pull-down: about 1 kohm on, so vbias falls in a few ns and the
+* gate then discharges through the feed alone
+XMoff   vbias  enb    vss    vss    sg13_lv_nmos w=2u l=0.13u ng=1
 .ends bias_amp
