@@ -85,6 +85,11 @@ set core_wake_ma = $&core_wake
 set off_low = $&supply_off
 set off_low_early = $&supply_off_early
 
+* A failed meas keeps the value set before it, so each crossing starts at 0
+* and the run stops when one was not found.
+let core_off    = 0
+let core_settle = 0
+
 * off: EN through half the supply to the core current under 1% of its on value
 let core_off_level = 0.01*core_on
 meas tran en_fall when v(en)=$&vhalf fall=1
@@ -96,6 +101,14 @@ set off_time_us = $&off_time
 let deviation = abs(icore/core_wake - 1)
 meas tran en_rise when v(en)=$&vhalf rise=1
 meas tran core_settle when deviation=0.05 cross=last from=$&trise to=$&tstop
+if core_off le tfall
+  echo "error: the core current did not fall under 1% of its on value"
+  quit 1
+end
+if core_settle le trise
+  echo "error: the core current did not settle after EN rose"
+  quit 1
+end
 let wake_core = 1e6*(core_settle - en_rise)
 set wake_core_us = $&wake_core
 set en_rise_s = $&en_rise
@@ -104,8 +117,9 @@ set en_rise_s = $&en_rise
 * Wake-up gain and S11 at 2.45 GHz, band 1
 * ----------------------------------------------------------------------------
 
-* The gain is followed until the core current has settled within 5%, after
-* which M1's gm, and so the gain, cannot move by 1 dB.
+* The gain is followed until 20 ns after the core current has settled within
+* 5%. From then on M1's gm stays within about 5% of its settled value, and the
+* gain within about 0.5 dB.
 let span = 1e-6*$wake_core_us + 20n
 if span gt 1.2u
   let span = 1.2u
