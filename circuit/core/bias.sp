@@ -14,7 +14,7 @@ Xamp     ma     mb     vbias  en     enb    vdd    vss    bias_amp
 
 .subckt bias_enable en enb vdd vss
 
-* drives about 10 fF of gates in a few ns; minimum size keeps its off leakage low
+* about 25 fF of gates to drive; minimum size keeps its off leakage near 0.1 nA
 XIp     enb    en     vdd    vdd    sg13_lv_pmos w=1u l=0.13u ng=1
 XIn     enb    en     vss    vss    sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends bias_enable
@@ -91,7 +91,7 @@ XMs3    nst    enb    vdd    vdd    sg13_lv_pmos w=1u l=2u ng=1
 * holds nst low with en low, so XMs1 cannot lift vbias against XMoff
 XMs4    nst    enb    vss    vss    sg13_lv_nmos w=1u l=0.13u ng=1
 
-* power-down pull-down: about 1 kohm on, so vbias falls in a few ns and the
-* gate then discharges through the feed alone
+* power-down pull-down: a few hundred ohm on, so vbias falls within 1 ns and
+* the gate then discharges through the feed alone
 XMoff   vbias  enb    vss    vss    sg13_lv_nmos w=2u l=0.13u ng=1
 .ends bias_amp
