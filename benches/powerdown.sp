@@ -60,11 +60,14 @@ let tone_on     = tone_start + 10p
 let s11_to      = trise - 1n
 let s11_from    = s11_to - 46*period_low
 
-* 5.25 GHz: the same tone start, S11 read over 100 periods
+* 5.25 GHz: a tone from 20 ns before EN would rise, S11 read over the 60
+* periods that end 1 ns before it
 let freq_high   = 5.25e9
 let period_high = 1/freq_high
 let step_high   = period_high/points
-let high_from   = s11_to - 100*period_high
+let high_start  = trise - 20n
+let high_on     = high_start + 10p
+let high_from   = s11_to - 60*period_high
 
 * ----------------------------------------------------------------------------
 * Currents, without a tone
@@ -117,10 +120,9 @@ set en_rise_s = $&en_rise
 * Wake-up gain and S11 at 2.45 GHz, band 1
 * ----------------------------------------------------------------------------
 
-* The gain is followed until 20 ns after the core current has settled within
-* 5%. From then on M1's gm stays within about 5% of its settled value, and the
+* The gain is followed until the core current has settled within 5%. From then on M1's gm stays within about 5% of its settled value, and the
 * gain within about 0.5 dB.
-let span = 1e-6*$wake_core_us + 20n
+let span = 1e-6*$wake_core_us
 if span gt 1.2u
   let span = 1.2u
 end
@@ -204,18 +206,18 @@ set gain_last_db = $&gain
 
 alter vband dc=0
 alter @vcar[sin] = [ 0 1 $&freq_high ]
-alter @venv[pwl] = [ 0 0 $&tone_start 0 $&tone_on $&vtone ]
+alter @venv[pwl] = [ 0 0 $&high_start 0 $&high_on $&vtone ]
 alter @ven[pwl] = [ 0 $&vfinal $&tfall $&vfinal $&tfall_end 0 ]
 tran $&step_high $&trise $&off_from 1n
 
 let isup = -1e6*vsup#branch
-meas tran supply_off_high avg isup from=$&off_mid to=$&tone_start
+meas tran supply_off_high avg isup from=$&off_mid to=$&high_start
 set off_high = $&supply_off_high
 
 linearize v(src) v(rf_in)
 let t0     = time[0]
 let first  = floor((high_from - t0)/step_high + 0.5)
-let last   = first + 100*points - 1
+let last   = first + 60*points - 1
 let phase  = 2*pi*freq_high*time[$&first,$&last]
 let cosine = cos(phase)
 let sine   = sin(phase)
