@@ -120,8 +120,9 @@ set en_rise_s = $&en_rise
 * Wake-up gain and S11 at 2.45 GHz, band 1
 * ----------------------------------------------------------------------------
 
-* The gain is followed until the core current has settled within 5%. From then on M1's gm stays within about 5% of its settled value, and the
-* gain within about 0.5 dB.
+* The gain is followed until the core current has settled within 5%. From
+* then on M1's gm stays within about 5% of its settled value, and the gain
+* within about 0.5 dB.
 let span = 1e-6*$wake_core_us
 if span gt 1.2u
   let span = 1.2u
