@@ -115,3 +115,45 @@ The binary banks step unevenly: on the signed-off core the gate-source bank move
 
 With the 3 pF DC block and 24 fF gate-source units, the rf bench at the test floor's conditions trimmed the gate-source bank to code 5 at ss_hot and ss_cold and to code 15 at the x_ss_cap_bcs corner, without mismatch, which leaves no code to spare. Cause: the MIM corner alone moves the 5.25 GHz minimum by about 4.7% each way, and the bank's step (about 0.9% a code at mid-scale, less towards code 15) spread the corners over ten codes. Units of 32 fF brought the codes within 4 to 11 but lowered ratio_low to 1.39-1.41, because the larger bank also pulls the 2.45 GHz minimum. Fix: 38 fF gate-source units, 34 fF secondary units (from 27 fF), which restore the 2.45 GHz ratio, and the 2.2 pF DC block, which raises both ratios together. On the extracted core without mismatch the ratios are 1.88 to 1.91 and 1.64 to 1.77, and the codes lie within 3 to 11 (`signoff sim signoff/duet.toml rf model --corner tt,ss_hot,ss_cold,ff_cold,x_ss_cap_bcs --samples 0`).
 
+
+17. Gain step over its window
+-----------------------------
+
+The first gain step kept six cascode cells on mid and steered four of them to vdd in low gain (a 67% steer, 0.13 um cells, 1 pF on each gate line). The step was 10.1 dB at 2.45 GHz and 11.2 dB at 5.25 GHz at tt (schematic, codes 8), against a window of 8 to 10 dB. Cause: the step runs 0.6 to 1.6 dB above the width ratio, because the feedback from out through mid to the gate changes with the state (section 19). Fix: five cells on mid, three of them steered (a 60% steer), which gives 8.3 to 8.8 dB at 2.45 GHz and 9.2 to 9.7 dB at 5.25 GHz over the corners on the schematic.
+
+18. Vds1 under 0.3 V at the slow corner with bcs passives
+---------------------------------------------------------
+
+With 0.13 um cascode cells M1's drain sat at 0.291 V at ss, 1.08 V and -40 C with bcs MIM and rppd (rf bench, schematic), against the plan's 0.3 V. Cause: M2's gate is on VDD, so Vds1 is VDD less M2's Vgs, and the kit's threshold falls from 0.13 um on. Fix: cascode cells 0.16 um long, which give 0.312 V there. 0.18 um cells give 0.322 V but move the 5.25 GHz minimum down 0.6% at codes 8, which costs a gate-source code of range.
+
+19. The 5.25 GHz match moves in low gain
+----------------------------------------
+
+With the width on mid the same in both gain states, the 5.25 GHz S11 minimum still moves up 2.1 to 3.5% in low gain at the high-gain codes (rf bench, schematic, every corner; 3.0% on the extracted core at tt), against the project budget of 0.3%. The 2.45 GHz minimum moves 0.07 to 0.6%. Cause: a cascode cell's intrinsic gain is only about 23, so the out swing sets much of mid's swing, and M1's 154 fF from gate to drain carries it back to the gate. Low gain cuts the out swing by about 9 dB and moves three of the five cells off out, so this feedback nearly vanishes. The review's case (W1) counted only mid's admittance. Four attempts did not reach the budget at every corner:
+
+- Gate-line MIMs of 3 pF instead of 2 pF (three steering segments) took the move at codes 8 and tt from 1.59 to 1.45%. Even with ideal gate grounds it stays 1.9%.
+- Cascode cells of 0.18 and 0.25 um changed nothing, since the intrinsic gain is nearly the same from 0.13 to 0.35 um.
+- A fixed gate-source capacitor cannot correct both bands: the two moves need a ratio of about 6 between them, and a gate-source capacitor gives about 2.3.
+- A capacitor of about 12 fF from the gate to out, switched in by a pMOS on out in low gain, restores the lost feedback at tt (both moves within 0.3% over ten mismatch samples), but not over corners. It leaves 0.39 and 0.73% at ss_cold, because the capacitance that nulls the move ranges from 0.78 to 1.07 times its size between ss_cold and ff_cold while the budget allows about 10%: the capacitor follows the out swing but not mid's share of it. Its switch junction on out also clamps out's upward swing, and the high-gain input compression point fell from -10.5 to -11.7 dBm at tt. A split of two MIMs about an nMOS switch spread as far over corners and took the gate-source code to 1 at tt. Both were withdrawn.
+
+The design keeps the segmented cascode without compensation. S11 in low gain stays under -14 dB over both bands at every corner, since the 5.25 GHz dip deepens as it moves, and the rows lowgain_move_low and lowgain_move_high stay open with their figures.
+
+20. Low-gain compression short of its step
+------------------------------------------
+
+The input 1 dB compression point rises only 5.4 to 5.6 dB from high to low gain at tt (compression bench, schematic: -10.5 and -5.1 dBm), against the project budget of 6 dB. Cause: in low gain the compression is set by M1's gate swing, not by the cascode or the banks (0.84 dB at -6 dBm at codes 8), so the step of the output swing does not carry over to the input. Cascode cells of 0.18 um gave 5.51 dB, cells of 24 um 5.75 dB and cells of 30 um 5.83 dB. The row compression_step stays open with its figure.
+
+21. Cascode cells of two lengths on one guard ring
+--------------------------------------------------
+
+With M2's cells at 0.16 um placed on M1's shared guard ring as before, DRC found contact-bar length and space errors all along the shared edge. Cause: the RF cells of the two lengths place their guard-ring contacts differently, so the overlapped rings no longer coincide. Fix: M2's column keeps 0.5 um from M1's, each with its own ring.
+
+22. Six gate lines that did not fit
+-----------------------------------
+
+Three steering segments, each with two gate lines, a driver and a 2 pF MIM on each line, needed about 8000 um2 of MIM beside the cascode, where the band bank, the band driver's bleed resistor and trim_sec leave room for two such MIMs. Fix: one steered group of three cell pairs on two gate lines, each with its own driver and a 1.9 pF MIM laid over the drivers. On the schematic at tt this moves the 5.25 GHz minimum's low-gain shift from 3.17 to 3.46% and the steps from 8.56 and 9.51 dB to 8.40 and 9.33 dB, with the high-gain figures within 0.1 dB.
+
+23. Bias rows that shorted the supplies
+---------------------------------------
+
+Adding the enable devices to the bias rows gave the channel three more nets, and LVS found vdd and vss shorted. Cause: the channel's left-end ties moved left by a track each, and vdd's tie landed on the Metal3 link that takes vss to the decoupling. Fix: the bias is drawn 2 um further right (x = 14 um).

@@ -1,6 +1,6 @@
 # Duet: dual-band LNA on IHP SG13G2
 
-Duet is a low-noise amplifier IP for a Wi-Fi and Bluetooth combo receiver on IHP SG13G2, at 1.2 V with sg13_lv devices. One input pin, RF_IN, is matched at 2.45 GHz and 5.25 GHz at once by a dual-resonant transformer match in series with the gate of an inductively degenerated cascode. A 2.2 pF DC block in series with the gate loop tunes it above the secondary, so that each trim bank moves its own band's match at least 1.5 times as far as the other's. The LC load is switched between the two bands by the BAND pin, and two 4-bit MIM banks, trimmed in production, pull the two matched frequencies back to the band centres. The coils and the transformer are lumped models with Q of 10 and k of 0.6, outside the core.
+Duet is a low-noise amplifier IP for a Wi-Fi and Bluetooth combo receiver on IHP SG13G2, at 1.2 V with sg13_lv devices. One input pin, RF_IN, is matched at 2.45 GHz and 5.25 GHz at once by a dual-resonant transformer match in series with the gate of an inductively degenerated cascode. A 2.2 pF DC block in series with the gate loop tunes it above the secondary, so that each trim bank moves its own band's match at least 1.5 times as far as the other's. The LC load is switched between the two bands by the BAND pin, and two 4-bit MIM banks, trimmed in production, pull the two matched frequencies back to the band centres. Two static mode pins power the LNA down (EN) and step its gain down by about 9 dB (GAIN) for a strong signal. The coils and the transformer are lumped models with Q of 10 and k of 0.6, outside the core.
 
 ## 1. Block diagram
 
@@ -8,8 +8,9 @@ Duet is a low-noise amplifier IP for a Wi-Fi and Bluetooth combo receiver on IHP
           2.2 pF      Lg 4.1 nH (k = 0.6)                           VDD --LL 2.85 nH--+
 RF_IN --||------[ primary ]------+ gate                                                |
                                  |        +--------------+  out                         +--> RF_OUT
-                             trim_gs      | M2  100 um   |------------+-----------------+    (mixer)
+                             trim_gs      | M2  5 cells  |------------+-----------------+    (mixer)
                            (gate-source)  | M1  280 um   |            |
+                                          | GAIN = 0: 3 M2 cells to VDD
            [ secondary L2 3 nH ]--+ sec   +--------------+       band_switch
            |                      |            src |             (BAND = 1: 2.45 GHz)
         C2 (MIM)              trim_sec            Ls 0.6 nH
@@ -21,6 +22,8 @@ The drawn core, duet_core, holds the cascode, the bias, both trim banks, the ban
 
 The bias holds M1's gm, not its current, so that trim codes set once at 1.2 V and 27 C hold at every supply and temperature. Two replica branches copy the cascode, each an M2 copy with its gate on VDD over an M1 copy, so that their drains follow the supply as M1's does. An error amplifier makes the two branch currents equal, and the degeneration of the wide branch then sets the gm of the replica finger, which is one of M1's own 10 um RF fingers drawn in M1's row.
 
+The cascode M2 is five RF cells of 2 x 10 um on M1's drain in either gain state. Two stay on the output, and three are paired with twins whose drains are on VDD. In low gain the gates of the pairs swap, so three fifths of M1's signal current go to VDD while M1 sees the same cascode, and each of the two gate lines has its own driver and a 1.9 pF MIM as its RF ground. EN = 0 pulls vbias to VSS and turns off the bias amplifier's tail and the start-up, which leaves the gate oxide of the decoupling's damping leg as the main supply current (1.8 uA at tt).
+
 The pins are listed in the table below.
 
 | Pin | Function |
@@ -31,6 +34,8 @@ The pins are listed in the table below.
 | band | 1 selects the 2.45 GHz band, 0 the 5.25 GHz band |
 | sec0..sec3 | secondary trim code, binary, mid-scale 8 (code 0 is the least capacitance) |
 | gs0..gs3 | gate-source trim code, binary, mid-scale 8 |
+| en | 1 powers the LNA on, 0 powers it down; trim and band pins keep their states |
+| gain | 1 selects high gain, 0 low gain (about 9 dB less) |
 
 ## 2. Results
 
@@ -75,7 +80,7 @@ The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit und
 make              # the core layout, then every bench at tt and the table of results
 make check        # the test command: unit tests, the open items, then signoff run on each configuration
 make crossings    # block benches at the crossings, outside CI, recorded in the Crossings document
-make sparams      # Touchstone files for integrators, outside CI, recorded in the Records document
+make sparams      # Touchstone files for integrators in both gain states, outside CI, recorded in the Records document
 make linearity    # compression and intercept in both bands, outside CI, recorded in the Records document
 make trim-map     # both minima over every code pair from the model, outside CI, recorded in the Records document
 make tuning       # the stagger study of the match on the model, outside CI, recorded in the Tuning study document
