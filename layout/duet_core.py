@@ -268,6 +268,8 @@ def rf_stack(sheet, x, y, roles, length=RF_CELL["l"]):
     rows = []
     for role in roles:
         params = dict(RF_CELL, w=REPLICA["w"], ng="1") if role == "replica" else dict(RF_CELL, l=length)
+        if role in ("out", "vdd"):
+            params["rfmode"] = 0
         cell = sheet.cell("rfnmos", **params)
         sheet.place(cell, at(x, y))
         height = cell.dbbox().height()

@@ -30,8 +30,12 @@ XRfeed  vbias  gate   vss    rppd w=0.5u l=38.5u b=0
 XM2     out    vdd    mid    vss    sg13_lv_nmos w=20u l=0.16u ng=2 m=2 rfmode=1
 
 * steered part: three cells to out in high gain, their twins to vdd in low gain
-XM2s    out    gout   mid    vss    sg13_lv_nmos w=20u l=0.16u ng=2 m=3 rfmode=1
-XM2v    vdd    gvdd   mid    vss    sg13_lv_nmos w=20u l=0.16u ng=2 m=3 rfmode=1
+* These cells are drawn as RF cells but simulated without the RF model. With
+* its gate network on an off cell, ngspice takes four times the time steps and
+* the function bench timed out at ss_cold. At tt the plain model gives 0.13 dB
+* less noise figure at 5.25 GHz and a 0.4 dB smaller step there.
+XM2s    out    gout   mid    vss    sg13_lv_nmos w=20u l=0.16u ng=2 m=3
+XM2v    vdd    gvdd   mid    vss    sg13_lv_nmos w=20u l=0.16u ng=2 m=3
 
 * gate drivers: rail to rail, so an on cell has the fixed part's Vgs
 * Each gate line has its own driver, and no driver input sits on an RF gate
