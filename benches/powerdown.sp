@@ -7,13 +7,15 @@
 .include fixture.sp
 .param band=1 sec=8 gs=8 en=1 gain=1
 
-* tone port: the carrier gated by an envelope, so that the steps grow again
+* tone port: the carrier gated by envelopes, so that the steps grow again
 * when the tone is off (two cancelling sine sources leave a residue that
-* holds the step at the tone's)
-Bport   src      0      v = v(envelope)*v(carrier)
+* holds the step at the tone's); the second envelope gives the wake-up bursts
+Bport   src      0      v = (v(envelope) + v(bursts))*v(carrier)
 Venv    envelope 0      dc 0
+Vburst  bursts   0      dc 0 pulse(0 0 1 1n 1n 1n 2)
 Vcar    carrier  0      dc 0 sin(0 1 2.45g)
 Renv    envelope 0      1k
+Rburst  bursts   0      1k
 Rcar    carrier  0      1k
 Rin     src      rf_in  50
 
@@ -26,17 +28,16 @@ let rloss  = @r.xdut.xll.r2[resistance]
 alter vsup dc=0
 alter @vsup[pwl] = [ 0 0 10n $&vfinal ]
 
-* EN falls at 3 us and rises at 6 us
-let tfall     = 3u
-let trise     = 6u
+* EN falls at 2 us and rises at 4.5 us
+let tfall     = 2u
+let trise     = 4.5u
 let tfall_end = tfall + 1n
 let trise_end = trise + 1n
-let tstop     = 9u
+let tstop     = 7u
 
 * -40 dBm available from 50 ohm
 let vtone  = 6.325m
 let points = 32
-let window = 10*points
 
 * averaging windows
 let on_from   = tfall - 0.5u
@@ -44,35 +45,44 @@ let off_from  = trise - 1u
 let off_mid   = trise - 0.5u
 let wake_from = tstop - 0.5u
 
-* 2.45 GHz: a reference burst of 48 periods in the settled on state, read
-* over its last 24; then a tone from 30 ns before EN rises, S11 read over the
-* 46 periods that end 1 ns before it
+* 2.45 GHz: a reference burst of 24 periods in the settled on state, read
+* over its last 12; then a tone from 15 ns before EN rises, S11 read over the
+* 24 periods that end 1 ns before it
 let freq_low    = 2.45e9
 let period_low  = 1/freq_low
 let step_low    = period_low/points
 let burst_end   = tfall - 20n
-let burst_start = burst_end - 48*period_low
+let burst_start = burst_end - 24*period_low
 let burst_on    = burst_start + 10p
 let burst_off   = burst_end + 10p
-let ref_from    = burst_end - 24*period_low
-let tone_start  = trise - 30n
+let ref_from    = burst_end - 12*period_low
+let tone_start  = trise - 15n
 let tone_on     = tone_start + 10p
+let tone_off    = trise + 10p
 let s11_to      = trise - 1n
-let s11_from    = s11_to - 46*period_low
+let s11_from    = s11_to - 24*period_low
 
-* 5.25 GHz: a tone from 20 ns before EN would rise, S11 read over the 60
+* wake-up: bursts of 12 periods every 80 ns from EN rising, each read over
+* its last 6, since a continuous tone took most of the bench's time on the
+* extracted core; the wake-up is then bounded from above by 80 ns
+let burst_length = 12*period_low
+let burst_period = 80n
+let burst_read   = 6*period_low
+
+* 5.25 GHz: a tone from 10 ns before EN would rise, S11 read over the 30
 * periods that end 1 ns before it
 let freq_high   = 5.25e9
 let period_high = 1/freq_high
 let step_high   = period_high/points
-let high_start  = trise - 20n
+let high_start  = trise - 10n
 let high_on     = high_start + 10p
-let high_from   = s11_to - 60*period_high
+let high_from   = s11_to - 30*period_high
 
 * ----------------------------------------------------------------------------
 * Currents, without a tone
 * ----------------------------------------------------------------------------
 
+alter @vcar[sin] = [ 0 0 $&freq_low ]
 alter @ven[pwl] = [ 0 $&vfinal $&tfall $&vfinal $&tfall_end 0 $&trise 0 $&trise_end $&vfinal ]
 tran 2n $&tstop 0 2n
 
@@ -130,15 +140,16 @@ end
 let gain_stop = trise + span
 set gain_stop_s = $&gain_stop
 
-alter @vcar[sin] = [ 0 1 $&freq_low ]
-alter @venv[pwl] = [ 0 0 $&burst_start 0 $&burst_on $&vtone $&burst_end $&vtone $&burst_off 0 $&tone_start 0 $&tone_on $&vtone ]
-tran $&step_low $gain_stop_s $&burst_start 1n
+alter @vcar[sin] = [ 0 1 $&freq_low $&burst_start ]
+alter @venv[pwl] = [ 0 0 $&burst_start 0 $&burst_on $&vtone $&burst_end $&vtone $&burst_off 0 $&tone_start 0 $&tone_on $&vtone $&trise $&vtone $&tone_off 0 ]
+alter @vburst[pulse] = [ 0 $&vtone $&trise 10p 10p $&burst_length $&burst_period ]
+tran $&step_low $gain_stop_s $&burst_start 10n
 linearize v(src) v(rf_in) v(rf_out)
 let t0 = time[0]
 
 * settled gain and S11 with EN high
 let first  = floor((ref_from - t0)/step_low + 0.5)
-let last   = first + 24*points - 1
+let last   = first + 12*points - 1
 let phase  = 2*pi*freq_low*time[$&first,$&last]
 let cosine = cos(phase)
 let sine   = sin(phase)
@@ -155,7 +166,7 @@ set s11_on_low = $&s11_on
 
 * S11 with EN low
 let first  = floor((s11_from - t0)/step_low + 0.5)
-let last   = first + 46*points - 1
+let last   = first + 24*points - 1
 let phase  = 2*pi*freq_low*time[$&first,$&last]
 let cosine = cos(phase)
 let sine   = sin(phase)
@@ -166,15 +177,17 @@ let in_q   = mean(v(rf_in)[$&first,$&last]*sine)
 let s11_off = 10*log10(((2*in_i - src_i)^2 + (2*in_q - src_q)^2)/(src_i^2 + src_q^2))
 set s11_off_low = $&s11_off
 
-* gain in windows of 10 periods from EN rising; the wake-up ends with the
-* last window more than 1 dB from the settled gain
-let first   = floor((trise - t0)/step_low + 0.5)
+* gain over each burst's last 6 periods; the wake-up ends with the last
+* burst more than 1 dB from the settled gain
+let read    = 6*points
+let burst   = trise
 let final   = length(time) - 1
 let windows = 0
 let outside = 0
 let gain_end = $en_rise_s
-while first + window - 1 le final
-  let last  = first + window - 1
+while floor((burst + burst_length - t0)/step_low + 0.5) le final
+  let first = floor((burst + burst_length - burst_read - t0)/step_low + 0.5)
+  let last  = first + read - 1
   let phase = 2*pi*freq_low*time[$&first,$&last]
   let in_i  = mean(v(rf_in)[$&first,$&last]*cos(phase))
   let in_q  = mean(v(rf_in)[$&first,$&last]*sin(phase))
@@ -187,7 +200,7 @@ while first + window - 1 le final
     let outside = 1
   end
   let windows = windows + 1
-  let first = first + window
+  let burst = burst + burst_period
 end
 if windows lt 2
   echo "error: no gain windows after EN rises"
@@ -206,10 +219,11 @@ set gain_last_db = $&gain
 * ----------------------------------------------------------------------------
 
 alter vband dc=0
-alter @vcar[sin] = [ 0 1 $&freq_high ]
+alter @vcar[sin] = [ 0 1 $&freq_high $&high_start ]
 alter @venv[pwl] = [ 0 0 $&high_start 0 $&high_on $&vtone ]
+alter @vburst[pulse] = [ 0 0 $&trise 10p 10p $&burst_length $&burst_period ]
 alter @ven[pwl] = [ 0 $&vfinal $&tfall $&vfinal $&tfall_end 0 ]
-tran $&step_high $&trise $&off_from 1n
+tran $&step_high $&trise $&off_from 10n
 
 let isup = -1e6*vsup#branch
 meas tran supply_off_high avg isup from=$&off_mid to=$&high_start
@@ -218,7 +232,7 @@ set off_high = $&supply_off_high
 linearize v(src) v(rf_in)
 let t0     = time[0]
 let first  = floor((high_from - t0)/step_high + 0.5)
-let last   = first + 60*points - 1
+let last   = first + 30*points - 1
 let phase  = 2*pi*freq_high*time[$&first,$&last]
 let cosine = cos(phase)
 let sine   = sin(phase)
