@@ -14,7 +14,7 @@ CORNERS    := tt ss_hot ss_cold ff_cold
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all layout tt crossings crossings-doc sparams linearity records-doc test pending standin signoff check clean
+.PHONY: all layout tt crossings crossings-doc sparams linearity records-doc test pending signoff check clean
 
 all: layout tt
 
@@ -172,21 +172,10 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# The extraction gives the RF model (rfmode = 1) to bias devices drawn as
-# plain nMOS, and at ss_hot the function bench's transient then stops at its
-# first step. Until that is mended in signoff, the schematic, in which every
-# device keeps the model it is drawn with, must meet the row at ss_hot.
-standin: $(VENV)/ready
-	@signoff sim $(CONFIG) function --corner ss_hot --samples 0 --schematic \
-	  --out build/standin > build/standin.log 2>&1 || { cat build/standin.log; exit 1; }
-	@echo "Stand-in for the function row at ss_hot (schematic):"
-	@grep "^row function, " build/standin.log
-	@grep -q "^row function, met on the schematic" build/standin.log
-
 signoff: $(VENV)/ready $(LAYOUT)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: test pending standin signoff
+check: test pending signoff
 
 clean:
 	rm -rf build

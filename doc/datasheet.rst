@@ -19,15 +19,16 @@ The block diagram below shows the signal path.
             2.2 pF      Lg 4.1 nH (k = 0.6)                        VDD --LL 2.85 nH--+
   RF_IN --||------[ primary ]------+ gate                                             |
                                    |        +--------------+  out                     +--> RF_OUT
-                               trim_gs      | M2  100 um   |----------+---------------+    (mixer)
+                               trim_gs      | M2  5 cells  |----------+---------------+    (mixer)
                              (gate-source)  | M1  280 um   |          |
+                                            | GAIN = 0: 3 M2 cells to VDD
              [ secondary L2 3 nH ]--+ sec   +--------------+     band_switch
              |                      |            src |           (BAND = 1: 2.45 GHz)
           C2 (MIM)              trim_sec            Ls 0.6 nH
              |                      |                |          bias (replica loop) --> vbias
             VSS                    VSS              VSS              decap VDD-VSS
 
-The drawn core, duet_core, contains the cascode, the bias, both trim banks, the band switch and the supply decoupling. The top cell duet_lna adds the match's two kit MIMs (the 2.2 pF DC block and C2) and the coils. The IP contains no logic, and its trim and band pins are static.
+The drawn core, duet_core, contains the cascode, the bias, both trim banks, the band switch and the supply decoupling. The top cell duet_lna adds the match's two kit MIMs (the 2.2 pF DC block and C2) and the coils. The IP contains no logic, and its trim, band and mode pins are static.
 
 2. Pins
 -------
@@ -44,6 +45,8 @@ vss        ground
 band       static  1 selects the 2.45 GHz band, 0 the 5.25 GHz band
 sec0-sec3  static  secondary trim code, binary, bit 0 first, mid-scale 8
 gs0-gs3    static  gate-source trim code, binary, bit 0 first, mid-scale 8
+en         static  1 powers the LNA on, 0 powers it down (section 11)
+gain       static  1 selects high gain, 0 low gain, about 9 dB less (section 11)
 =========  ======  ============================================================
 
 Code 0 is the least capacitance, and both matched frequencies fall as either code rises. Control pins are driven to VSS or VDD. The core's own ports (gate, src, out, sec) connect it to the match and the coils, which the integrator provides.
@@ -239,7 +242,7 @@ The trim map below comes from ``make trim-map`` (``signoff sim benches/trim_map.
 
 S-parameter files from 0.1 to 20 GHz for each corner, band state and codes 0, 8 and 15 are written by ``make sparams``, and the compression point and intercept of both bands by ``make linearity``. Their figures and the runs that made them are in the Records document, sections 2 and 3. Both records were made on the core before the staggered match (10 pF DC block) and were not run again for it. On that core, at tt with the trimmed codes, the 1 dB input compression point was -13.7 dBm at 2.45 GHz and -18.7 dBm at 5.25 GHz, and IIP3 was -1.79 dBm and -7.09 dBm.
 
-11. Not contained
+12. Not contained
 -----------------
 
-The IP does not contain the coils and the transformer, the pad and its ESD protection, or any logic: the trim and band pins must be held by the integrator's registers. It has no enable or power-down. The trim codes must be found per part by the procedure of section 5.2 and stored off the IP.
+The IP does not contain the coils and the transformer, the pad and its ESD protection, or any logic: the trim, band and mode pins must be held by the integrator's registers. It has no gain states beyond the two of GAIN and no bypass. The trim codes must be found per part by the procedure of section 5.2 and stored off the IP.

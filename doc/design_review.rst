@@ -123,7 +123,7 @@ The revision (a bias that holds gm, the drawn core, sign-off on its extraction, 
 4. Findings on the revision for independent banks
 -------------------------------------------------
 
-The revision that makes the banks act independently was reviewed by hand calculation with the last sign-off's figures and by driving the committed trim search from a straight-line model of the banks. The findings on the search and the noise budget are covered as the table shows. The findings on the power-down and gain-step modes (W1, W2 and W5) come with those modes, which are not built yet.
+The revision that makes the banks act independently was reviewed by hand calculation with the last sign-off's figures and by driving the committed trim search from a straight-line model of the banks. The findings on the search and the noise budget are covered as the table shows. The findings on the power-down and gain-step modes (W1, W2 and W5) are covered in section 5, with the modes.
 
 .. list-table::
    :header-rows: 1
@@ -148,8 +148,44 @@ The revision that makes the banks act independently was reviewed by hand calcula
 The reading notes of the same review are listed below with what was done.
 
 - The trim map showed the two centre contours nearly parallel, and the datasheet said that the gate-source bank acts mainly on the 5.25 GHz match when it did not. The match was staggered (Tuning study), the ratio_low and ratio_high rows hold it at every corner, and the datasheet's trim section now states the sensitivities from the model bench's figures.
-- The 'tool:' row is true: the extraction gives rfmode = 1 to plain nMOS whose gates share a net with an RF device. It stays in the pending file.
+- The 'tool:' row is true: the extraction gives rfmode = 1 to plain nMOS whose gates share a net with an RF device. It still does, but with the cascode of the gain step the function bench no longer stops at ss_hot (section 5).
 - `make` was silent for minutes. It now names each bench as it starts and gives its time as it ends, and the two-tone bench uses an 8 ps step and a window that opens at 6 ns (Records, section 3 gives the longer record).
-- K falls below 1 above 20 GHz at the cold corners in the 5.25 GHz band state. This belongs to the stability row up to 50 GHz of the modes' revision and is not built yet.
+- K falls below 1 above 20 GHz at the cold corners in the 5.25 GHz band state. This is covered by the stability row up to 50 GHz of section 5.
 - Benches imported benches. The shared code is in duet/ (blocks, testfloor, tables), and no bench imports another.
 - The layout's two-row channel gave vss and vdd two track slots each. Each net now has one (Design failures, section 11).
+
+5. Findings on the power-down and gain-step modes
+-------------------------------------------------
+
+The modes were reviewed with the banks of section 4 (W1, W2 and W5 of the same review). Each finding is covered as the table shows. The figures named here are from the sign-off run that the datasheet quotes, on the extracted core, unless the schematic is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A steering device added beside M2 raises mid's admittance about fourfold, drops M1's Miller capacitance and moves the 2.45 GHz minimum 1.4-2.0%, and lifts M1's current 5-6.5% through its drain voltage.
+     - Breaks the low-gain trim rows and the core-current budget
+     - M2 is five cells on mid in both states, two fixed and three paired with twins on VDD whose gates swap with GAIN. Budgets: each minimum moves at most 0.3% and M1's current at most 1% between states.
+     - The rows lowgain_move_low, lowgain_move_high (ten samples at five corners) and lowgain_id1_change on the rf bench. M1's current moves 0.04%. The minima still move, by a mechanism the finding did not count (Design failures, section 19), and both move rows stay open.
+   * - W2
+     - The damping leg's 3800 um of thin-oxide MOS stays across the supply with EN = 0 and leaks 1.5-3 uA at tt and up to 10 uA at ff_cold.
+     - Breaks a 1 uA power-down budget
+     - Budgets of 5 uA at tt and 20 uA at every corner, with a leakage count that names each path (datasheet, section 11).
+     - The rows powerdown_current_tt and powerdown_current on the powerdown bench, from a transient. The damping leg is 98% of the off current (1.8 uA at tt on the schematic).
+   * - W5
+     - The least high-gain gain over 2.40-2.50 GHz is about 20.5 dB at ss_hot, so a 12 dB step leaves 8.5 dB against the gain row of 10 dB.
+     - Breaks the gain row in low gain
+     - A step of 8 to 10 dB in both bands, with the low-gain gain at least 10 dB at every corner.
+     - The rows gain_step_low, gain_step_high, lowgain_gain_low and lowgain_gain_high on the rf bench at every corner.
+
+The reading notes of this revision are listed below with what was done.
+
+- The K dip above 20 GHz was traced on the last landing's extraction to 34.7 fF from out to mid, most of it inside M2's cells, which the schematic lacks. With the segmented cascode and each gate line on its own MIM, the stability_k_50 and stability_delta_50 rows (0.1 to 50 GHz, both gain and band states, codes 0, 8 and 15) hold at every corner.
+- An RF cell that is off (the steered twins in either state) made ngspice take about four times the time steps, and the function bench timed out at ss_cold. The steered cells are drawn as RF cells but extracted and simulated without the RF model (Design failures, section 24).
+- The planted faults of the modes are a start-up source left on with EN low (caught by powerdown_current_tt) and the two steered gate lines on one phase (caught by gain_step_low).

@@ -157,3 +157,13 @@ Three steering segments, each with two gate lines, a driver and a 2 pF MIM on ea
 ---------------------------------------
 
 Adding the enable devices to the bias rows gave the channel three more nets, and LVS found vdd and vss shorted. Cause: the channel's left-end ties moved left by a track each, and vdd's tie landed on the Metal3 link that takes vss to the decoupling. Fix: the bias is drawn 2 um further right (x = 14 um).
+
+24. Off RF cells that stalled the transient
+-------------------------------------------
+
+With the steered cascode cells on the kit's RF model, the function bench on the extracted core took 15 minutes at ff_cold and timed out after 30 minutes at ss_cold, against under 3 minutes before the gain step, and the power-down bench stalled about 100 ns after its supply ramp on the schematic. Cause: in either gain state three of the cells are off, and the RF model's gate network on a cell with no channel made ngspice take 16,090 time points where 3,833 had served (ff_cold, first tone, 5,956 of them rejected). Clearing rfmode on those six fingers alone gave 3,821. Fix: the steered cells are drawn as RF cells with rfmode = 0, so the extraction writes them as plain devices, and the schematic does the same. At tt on the extraction this gives 0.13 dB less noise figure over 5.15-5.35 GHz and a gain step 0.4 dB smaller at 5.25 GHz than the RF model. The function bench takes 3 minutes at ss_cold.
+
+25. Power-down bench too slow for the extracted core
+----------------------------------------------------
+
+The power-down bench ran for more than 14 minutes at tt on the extracted core. Cause: an idle pulse source with a 2 ns period held every transient at about 0.23 ns a step (40,280 points in the first run of 9 us), and the wake-up gain was followed by a continuous tone. Fix: the idle source has a period of 2 s, the wake-up gain is read from 12-period bursts every 80 ns, the windows are shorter and the events come 1 us sooner. The bench takes 2.8 minutes at tt on the extraction, with the figures within 0.01 uA and 1 ns of the first version on the schematic, except the wake-up gain bound, which moved from 0.23 to 0.16 us because it now ends with a burst.

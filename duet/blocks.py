@@ -118,6 +118,10 @@ def write_block_deck(path, header, netlist, design):
         f".include {ROOT / 'circuit' / 'duet_lna.sp'}\n"
         f".include {ROOT / 'benches' / 'surroundings.sp'}\n"
         f".param band=1 sec={MID_SCALE} gs={MID_SCALE} en=1 gain=1\n"
+        # The op of a code change once fell into the bias loop's dead state at
+        # ss, -40 C with bcs passives (M1 off, gm -0.2 mS); a node set on vbias
+        # starts every op near the working point.
+        ".nodeset v(xcore.vbias)={0.45*vdd}\n"
         "Rport   rf_in  0      50\n"
         "Rload   rf_out 0      1k\n"
         "Vgate   gdrive 0      dc 0 ac 0\n"
