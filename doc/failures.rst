@@ -167,3 +167,8 @@ With the steered cascode cells on the kit's RF model, the function bench on the 
 ----------------------------------------------------
 
 The power-down bench ran for more than 14 minutes at tt on the extracted core. Cause: an idle pulse source with a 2 ns period held every transient at about 0.23 ns a step (40,280 points in the first run of 9 us), and the wake-up gain was followed by a continuous tone. Fix: the idle source has a period of 2 s, the wake-up gain is read from 12-period bursts every 80 ns, the windows are shorter and the events come 1 us sooner. The bench takes 2.8 minutes at tt on the extraction, with the figures within 0.01 uA and 1 ns of the first version on the schematic, except the wake-up gain bound, which moved from 0.23 to 0.16 us because it now ends with a burst.
+
+26. Own-to-other ratio of the 5.25 GHz band under 1.5 with the gain step
+------------------------------------------------------------------------
+
+With the segmented cascode the model bench gave ratio_high 1.45 at ff_cold and 1.52 at the slow corner with bcs passives on the extracted core, against 1.58 and 1.62 before, and the 5.25 GHz minimum at codes 8 sat 0.8% lower at tt. Cause: the cascode of the gain step adds gate-source capacitance through M1's Miller share, which tunes the gate loop down towards the secondary and weakens the stagger. Fix: the fixed gate-source MIM is 3.68 by 3.5 um (19 fF) instead of 3.68 by 9.25 um (51 fF). A first step to 36 fF gave 1.49 at ff_cold. With 19 fF the ratios are 1.53 (ff_cold) and 1.61, and the trimmed codes keep at least four codes to either end at ss_hot and ff_cold (model and rf benches, extracted core, no mismatch).

@@ -5,7 +5,7 @@
 .subckt trim_gs gate src gs0 gs1 gs2 gs3 vdd vss
 
 * fixed part of the gate-source total
-XCfix   gate   src    cap_cmim w=3.68u l=9.25u
+XCfix   gate   src    cap_cmim w=3.68u l=3.5u
 
 * bit 0: 38 fF units, each with 23 um of switch, keep every bit Q above 30 at 5.25 GHz
 XC0a    gate   n0     cap_cmim w=5u l=5u
