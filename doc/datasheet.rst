@@ -216,7 +216,7 @@ S11 at the high minimum    -27.9 dB             -18.6 dB
 8. Layout
 ---------
 
-duet_core is drawn by one KLayout script from the kit's SG13_dev cells and measures 276 by 511 um (141,200 um2). The RF path runs in a line from the gate port, placed beside M1, through M1 and M2 to the out port. The gate-source bank sits beside M1, the secondary bank at the sec port, the band switch at out, and the bias beside M1, with the decoupling filling the rest. The core passes the kit's DRC with no violation and matches its schematic in LVS (``signoff run signoff/duet_core.toml`` at commit b5c250f on 2026-12-23, which also caught the planted layout fault, an open bank unit, by LVS).
+duet_core is drawn by one KLayout script from the kit's SG13_dev cells and measures 276 by 511 um (141,200 um2). The RF path runs in a line from the gate port, placed beside M1, through M1 and M2 to the out port. The gate-source bank sits beside M1, the secondary bank at the sec port, the band switch at out, and the bias beside M1, with the decoupling filling the rest. M2's column beside M1 holds the two fixed cells and the three steered pairs, whose gate lines leave to the right for their drivers and their two 1.9 pF MIMs, laid over the drivers above the band bank. The enable devices sit in the bias rows. The core passes the kit's DRC with no violation and matches its schematic in LVS (``signoff run signoff/duet_core.toml`` at commit b5c250f on 2026-12-23, which also caught the planted layout fault, an open bank unit, by LVS).
 
 .. image:: plots/layout.png
    :width: 50%
@@ -241,6 +241,78 @@ The trim map below comes from ``make trim-map`` (``signoff sim benches/trim_map.
 ----------------
 
 S-parameter files from 0.1 to 20 GHz for each corner, band state and codes 0, 8 and 15 are written by ``make sparams``, and the compression point and intercept of both bands by ``make linearity``. Their figures and the runs that made them are in the Records document, sections 2 and 3. Both records were made on the core before the staggered match (10 pF DC block) and were not run again for it. On that core, at tt with the trimmed codes, the 1 dB input compression point was -13.7 dBm at 2.45 GHz and -18.7 dBm at 5.25 GHz, and IIP3 was -1.79 dBm and -7.09 dBm.
+
+11. Modes
+---------
+
+Two static pins set the mode. Every row of section 4 holds in the default state (EN = 1, GAIN = 1), and the gain rows also hold in low gain. The states are listed below.
+
+====  ====  ================================================================
+EN    GAIN  State
+====  ====  ================================================================
+1     1     high gain, every row of section 4
+1     0     low gain, three of the five cascode cells steer to VDD
+0     x     powered down, trim and band pins keep their states
+====  ====  ================================================================
+
+11.1 Power-down
+...............
+
+EN = 0 pulls vbias to VSS through a 2 um nMOS, opens the bias amplifier's tail resistor and lifts its mirror to VDD, and holds the start-up off. M1 then carries no current, and the gate discharges through the 20 kohm feed. The figures below are from the powerdown bench of the sign-off run of section 4, on the extracted core, codes 8. Off time runs from EN falling through half the supply to the core current under 1% of its on value. Wake-up runs from EN rising through half the supply to the core current within 5% of its settled value and the gain of a 2.45 GHz tone within 1 dB of its settled gain, whichever is later. The gain is read from 12-period bursts every 80 ns, so the wake-up figure is an upper bound.
+
+=============================  ========  ===================  =====================
+Figure                         Typical   Worst, where         Limit (project rows)
+=============================  ========  ===================  =====================
+Supply current with EN = 0     @PDTT     @PDW                 5 uA at tt, 20 uA
+Off time                       @OFFTT    @OFFW                1 us at most
+Wake-up time                   @WKTT     @WKW                 1 us at most
+S11 at 2.45 GHz with EN = 0    @S1TT     @S1W                 printed
+S11 at 5.25 GHz with EN = 0    @S2TT     @S2W                 printed
+=============================  ========  ===================  =====================
+
+The supply current with EN = 0 is nearly all gate current of the decoupling's damping leg, 3800 um by 1 um of thin-oxide nMOS that stays across the supply. The leakage count below gives each path that stays on, from transient device currents on the schematic (codes 8, BAND = 1, 1.5 to 2 us after EN falls), in nA.
+
+================================================  =======  =======  =======
+Path                                              tt       ss_hot   ff_cold
+================================================  =======  =======  =======
+Damping leg gate oxide, through its resistor      1808     370      6577
+M2 over M1, subthreshold                          15.9     19.1     5.5
+Replica's degenerated branch                      14.6     28.5     4.3
+Replica finger and its M2 copy                    3.8      4.4      2.9
+Band switch driver (BAND = 1; BAND = 0: 3.7 nA)   0.08     0.11     0.04
+Enable inverter                                   0.11     0.03     0.45
+Other bias devices                                0.6      1.1      0.2
+Supply current, whole core                        1841     422      6587
+================================================  =======  =======  =======
+
+No resistor carries a current of its own with EN = 0 (the largest drop, across the gate feed, is 7.6 uV). The trim and band switches' gate currents (6.8 nA at tt, 31 nA at ff_cold for the largest) come from the control pins, not from VDD. The leakage count was made on the schematic before the gain step's cascode was merged. The supply currents with EN = 0 of the table above are from the final core.
+
+11.2 Gain step
+..............
+
+GAIN = 0 swaps the gates of the three steered cascode cells and their twins, so three fifths of M1's signal current go to VDD. M1 sees five cells on its drain in both states, so its current moves 0.04% between them. Low gain is measured at the codes trimmed in high gain, with no second trim, at each corner's own supply and temperature. The figures below are from the rf, stability and compression benches of the sign-off run of section 4, on the extracted core.
+
+=====================================================  ========  =======================  =====================
+Figure                                                 Typical   Worst, where             Limit (project rows)
+=====================================================  ========  =======================  =====================
+Gain step at 2.45 GHz                                  @GS1TT    @GS1W                    8 to 10 dB
+Gain step at 5.25 GHz                                  @GS2TT    @GS2W                    8 to 10 dB
+Low-gain gain, 2.40-2.50 GHz, least                    @LG1TT    @LG1W                    10 dB at least
+Low-gain gain, 5.15-5.35 GHz, least                    @LG2TT    @LG2W                    10 dB at least
+Low-gain S11, 2.40-2.50 GHz, worst                     @LS1TT    @LS1W                    -8 dB at most
+Low-gain S11, 5.15-5.35 GHz, worst                     @LS2TT    @LS2W                    -8 dB at most
+2.45 GHz minimum's move between gain states            @MV1TT    @MV1W                    0.3 % at most, open
+5.25 GHz minimum's move between gain states            @MV2TT    @MV2W                    0.3 % at most, open
+M1's current change between gain states                @IDTT     @IDW                     1 % at most
+Vds1 in high gain                                      @VDTT     @VDW                     0.3 V at least
+Rollett K, 0.1-50 GHz, both gain and band states       @K50TT    @K50W                    1 at least
+abs(D), 0.1-50 GHz, both gain and band states          @D50TT    @D50W                    1 at most
+Input 1 dB compression, low gain less high gain        @CPTT                              6 dB at least, open
+=====================================================  ========  =======================  =====================
+
+The typical figures of the move rows are the worst of the ten samples at tt. Two budgets are not met and stay open in the pending file. The 5.25 GHz minimum moves up 2 to 4% in low gain, because a cascode cell's intrinsic gain is only about 23: the out swing sets much of mid's swing, M1's gate-drain capacitance carries it to the gate, and low gain cuts the out swing by about 9 dB. S11 still stays under -15 dB over both bands in low gain, because the 5.25 GHz dip deepens as it moves. The input compression point rises @CPTT from high to low gain (@CPHI and @CPLO dBm at tt), since in low gain M1's own gate swing limits it. Design failures, sections 19 and 20, record the attempts.
+
+The steered cells are drawn as RF cells and simulated with the kit's plain device model (Design failures, section 24). The coils' models are fitted at the band centres only, so the stability figures above 20 GHz speak for the core.
 
 12. Not contained
 -----------------
