@@ -73,50 +73,48 @@ Trim                        once, at 1.2 V and 27 C
 4. Electrical characteristics
 -----------------------------
 
-The table below gives every row of the specification, with its typical figure (tt: 1.2 V, 27 C) and its worst over the four sign-off corners, tt, ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs), and the project corner of slow transistors with bcs passives (1.08 V, -40 C). The trim rows also run ten mismatch samples at each corner. Every figure comes from the extracted layout of duet_core inside the schematic top cell, from one run of ``signoff run signoff/duet.toml`` at commit b5c250f on 2026-12-23.
+The table below gives every row of the specification, with its typical figure (tt: 1.2 V, 27 C) and its worst over the four sign-off corners, tt, ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs), and the project corner of slow transistors with bcs passives (1.08 V, -40 C). The trim rows also run ten mismatch samples at each corner. Every figure comes from the extracted layout of duet_core inside the schematic top cell, from one run of ``signoff run signoff/duet.toml`` at commit 7cca68c on 2026-12-24, in the default state (EN = 1, GAIN = 1). The mode rows are in section 11.
 
 The limits are the specification's. A stretch row is printed but gates nothing, and the untrimmed errors have no limit.
 
-=======================================================  ===========  ============================  ================
-Figure                                                   Typical      Worst, where                  Limit
-=======================================================  ===========  ============================  ================
-S11 over 2.40-2.50 GHz after trim, worst                 -18.7 dB     -18.7 dB, tt                  -8 dB at most
-S11 over 5.15-5.35 GHz after trim, worst                 -16.1 dB     -15.0 dB, ss_hot              -8 dB at most
-S11 minimum from 2.45 GHz after trim                     0.39 %       0.64 %, ss_cold sample 5      2 % at most
-S11 minimum from 5.25 GHz after trim                     0.55 %       1.64 %, ss_cold sample 5      2 % at most
-S11 minimum from 2.45 GHz at codes 8 (untrimmed)         1.59 %       5.27 %                        printed
-S11 minimum from 5.25 GHz at codes 8 (untrimmed)         2.91 %       7.27 %                        printed
-Gain into the mixer load, 2.40-2.50 GHz, least           21.3 dB      18.9 dB, ss_hot               10 dB at least
-Gain into the mixer load, 5.15-5.35 GHz, least           26.8 dB      26.2 dB, ss/bcs               10 dB at least
-Noise figure over 2.40-2.50 GHz, worst                   3.17 dB      3.83 dB, ss_hot               5.0 dB at most
-Noise figure over 5.15-5.35 GHz, worst                   3.39 dB      3.97 dB, ss_hot               5.5 dB at most
-In-band gain less supply gain at 2.45 GHz                36.4 dB      35.2 dB, ss/bcs               20 dB at least
-In-band gain less supply gain at 5.25 GHz                50.9 dB      49.0 dB, ss/bcs               20 dB at least
-Rollett K over 0.1-20 GHz, BAND = 1, least               4.21         3.92, ff_cold                 1 at least
-Rollett K over 0.1-20 GHz, BAND = 0, least               4.21         2.61, ff_cold                 1 at least
-abs(D) over 0.1-20 GHz, largest                          0.938        0.941, ss/bcs                 1 at most
-Transient gain of a 2.45 and a 5.25 GHz tone, least      20.7 dB      17.3 dB, ss_cold (ss_hot:     10 dB at least
-                                                                      see below)
-Core current after fast and slow supply ramps            5.91 mA      4.70 mA, ss_cold              1 mA at least
-Start-up, supply at 90% to current within 5%             0.36 us      1.05 us, ss/bcs               10 us at most
-Supply power                                             7.77 mW                                    10 mW at most, tt
-Model against transistors, 2.45 GHz minimum              0.04 %       0.06 %, ss_hot                3 % at most
-Model against transistors, 5.25 GHz minimum              0.00 %       0.35 %, ff_cold               3 % at most
-Noise figure at 2.45 GHz (stretch)                       2.86 dB                                    4.0 dB at most
-IIP3 at 2.45 GHz, codes 8 (stretch)                      0.40 dBm                                   -12 dBm at least
-Own-to-other ratio, 2.45 GHz (project row, model)        1.86         1.85, ss_cold                 1.5 at least
-Own-to-other ratio, 5.25 GHz (project row, model)        1.65         1.58, ff_cold                 1.5 at least
-Trimmed codes' margin to a bank's end (project row)      3            2, ss_hot and ss_cold         2 at least
-                                                                      sample 5
-Trim sweeps a part (project row)                         8            10, ss/bcs sample 6           16 at most
-Bias loop phase margin (project row)                     70.7 deg     62.6 deg, ff_cold sample 6    45 deg at least
-=======================================================  ===========  ============================  ================
+===================================================  =========  ===========================  =================
+Figure                                               Typical    Worst, where                 Limit
+===================================================  =========  ===========================  =================
+S11 over 2.40-2.50 GHz after trim, worst             -16.7 dB   -16.7 dB, tt                 -8 dB at most
+S11 over 5.15-5.35 GHz after trim, worst             -18.8 dB   -17.9 dB, ss_hot             -8 dB at most
+S11 minimum from 2.45 GHz after trim                 0.55 %     0.55 %, tt sample 7          2 % at most
+S11 minimum from 5.25 GHz after trim                 0.53 %     1.10 %, ss_cold sample 9     2 % at most
+S11 minimum from 2.45 GHz at codes 8 (untrimmed)     1.45 %     5.05 %, ss_cold              printed
+S11 minimum from 5.25 GHz at codes 8 (untrimmed)     2.71 %     7.15 %, ss_hot               printed
+Gain into the mixer load, 2.40-2.50 GHz, least       20.5 dB    18.6 dB, ss_hot              10 dB at least
+Gain into the mixer load, 5.15-5.35 GHz, least       26.3 dB    25.4 dB, ss_hot              10 dB at least
+Noise figure over 2.40-2.50 GHz, worst               3.46 dB    3.82 dB, ss_hot              5.0 dB at most
+Noise figure over 5.15-5.35 GHz, worst               3.38 dB    4.12 dB, ss_hot              5.5 dB at most
+In-band gain less supply gain at 2.45 GHz            36.9 dB    36.3 dB, ss/bcs              20 dB at least
+In-band gain less supply gain at 5.25 GHz            52.4 dB    51.2 dB, ss/bcs              20 dB at least
+Rollett K over 0.1-20 GHz, BAND = 1, least           7.98       6.87, ff_cold                1 at least
+Rollett K over 0.1-20 GHz, BAND = 0, least           5.38       4.92, ff_cold                1 at least
+abs(D) over 0.1-20 GHz, largest                      0.929      0.933, ss_cold               1 at most
+Transient gain of a 2.45 and a 5.25 GHz tone, least  20.8 dB    16.2 dB, ss_hot              10 dB at least
+Core current after fast and slow supply ramps        5.97 mA    4.77 mA, ss_cold             1 mA at least
+Start-up, supply at 90% to current within 5%         0.36 us    0.74 us, ss_hot              10 us at most
+Supply power                                         7.84 mW                                 10 mW at most, tt
+Model against transistors, 2.45 GHz minimum          0.05 %     0.06 %, ss_cold              3 % at most
+Model against transistors, 5.25 GHz minimum          0.00 %     0.30 %, ss_hot               3 % at most
+Noise figure at 2.45 GHz (stretch)                   3.09 dB                                 4.0 dB at most
+IIP3 at 2.45 GHz, codes 8 (stretch)                  -0.37 dBm                               -12 dBm at least
+Own-to-other ratio, 2.45 GHz (project row, model)    1.88       1.86, ss_hot                 1.5 at least
+Own-to-other ratio, 5.25 GHz (project row, model)    1.79       1.53, ff_cold                1.5 at least
+Trimmed codes' margin to a bank's end (project row)  5          3, ss_hot sample 2           2 at least
+Trim sweeps a part (project row)                     8          8, tt sample 10              16 at most
+Bias loop phase margin (project row)                 68.5 deg   63.5 deg, ff_cold sample 10  45 deg at least
+===================================================  =========  ===========================  =================
 
-In this table ss/bcs is the project corner of slow transistors with bcs passives. The typical figures of the trim rows are the worst of the ten samples at tt. The supply power is 10.6 mW at ff, 85 C and 1.32 V (Crossings, section 3), where the specification sets no limit.
+In this table ss/bcs is the project corner of slow transistors with bcs passives. The typical figures of the trim rows are the worst of the ten samples at tt. The supply power was 10.6 mW at ff, 85 C and 1.32 V on the core before the staggered match (Crossings, section 3), where the specification sets no limit.
 
-The transient gain cannot be measured on the extraction at ss_hot, because the extraction gives the RF device model to plain bias devices and the transient then stops at its first step. This fault of the sign-off tool is listed in the pending file, and the schematic is held to the row at ss_hot instead (16.3 dB, ``make standin``). The transient gain on the extraction is 20.7 dB at tt, 17.3 dB at ss_cold, 22.3 dB at ff_cold and 21.2 dB at the slow transistor, bcs passive corner.
+The transient gain is met on the extraction at every corner. Earlier cores could not be measured at ss_hot, because the extraction gives the RF device model to plain bias devices and the transient stopped at its first step. The extraction still does so, but with the gain step's cascode the transient runs there.
 
-The noise-figure budgets of the staggered match (project rows, at most 4.3 dB over 2.40-2.50 GHz at every corner and 3.5 dB at tt, and 4.5 dB over 5.15-5.35 GHz) are judged on the nominal runs and hold there. One mismatch sample reaches 4.36 dB over 2.40-2.50 GHz (ss_hot, sample 5, whose bias mismatch leaves M1 at 44.6 mS).
+The noise-figure budgets of the staggered match (project rows, at most 4.3 dB over 2.40-2.50 GHz at every corner and 3.5 dB at tt, and 4.5 dB over 5.15-5.35 GHz) are judged on the nominal runs and hold there. Over the mismatch samples of the trim rows the worst figures are 4.07 dB over 2.40-2.50 GHz (ss_hot, sample 9, whose bias mismatch leaves M1 at 47.0 mS), 3.49 dB at tt, and 4.17 dB over 5.15-5.35 GHz.
 
 5. Trim
 -------
@@ -129,11 +127,11 @@ The DC block tunes the gate loop above the secondary, so the secondary bank acts
 =======  =============  ============  ============  =============  =========  ==========
 Corner   2.45 GHz, sec  2.45 GHz, gs  5.25 GHz, gs  5.25 GHz, sec  Ratio low  Ratio high
 =======  =============  ============  ============  =============  =========  ==========
-tt       0.85 %         0.46 %        1.10 %        0.67 %         1.86       1.65
-ss_hot   0.85 %         0.46 %        1.00 %        0.59 %         1.85       1.69
-ss_cold  0.86 %         0.46 %        1.01 %        0.59 %         1.85       1.70
-ff_cold  0.85 %         0.45 %        1.27 %        0.81 %         1.88       1.58
-ss/bcs   0.85 %         0.45 %        1.36 %        0.84 %         1.88       1.62
+tt       0.85 %         0.45 %        1.25 %        0.70 %         1.88       1.79
+ss_hot   0.86 %         0.46 %        1.17 %        0.61 %         1.86       1.90
+ss_cold  0.86 %         0.46 %        1.15 %        0.61 %         1.86       1.89
+ff_cold  0.83 %         0.44 %        0.93 %        0.61 %         1.90       1.53
+ss/bcs   0.85 %         0.45 %        0.98 %        0.61 %         1.89       1.61
 =======  =============  ============  ============  =============  =========  ==========
 
 The banks are binary and their steps are uneven. Each bit carries a fixed share of parasitic capacitance on its switch node, so the step at a carry (7 to 8 most of all) is larger than the step of bit 0, and the steps shrink towards code 15. The figures above span the 7-to-8 carry. The trim map in the Records document (section 4) gives both minima over every code pair.
@@ -141,26 +139,26 @@ The banks are binary and their steps are uneven. Each bit carries a fixed share 
 5.2 Errors before and after trim
 ................................
 
-At mid-scale codes (8 and 8) the S11 minima lie up to 5.27% from 2.45 GHz and 7.27% from 5.25 GHz over the corners, most of it from the MIM corner. After trim every minimum lies within 0.64% (2.45 GHz) and 1.64% (5.25 GHz) of its centre, over every corner and mismatch sample, against 2%. The codes that the search picks at the test floor, over the ten mismatch samples and the nominal part of each corner, are given below.
+At mid-scale codes (8 and 8) the S11 minima lie up to 5.05% from 2.45 GHz and 7.15% from 5.25 GHz over the corners, most of it from the MIM corner. After trim every minimum lies within 0.55% (2.45 GHz) and 1.10% (5.25 GHz) of its centre, over every corner and mismatch sample, against 2%. The codes that the search picks at the test floor, over the ten mismatch samples and the nominal part of each corner, are given below.
 
-=======  ==============  =============  ======
-Corner   Secondary code  Gate-source    Sweeps
-=======  ==============  =============  ======
-tt       7 to 9          3 to 7         6 to 8
-ss_hot   4 to 6          2 to 5         6 to 8
-ss_cold  4 to 6          2 to 5         6 to 8
-ff_cold  10 to 12        6 to 11        6 to 9
-ss/bcs   10 to 11        8 to 12        6 to 10
-=======  ==============  =============  ======
+=======  ==============  ===========  ======
+Corner   Secondary code  Gate-source  Sweeps
+=======  ==============  ===========  ======
+tt       6 to 8          5 to 8       6 to 8
+ss_hot   3 to 5          4 to 6       6 to 8
+ss_cold  3 to 5          4 to 6       6 to 8
+ff_cold  11 to 12        7 to 9       6 to 8
+ss/bcs   10 to 11        8 to 11      8 to 8
+=======  ==============  ===========  ======
 
-ss_hot and ss_cold share their codes because the trim is made at the same process, supply and temperature. Every part keeps at least two codes to either end of both banks.
+ss_hot and ss_cold share their codes because the trim is made at the same process, supply and temperature. Every part keeps at least three codes to either end of both banks.
 
 5.3 Trimming a part
 ...................
 
 The production trim procedure is ``duet.trim.search``. It needs S11 sweeps of the part at the code pairs it asks for, at 1.2 V and 27 C, each band in its own band state: 2.15 to 2.85 GHz with BAND = 1 and 4.6 to 6.1 GHz with BAND = 0, with steps of 0.2% of frequency or finer. The sweeps are Touchstone files (.s1p, or .s2p, of which S11 is read) as a network analyser writes them, in any frequency unit and format.
 
-The search sweeps both bands at mid-scale and steps straight to the pair that the bank sensitivities of section 5.1 (at tt) predict. It then fits each band's minimum as a plane in both codes from the sweeps taken, sweeps the pair that the planes predict best, and keeps the best pair measured once the planes settle. If a band cannot be bracketed, one bank is stepped towards the stranded centre with the other re-trimmed. It took 6 to 10 sweeps a part in the sign-off run. The example below drives it from an analyser.
+The search sweeps both bands at mid-scale and steps straight to the pair that the bank sensitivities of section 5.1 (at tt) predict. It then fits each band's minimum as a plane in both codes from the sweeps taken, sweeps the pair that the planes predict best, and keeps the best pair measured once the planes settle. If a band cannot be bracketed, one bank is stepped towards the stranded centre with the other re-trimmed. It took 6 to 8 sweeps a part in the sign-off run. The example below drives it from an analyser.
 
 ::
 
@@ -183,16 +181,16 @@ A Python model (``duet.model``) predicts both matched frequencies and the noise 
 
 The model bench compares the model with the transistors' own S11 minima at mid-scale codes. Its figures, on the extracted layout from the run named in section 4, are given below.
 
-==============  ============  ============  =======  ============  ============  =======  ==============  ==============
-Corner          2.45 GHz min  model         error    5.25 GHz min  model         error    NF 2.45 GHz     NF 5.25 GHz
-                transistors                          transistors                          model / trans.  model / trans.
-==============  ============  ============  =======  ============  ============  =======  ==============  ==============
-tt              2.4110 GHz    2.4100 GHz    0.04 %   5.0974 GHz    5.0973 GHz    0.00 %   3.07 / 3.26 dB  3.92 / 3.58 dB
-ss_hot          2.3264 GHz    2.3250 GHz    0.06 %   4.8686 GHz    4.8541 GHz    0.30 %   4.64 / 4.94 dB  4.94 / 4.56 dB
-ss_cold         2.3209 GHz    2.3197 GHz    0.05 %   4.8893 GHz    4.8806 GHz    0.18 %   3.44 / 3.64 dB  3.68 / 3.30 dB
-ff_cold         2.5058 GHz    2.5056 GHz    0.01 %   5.3612 GHz    5.3800 GHz    0.35 %   1.99 / 2.13 dB  2.99 / 2.71 dB
-ss/bcs          2.5065 GHz    2.5061 GHz    0.02 %   5.3659 GHz    5.3807 GHz    0.28 %   2.02 / 2.20 dB  3.05 / 2.81 dB
-==============  ============  ============  =======  ============  ============  =======  ==============  ==============
+=======  ============  ==========  ======  ============  ==========  ======  ==============  ==============
+Corner   2.45 GHz min  model       error   5.25 GHz min  model       error   NF 2.45 GHz     NF 5.25 GHz
+         transistors                       transistors                       model / trans.  model / trans.
+=======  ============  ==========  ======  ============  ==========  ======  ==============  ==============
+tt       2.4144 GHz    2.4131 GHz  0.05 %  5.1075 GHz    5.1074 GHz  0.00 %  3.02 / 3.22 dB  3.92 / 3.56 dB
+ss_hot   2.3306 GHz    2.3296 GHz  0.04 %  4.8746 GHz    4.8600 GHz  0.30 %  4.56 / 4.86 dB  4.97 / 4.55 dB
+ss_cold  2.3263 GHz    2.3250 GHz  0.06 %  4.8971 GHz    4.8867 GHz  0.21 %  3.36 / 3.56 dB  3.66 / 3.26 dB
+ff_cold  2.5086 GHz    2.5079 GHz  0.03 %  5.3380 GHz    5.3505 GHz  0.24 %  1.96 / 2.11 dB  2.97 / 2.69 dB
+ss/bcs   2.5093 GHz    2.5088 GHz  0.02 %  5.3414 GHz    5.3513 GHz  0.19 %  1.98 / 2.17 dB  3.04 / 2.79 dB
+=======  ============  ==========  ======  ============  ==========  ======  ==============  ==============
 
 The limit is 3%. The noise figures are those at the band centres, at mid-scale codes, where the corners' untrimmed minima lie up to 7% away, so they are higher than the trimmed figures of section 4.
 
@@ -216,7 +214,7 @@ S11 at the high minimum    -27.9 dB             -18.6 dB
 8. Layout
 ---------
 
-duet_core is drawn by one KLayout script from the kit's SG13_dev cells and measures 276 by 511 um (141,200 um2). The RF path runs in a line from the gate port, placed beside M1, through M1 and M2 to the out port. The gate-source bank sits beside M1, the secondary bank at the sec port, the band switch at out, and the bias beside M1, with the decoupling filling the rest. M2's column beside M1 holds the two fixed cells and the three steered pairs, whose gate lines leave to the right for their drivers and their two 1.9 pF MIMs, laid over the drivers above the band bank. The enable devices sit in the bias rows. The core passes the kit's DRC with no violation and matches its schematic in LVS (``signoff run signoff/duet_core.toml`` at commit b5c250f on 2026-12-23, which also caught the planted layout fault, an open bank unit, by LVS).
+duet_core is drawn by one KLayout script from the kit's SG13_dev cells and measures 276 by 511 um (141,200 um2). The RF path runs in a line from the gate port, placed beside M1, through M1 and M2 to the out port. The gate-source bank sits beside M1, the secondary bank at the sec port, the band switch at out, and the bias beside M1, with the decoupling filling the rest. M2's column beside M1 holds the two fixed cells and the three steered pairs, whose gate lines leave to the right for their drivers and their two 1.9 pF MIMs, laid over the drivers above the band bank. The enable devices sit in the bias rows. The core passes the kit's DRC with no violation and matches its schematic in LVS (``signoff run signoff/duet_core.toml`` at commit 7cca68c on 2026-12-24, which also caught the planted layout fault, an open bank unit, by LVS).
 
 .. image:: plots/layout.png
    :width: 50%
@@ -224,14 +222,14 @@ duet_core is drawn by one KLayout script from the kit's SG13_dev cells and measu
 9. Curves
 ---------
 
-The plots below come from ``make plots`` (``signoff sim benches/plots.toml curves --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/plots``, run on 2026-12-23), on the extracted layout at the codes that the trim procedure picks at each corner. Each plot names its run in its footer.
+The plots below come from ``make plots`` (``signoff sim benches/plots.toml curves --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/plots``, run on 2026-12-24 at commit 7cca68c), on the extracted layout at the codes that the trim procedure picks at each corner. The S11 and gain plots give high gain as solid lines and low gain, at the same codes, as dashed lines. Each plot names its run in its footer.
 
 .. image:: plots/s11.png
 .. image:: plots/gain.png
 .. image:: plots/noise.png
 .. image:: plots/rollett_k.png
 
-The least Rollett factor over 0.1 to 20 GHz is 2.61 (ff_cold, BAND = 0, code 0) at the top of the sweep, where it is still falling. The coil models are fitted at the band centres only, so the stability above 20 GHz is not shown.
+The least Rollett factor over 0.1 to 20 GHz is 4.92 (ff_cold, BAND = 0, high gain, code 15, near 10 GHz). The stability bench sweeps on to 50 GHz in both gain states (section 11.2). The trim map below was made on the core before the modes (fixed gate-source MIM of 51 fF) and was not run again.
 
 The trim map below comes from ``make trim-map`` (``signoff sim benches/trim_map.toml trim_map --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/trim_map``, run on 2026-12-23). It gives both minima that the model predicts over every code pair at each corner's own supply and temperature, with the model's error at five code pairs against the transistors (1.57% at most, at the code extreme sec 15, gs 0). Its figures are in the Records document, section 4.
 
@@ -240,7 +238,7 @@ The trim map below comes from ``make trim-map`` (``signoff sim benches/trim_map.
 10. Long records
 ----------------
 
-S-parameter files from 0.1 to 20 GHz for each corner, band state and codes 0, 8 and 15 are written by ``make sparams``, and the compression point and intercept of both bands by ``make linearity``. Their figures and the runs that made them are in the Records document, sections 2 and 3. Both records were made on the core before the staggered match (10 pF DC block) and were not run again for it. On that core, at tt with the trimmed codes, the 1 dB input compression point was -13.7 dBm at 2.45 GHz and -18.7 dBm at 5.25 GHz, and IIP3 was -1.79 dBm and -7.09 dBm.
+S-parameter files from 0.1 to 20 GHz for each corner, band state, gain state and codes 0, 8 and 15 are written by ``make sparams``, and the compression point and intercept of both bands by ``make linearity``. Their figures and the runs that made them are in the Records document, sections 2 and 3. The S-parameters were made on this core (commit 7cca68c). The linearity record was made on the core before the staggered match (10 pF DC block) and was not run again. On that core, at tt with the trimmed codes, the 1 dB input compression point was -13.7 dBm at 2.45 GHz and -18.7 dBm at 5.25 GHz, and IIP3 was -1.79 dBm and -7.09 dBm. The compression bench of the sign-off run gives -11.5 dBm at 2.45 GHz and codes 8 on this core (section 11.2).
 
 11. Modes
 ---------
@@ -260,15 +258,15 @@ EN    GAIN  State
 
 EN = 0 pulls vbias to VSS through a 2 um nMOS, opens the bias amplifier's tail resistor and lifts its mirror to VDD, and holds the start-up off. M1 then carries no current, and the gate discharges through the 20 kohm feed. The figures below are from the powerdown bench of the sign-off run of section 4, on the extracted core, codes 8. Off time runs from EN falling through half the supply to the core current under 1% of its on value. Wake-up runs from EN rising through half the supply to the core current within 5% of its settled value and the gain of a 2.45 GHz tone within 1 dB of its settled gain, whichever is later. The gain is read from 12-period bursts every 80 ns, so the wake-up figure is an upper bound.
 
-=============================  ========  ===================  =====================
-Figure                         Typical   Worst, where         Limit (project rows)
-=============================  ========  ===================  =====================
-Supply current with EN = 0     @PDTT     @PDW                 5 uA at tt, 20 uA
-Off time                       @OFFTT    @OFFW                1 us at most
-Wake-up time                   @WKTT     @WKW                 1 us at most
-S11 at 2.45 GHz with EN = 0    @S1TT     @S1W                 printed
-S11 at 5.25 GHz with EN = 0    @S2TT     @S2W                 printed
-=============================  ========  ===================  =====================
+===========================  ========  ================  ====================
+Figure                       Typical   Worst, where      Limit (project rows)
+===========================  ========  ================  ====================
+Supply current with EN = 0   1.84 uA   6.57 uA, ff_cold  5 uA at tt, 20 uA
+Off time                     0.044 us  0.054 us, ss_hot  1 us at most
+Wake-up time                 0.37 us   0.47 us, ss_cold  1 us at most
+S11 at 2.45 GHz with EN = 0  -16.6 dB  -8.4 dB, ss/bcs   printed
+S11 at 5.25 GHz with EN = 0  -5.1 dB   -4.7 dB, ss_cold  printed
+===========================  ========  ================  ====================
 
 The supply current with EN = 0 is nearly all gate current of the decoupling's damping leg, 3800 um by 1 um of thin-oxide nMOS that stays across the supply. The leakage count below gives each path that stays on, from transient device currents on the schematic (codes 8, BAND = 1, 1.5 to 2 us after EN falls), in nA.
 
@@ -292,25 +290,25 @@ No resistor carries a current of its own with EN = 0 (the largest drop, across t
 
 GAIN = 0 swaps the gates of the three steered cascode cells and their twins, so three fifths of M1's signal current go to VDD. M1 sees five cells on its drain in both states, so its current moves 0.04% between them. Low gain is measured at the codes trimmed in high gain, with no second trim, at each corner's own supply and temperature. The figures below are from the rf, stability and compression benches of the sign-off run of section 4, on the extracted core.
 
-=====================================================  ========  =======================  =====================
-Figure                                                 Typical   Worst, where             Limit (project rows)
-=====================================================  ========  =======================  =====================
-Gain step at 2.45 GHz                                  @GS1TT    @GS1W                    8 to 10 dB
-Gain step at 5.25 GHz                                  @GS2TT    @GS2W                    8 to 10 dB
-Low-gain gain, 2.40-2.50 GHz, least                    @LG1TT    @LG1W                    10 dB at least
-Low-gain gain, 5.15-5.35 GHz, least                    @LG2TT    @LG2W                    10 dB at least
-Low-gain S11, 2.40-2.50 GHz, worst                     @LS1TT    @LS1W                    -8 dB at most
-Low-gain S11, 5.15-5.35 GHz, worst                     @LS2TT    @LS2W                    -8 dB at most
-2.45 GHz minimum's move between gain states            @MV1TT    @MV1W                    0.3 % at most, open
-5.25 GHz minimum's move between gain states            @MV2TT    @MV2W                    0.3 % at most, open
-M1's current change between gain states                @IDTT     @IDW                     1 % at most
-Vds1 in high gain                                      @VDTT     @VDW                     0.3 V at least
-Rollett K, 0.1-50 GHz, both gain and band states       @K50TT    @K50W                    1 at least
-abs(D), 0.1-50 GHz, both gain and band states          @D50TT    @D50W                    1 at most
-Input 1 dB compression, low gain less high gain        @CPTT                              6 dB at least, open
-=====================================================  ========  =======================  =====================
+================================================  ========  ========================  ====================
+Figure                                            Typical   Worst, where              Limit (project rows)
+================================================  ========  ========================  ====================
+Gain step at 2.45 GHz                             8.28 dB   8.12 dB, ss_cold          8 to 10 dB
+Gain step at 5.25 GHz                             8.60 dB   8.33 dB, ss_hot           8 to 10 dB
+Low-gain gain, 2.40-2.50 GHz, least               12.4 dB   10.6 dB, ss_hot           10 dB at least
+Low-gain gain, 5.15-5.35 GHz, least               18.1 dB   17.4 dB, ss_hot           10 dB at least
+Low-gain S11, 2.40-2.50 GHz, worst                -16.6 dB  -16.6 dB, tt              -8 dB at most
+Low-gain S11, 5.15-5.35 GHz, worst                -19.7 dB  -19.4 dB, ff_cold         -8 dB at most
+2.45 GHz minimum's move between gain states       0.40 %    0.47 %, ss_cold sample 2  0.3 % at most, open
+5.25 GHz minimum's move between gain states       3.85 %    4.56 %, ff_cold sample 2  0.3 % at most, open
+M1's current change between gain states           0.035 %   0.041 %, ss_hot           1 % at most
+Vds1 in high gain                                 0.487 V   0.312 V, ss/bcs           0.3 V at least
+Rollett K, 0.1-50 GHz, both gain and band states  5.38      4.92, ff_cold             1 at least
+abs(D), 0.1-50 GHz, both gain and band states     0.978     0.979, ss/bcs             1 at most
+Input 1 dB compression, low gain less high gain   5.48 dB                             6 dB at least, open
+================================================  ========  ========================  ====================
 
-The typical figures of the move rows are the worst of the ten samples at tt. Two budgets are not met and stay open in the pending file. The 5.25 GHz minimum moves up 2 to 4% in low gain, because a cascode cell's intrinsic gain is only about 23: the out swing sets much of mid's swing, M1's gate-drain capacitance carries it to the gate, and low gain cuts the out swing by about 9 dB. S11 still stays under -15 dB over both bands in low gain, because the 5.25 GHz dip deepens as it moves. The input compression point rises @CPTT from high to low gain (@CPHI and @CPLO dBm at tt), since in low gain M1's own gate swing limits it. Design failures, sections 19 and 20, record the attempts.
+The typical figures of the move rows are the worst of the ten samples at tt. Two budgets are not met and stay open in the pending file. The 5.25 GHz minimum moves up 2 to 4.6% in low gain, because a cascode cell's intrinsic gain is only about 23: the out swing sets much of mid's swing, M1's gate-drain capacitance carries it to the gate, and low gain cuts the out swing by about 9 dB. S11 still stays under -16 dB over both bands in low gain, because the 5.25 GHz dip deepens as it moves. The input compression point rises 5.48 dB from high to low gain (-11.5 and -6.0 dBm at tt), since in low gain M1's own gate swing limits it. Design failures, sections 19 and 20, record the attempts. The model, fed with the core's port matrices in both gain states, predicts the moves as 0.16 to 0.35% (2.45 GHz) and 2.2 to 4.2% (5.25 GHz) over the corners at codes 8.
 
 The steered cells are drawn as RF cells and simulated with the kit's plain device model (Design failures, section 24). The coils' models are fitted at the band centres only, so the stability figures above 20 GHz speak for the core.
 

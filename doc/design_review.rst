@@ -177,7 +177,7 @@ The modes were reviewed with the banks of section 4 (W1, W2 and W5 of the same r
      - The damping leg's 3800 um of thin-oxide MOS stays across the supply with EN = 0 and leaks 1.5-3 uA at tt and up to 10 uA at ff_cold.
      - Breaks a 1 uA power-down budget
      - Budgets of 5 uA at tt and 20 uA at every corner, with a leakage count that names each path (datasheet, section 11).
-     - The rows powerdown_current_tt and powerdown_current on the powerdown bench, from a transient. The damping leg is 98% of the off current (1.8 uA at tt on the schematic).
+     - The rows powerdown_current_tt and powerdown_current on the powerdown bench, from a transient. The off current is 1.84 uA at tt and 6.57 uA at ff_cold, and the damping leg is 98% of it (leakage count on the schematic).
    * - W5
      - The least high-gain gain over 2.40-2.50 GHz is about 20.5 dB at ss_hot, so a 12 dB step leaves 8.5 dB against the gain row of 10 dB.
      - Breaks the gain row in low gain

@@ -39,36 +39,53 @@ The pins are listed in the table below.
 
 ## 2. Results
 
-Every figure below is from the extracted layout of duet_core inside the schematic top cell, from one `signoff run signoff/duet.toml` at commit b5c250f over the four corners of the specification (tt, ss_hot, ss_cold and ff_cold) and the project corner of slow transistors with bcs passives (ss/bcs), with ten mismatch samples on the trim and bias rows. The rf bench trims each part at 1.2 V and 27 C and holds its codes at the corner's own supply and temperature. The table gives the typical figure and the worst over corners and samples, and the datasheet (Duet dual-band LNA, section 4) gives every row with its conditions, the model's accuracy, the trim procedure and the curves.
+Every figure below is from the extracted layout of duet_core inside the schematic top cell, from one `signoff run signoff/duet.toml` at commit 7cca68c over the four corners of the specification (tt, ss_hot, ss_cold and ff_cold) and the project corner of slow transistors with bcs passives (ss/bcs), with ten mismatch samples on the trim, move and bias rows. The rf bench trims each part at 1.2 V and 27 C in high gain and holds its codes at the corner's own supply and temperature, in both gain states. The table gives the typical figure (for rows with samples, the worst of the ten at tt) and the worst over corners and samples, and the datasheet (Duet dual-band LNA, sections 4 and 11) gives every row with its conditions.
 
 | Figure | tt | Worst | Limit |
 |---|---|---|---|
-| S11, 2.40-2.50 GHz, worst | -18.7 dB | -18.7 dB (tt) | -8 dB |
-| S11, 5.15-5.35 GHz, worst | -16.1 dB | -15.0 dB (ss_hot) | -8 dB |
-| S11 minimum from 2.45 GHz after trim | 0.39 % | 0.64 % (ss_cold, sample 5) | 2 % |
-| S11 minimum from 5.25 GHz after trim | 0.55 % | 1.64 % (ss_cold, sample 5) | 2 % |
-| S11 minima from the centres at code 8 (untrimmed) | 1.59 %, 2.91 % | 5.27 %, 7.27 % | printed |
-| Gain into the mixer load, 2.40-2.50 GHz, least | 21.3 dB | 18.9 dB (ss_hot) | 10 dB |
-| Gain into the mixer load, 5.15-5.35 GHz, least | 26.8 dB | 26.2 dB (ss/bcs) | 10 dB |
-| Noise figure, 2.40-2.50 GHz, worst | 3.17 dB | 3.83 dB (ss_hot) | 5.0 dB |
-| Noise figure, 5.15-5.35 GHz, worst | 3.39 dB | 3.97 dB (ss_hot) | 5.5 dB |
-| Noise figure at 2.45 GHz | 2.86 dB | | 4.0 dB (stretch, tt) |
-| Gain less supply-to-output gain, 2.45 / 5.25 GHz | 36.4 / 50.9 dB | 35.2 / 49.0 dB (ss/bcs) | 20 dB |
-| Rollett K, least over 0.1-20 GHz | 4.21 | 2.61 (ff_cold) | 1 |
-| Transient gain of a 2.45 and a 5.25 GHz tone, least | 20.7 dB | see below | 10 dB |
-| Core current after supply ramps | 5.91 mA | 4.70 mA (ss_cold) | 1 mA |
-| Start-up time, supply at 90% to core current within 5% | 0.36 us | 1.05 us (ss/bcs) | 10 us |
-| Supply power | 7.77 mW | | 10 mW (tt) |
-| Model's matched frequencies against the transistors', 2.45 / 5.25 GHz | 0.04 / 0.00 % | 0.06 % (ss_hot) / 0.35 % (ff_cold) | 3 % |
-| IIP3 at 2.45 GHz, codes 8 | 0.40 dBm | | -12 dBm (stretch, tt) |
-| Own-to-other bank ratio, 2.45 / 5.25 GHz (model) | 1.86 / 1.65 | 1.85 (ss_cold) / 1.58 (ff_cold) | 1.5 (project rows) |
-| Trimmed codes' margin to either end of a bank, least | 3 | 2 (ss_hot and ss_cold, sample 5) | 2 (project row) |
-| Trim sweeps a part, most | 8 | 10 (ss/bcs, sample 6) | 16 (project row) |
-| Bias loop phase margin, least | 70.7 deg | 62.6 deg (ff_cold, sample 6) | 45 deg (project row) |
+| S11, 2.40-2.50 GHz, worst | -16.7 dB | -16.7 dB (tt) | -8 dB |
+| S11, 5.15-5.35 GHz, worst | -18.8 dB | -17.9 dB (ss_hot) | -8 dB |
+| S11 minimum from 2.45 GHz after trim | 0.55 % | 0.55 % (tt sample 7) | 2 % |
+| S11 minimum from 5.25 GHz after trim | 0.53 % | 1.10 % (ss_cold sample 9) | 2 % |
+| S11 minimum from 2.45 GHz at codes 8 (untrimmed) | 1.45 % | 5.05 % (ss_cold) | printed |
+| S11 minimum from 5.25 GHz at codes 8 (untrimmed) | 2.71 % | 7.15 % (ss_hot) | printed |
+| Gain into the mixer load, 2.40-2.50 GHz, least | 20.5 dB | 18.6 dB (ss_hot) | 10 dB |
+| Gain into the mixer load, 5.15-5.35 GHz, least | 26.3 dB | 25.4 dB (ss_hot) | 10 dB |
+| Noise figure, 2.40-2.50 GHz, worst | 3.46 dB | 3.82 dB (ss_hot) | 5.0 dB |
+| Noise figure, 5.15-5.35 GHz, worst | 3.38 dB | 4.12 dB (ss_hot) | 5.5 dB |
+| Noise figure at 2.45 GHz | 3.09 dB |  | 4.0 dB (stretch, tt) |
+| Gain less supply-to-output gain, 2.45 GHz | 36.9 dB | 36.3 dB (ss/bcs) | 20 dB |
+| Gain less supply-to-output gain, 5.25 GHz | 52.4 dB | 51.2 dB (ss/bcs) | 20 dB |
+| Rollett K, least over 0.1-20 GHz, BAND = 0 | 5.38 | 4.92 (ff_cold) | 1 |
+| Transient gain of a 2.45 and a 5.25 GHz tone, least | 20.8 dB | 16.2 dB (ss_hot) | 10 dB |
+| Core current after supply ramps | 5.97 mA | 4.77 mA (ss_cold) | 1 mA |
+| Start-up time, supply at 90% to core current within 5% | 0.36 us | 0.74 us (ss_hot) | 10 us |
+| Supply power | 7.84 mW |  | 10 mW (tt) |
+| Model against transistors, 2.45 GHz | 0.05 % | 0.06 % (ss_cold) | 3 % |
+| Model against transistors, 5.25 GHz | 0.00 % | 0.30 % (ss_hot) | 3 % |
+| IIP3 at 2.45 GHz, codes 8 | -0.37 dBm |  | -12 dBm (stretch, tt) |
+| Own-to-other bank ratio, 2.45 GHz (model) | 1.88 | 1.86 (ss_hot) | 1.5 (project row) |
+| Own-to-other bank ratio, 5.25 GHz (model) | 1.79 | 1.53 (ff_cold) | 1.5 (project row) |
+| Trimmed codes' margin to either end of a bank, least | 5 | 3 (ss_hot sample 2) | 2 (project row) |
+| Trim sweeps a part, most | 8 | 8 (tt sample 10) | 16 (project row) |
+| Bias loop phase margin, least | 68.5 deg | 63.5 deg (ff_cold sample 10) | 45 deg (project row) |
+| Supply current with EN = 0 | 1.84 uA | 6.57 uA (ff_cold) | 5 uA at tt, 20 uA (project rows) |
+| Wake-up time from EN rising | 0.37 us | 0.47 us (ss_cold) | 1 us (project row) |
+| Off time from EN falling | 0.044 us | 0.054 us (ss_hot) | 1 us (project row) |
+| Gain step at 2.45 GHz | 8.28 dB | 8.12 dB (ss_cold) | 8 to 10 dB (project row) |
+| Gain step at 5.25 GHz | 8.60 dB | 8.33 dB (ss_hot) | 8 to 10 dB (project row) |
+| Low-gain gain, 2.40-2.50 GHz, least | 12.4 dB | 10.6 dB (ss_hot) | 10 dB (project row) |
+| Low-gain S11, both bands, worst | -16.6 dB | -16.6 dB (tt) | -8 dB (project rows) |
+| 2.45 GHz minimum's move between gain states | 0.40 % | 0.47 % (ss_cold sample 2) | 0.3 % (project row, open) |
+| 5.25 GHz minimum's move between gain states | 3.85 % | 4.56 % (ff_cold sample 2) | 0.3 % (project row, open) |
+| M1's current change between gain states | 0.035 % | 0.041 % (ss_hot) | 1 % (project row) |
+| Vds1 in high gain | 0.487 V | 0.312 V (ss/bcs) | 0.3 V (project row) |
+| Rollett K, least over 0.1-50 GHz, every gain and band state | 5.38 | 4.92 (ff_cold) | 1 (project row) |
+| Input 1 dB compression, low less high gain | 5.48 dB |  | 6 dB (project row, open) |
 
-The noise-figure budgets of the staggered match (project rows, at most 4.3 dB over 2.40-2.50 GHz at every corner and 3.5 dB at tt, and 4.5 dB over 5.15-5.35 GHz) hold on the nominal runs, which those rows judge. One mismatch sample (ss_hot, sample 5, whose M1 gm is 44.6 mS after the bias's mismatch) reaches 4.36 dB over 2.40-2.50 GHz.
+The verdict of that run is SIGNOFF OPEN, with three project rows of the gain step open in `signoff/pending`: the two minima's moves between gain states and the compression step. The 5.25 GHz minimum moves up 2 to 4.6% in low gain because the cascode's output swing reaches M1's gate through mid, and low gain cuts that feedback. Four attempts did not hold it within 0.3% at every corner (Design failures, section 19), and S11 stays under -16 dB over both bands in low gain. The compression step is 5.48 dB against 6 dB, since M1's gate swing sets the low-gain compression (section 20). The transient gain is now met on the extraction at ss_hot (16.2 dB), where the function bench used to stop at its first step. The extraction still gives the RF model to the plain bias devices whose gates share a net with an RF device, and the steered cascode cells are simulated without the RF model (Design failures, section 24).
 
-The verdict of that run is SIGNOFF OPEN, with one row open: the transient gain cannot be measured on the extraction at ss_hot, because the extraction gives the RF device model to plain bias devices and the transient then stops at its first step. This is a fault of the sign-off tool's extraction and is listed as such in `signoff/pending`, where `make standin` holds the schematic to the row at ss_hot (16.3 dB). On the extraction the transient gain is 20.7 dB at tt, 17.3 dB at ss_cold, 22.3 dB at ff_cold and 21.2 dB at ss/bcs. The drawn core's own configuration (`signoff/duet_core.toml`, run at the same commit) passes DRC and LVS with its layout fault caught. The two circuit faults (a DC block a decimal place too small, and the transformer's windings swapped, which moves both of the model's matched frequencies) are caught by the typical function row and the trim_low row.
+The drawn core's own configuration (`signoff/duet_core.toml`, run at the same commit) gives SIGNOFF PASS: DRC with no violation, LVS matched with 17 ports, the function row at its four corners (16.2 dB at ss_hot at least) and its layout fault caught. The four circuit faults (a DC block a decimal place too small, the transformer's windings swapped, the start-up source left on with EN low, and the steered cells' two gate lines on one phase) are caught by the function_tt, trim_low, powerdown_current_tt and gain_step_low rows.
 
 The schematic and the extraction were last compared on the core before the staggered match (datasheet, section 7), and that comparison was not run again.
 
