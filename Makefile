@@ -4,7 +4,7 @@
 
 CONFIG     := signoff/duet.toml
 CONFIGS    := signoff/duet.toml signoff/duet_core.toml
-BENCHES    := rf stability function startup power iip3 bias_loop bias_states
+BENCHES    := rf stability function startup power iip3 bias_loop bias_states powerdown compression
 VENV       := build/venv
 LAYOUT     := build/gds/duet_core.gds
 PYTHON_EXE ?= /opt/eda/bin/python3
