@@ -172,3 +172,8 @@ The power-down bench ran for more than 14 minutes at tt on the extracted core. C
 ------------------------------------------------------------------------
 
 With the segmented cascode the model bench gave ratio_high 1.45 at ff_cold and 1.52 at the slow corner with bcs passives on the extracted core, against 1.58 and 1.62 before, and the 5.25 GHz minimum at codes 8 sat 0.8% lower at tt. Cause: the cascode of the gain step adds gate-source capacitance through M1's Miller share, which tunes the gate loop down towards the secondary and weakens the stagger. Fix: the fixed gate-source MIM is 3.68 by 3.5 um (19 fF) instead of 3.68 by 9.25 um (51 fF). A first step to 36 fF gave 1.49 at ff_cold. With 19 fF the ratios are 1.53 (ff_cold) and 1.61, and the trimmed codes keep at least four codes to either end at ss_hot and ff_cold (model and rf benches, extracted core, no mismatch).
+
+27. Mode faults that never reached the simulation
+-------------------------------------------------
+
+The first patches of the two mode faults changed only the schematic (bias.sp and cascode.sp). In the sign-off run the faulty power-down gave 1.84 uA, the product's own figure, and the gain-step fault voided the rf bench, which could not find M1's drain in the netlist. Cause: duet_core is drawn, so signoff simulates its extraction from the unchanged GDS, and the patched schematic only broke the layout-to-schematic naming. Fix: each patch makes the slip in the schematic and in the layout script alike, and its [[fault]] entry rebuilds the layout (build = "make layout"). On patched copies the off current is 17.2 uA at tt and the step at 2.45 GHz -3.4 dB (extracted core).
