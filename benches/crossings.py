@@ -94,6 +94,7 @@ FIGURE = re.compile(r"^(\w+)=(\S+)$")
 class Crossing:
     def __init__(self, name):
         self.name = name
+        self.folder = LOGS / name
         self.figures = {}       # bench.figure -> printed text
         self.failures = {}      # bench -> message
         self.rows = {}          # row -> (verdict, text)
@@ -125,12 +126,28 @@ class Crossing:
                 self.failures[bench] = named[0] if named else reason
 
     def read_bench(self, bench, text):
+        # signoff sim cuts a long list short with "and N more"; the rest are
+        # read from the command bench's own log in the run folder
+        cut = re.search(r" and \d+ more$", text)
+        text = text[:cut.start()] if cut else text
         pairs = [FIGURE.match(item) for item in text.split(", ")]
-        if all(pairs):
-            for pair in pairs:
-                self.figures[f"{bench}.{pair.group(1)}"] = pair.group(2)
-        else:
+        if not all(pairs):
             self.failures[bench] = text
+            return
+        for pair in pairs:
+            self.figures[f"{bench}.{pair.group(1)}"] = pair.group(2)
+        if cut:
+            self.read_command_log(bench)
+
+    def read_command_log(self, bench):
+        log = self.folder / "spec" / bench / self.name / "command.log"
+        if not log.is_file():
+            self.failures[bench] = f"figures cut short and no {log}"
+            return
+        for line in log.read_text().splitlines():
+            match = re.match(r"^(\w+) = (\S+)$", line)
+            if match:
+                self.figures[f"{bench}.{match.group(1)}"] = match.group(2)
 
     def bench_figures(self, bench):
         return {key: value for key, value in self.figures.items()
