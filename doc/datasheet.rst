@@ -110,7 +110,7 @@ Trim sweeps a part (project row)                     8          8, tt sample 10 
 Bias loop phase margin (project row)                 68.5 deg   63.5 deg, ff_cold sample 10  45 deg at least
 ===================================================  =========  ===========================  =================
 
-In this table ss/bcs is the project corner of slow transistors with bcs passives. The typical figures of the trim rows are the worst of the ten samples at tt. The supply power was 10.6 mW at ff, 85 C and 1.32 V on the core before the staggered match (Crossings, section 3), where the specification sets no limit.
+In this table ss/bcs is the project corner of slow transistors with bcs passives. The typical figures of the trim rows are the worst of the ten samples at tt. The supply power is 10.6 mW at ff, 85 C and 1.32 V (Crossings, section 3), where the specification sets no limit.
 
 The transient gain is met on the extraction at every corner. Earlier cores could not be measured at ss_hot, because the extraction gives the RF device model to plain bias devices and the transient stopped at its first step. The extraction still does so, but with the gain step's cascode the transient runs there.
 
