@@ -19,7 +19,7 @@ alter vsup dc=0
 alter @vsup[pwl] = [ 0 0 100n $&vfinal ]
 
 * Average over 4 to 5 us, well after the gate has charged through its
-* 20 kohm feed (1.5 us at ss_cold).
+* 20 kohm feed (within 0.5 us at ss_cold).
 
 * power into the vdd pin, 2.45 GHz state
 tran 5n 5u 0 10n
