@@ -113,7 +113,7 @@ The revision (a bias that holds gm, the drawn core, sign-off on its extraction, 
      - Swapping two bits of a trim bank only reorders the codes, so the search reaches the same capacitances and every row holds.
      - A planted fault that is never caught
      - Circuit faults are slips that no trim absorbs, aimed at short benches without mismatch samples.
-     - tests/faults/dc_block_decimal.patch, a DC block sized a decimal place too small, caught by the function_tt row. tests/faults/swapped_windings.patch, the transformer's windings swapped, moves both of the model's matched frequencies (5.14 to 5.98 GHz at tt for the high one) and is caught by the trim_high row. Only the rf bench sees a misplaced match after trim, so this fault reruns that row with its mismatch samples. The layout fault tests/faults/open_bank_unit.patch is caught by LVS.
+     - tests/faults/dc_block_decimal.patch, a DC block sized a decimal place too small, caught by the function_tt row. tests/faults/swapped_windings.patch, the transformer's windings swapped, moves both of the model's matched frequencies (5.11 to 5.89 GHz at tt and mid-scale codes for the high one, extracted core); the trim search then ends out of range, and the fault is caught by the nf_low_budget_tt row, one rf run at tt (4.53 dB against 3.5 dB). It was aimed at the trim_low row with its 40 mismatch runs until the gain-step revision, when that alone took 22 minutes of CI. The layout fault tests/faults/open_bank_unit.patch is caught by LVS.
    * - V5
      - 44 rf runs, a fault on a trim row and an extracted core could take CI to 25-37 minutes on 8 cores.
      - Costs the 30-minute aim
