@@ -13,9 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from duet import measure, ngspice, trim, twoport  # noqa: E402
-from duet.blocks import BAND_STATE, CENTRE  # noqa: E402
+from duet.blocks import BAND_STATE  # noqa: E402
 from duet.ngspice import Ngspice, SimulationError, netlist_kind  # noqa: E402
-from duet.testfloor import BAND, Bench, trim_part  # noqa: E402
+from duet.testfloor import BAND, Bench, band_sweep, trim_part  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Sweeps
@@ -69,14 +69,13 @@ def match_curves(bench, band, sec, gs):
 
     # figures under the rf bench's names, which tag low gain the same way
     prefix = "" if bench.gain == "high" else "lowgain_"
-    low, high = BAND[band]
-    figures = {
-        f"{prefix}s11_{band}_max_db": measure.band_max(freq, columns["s11_db"], low, high)[0],
-        f"{prefix}gain_{band}_min_db": measure.band_min(freq, columns["gain_db"], low, high)[0],
-    }
+    sweep = band_sweep(freq, s11, gain, band)
+    figures = {f"{prefix}s11_{band}_max_db": sweep["s11_max_db"],
+               f"{prefix}gain_{band}_min_db": sweep["gain_min_db"]}
     if "nf_db" in columns:
+        low, high = BAND[band]
         figures[f"nf_{band}_max_db"] = measure.band_max(freq, columns["nf_db"], low, high)[0]
-    return figures, float(measure.at_frequency(freq, columns["gain_db"], CENTRE[band]))
+    return figures, sweep["gain_centre_db"]
 
 
 def noise_curve(bench, band, freq):

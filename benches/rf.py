@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from duet import measure, ngspice, trim  # noqa: E402
 from duet.blocks import CENTRE  # noqa: E402
 from duet.ngspice import Ngspice, SimulationError  # noqa: E402
-from duet.testfloor import BAND, Bench, mid_node, trim_part  # noqa: E402
+from duet.testfloor import BAND, Bench, band_sweep, mid_node, trim_part  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Conditions
@@ -27,15 +27,6 @@ MIN_CORE_MA = 1.0
 # ----------------------------------------------------------------------------
 # Figures of one band
 # ----------------------------------------------------------------------------
-
-def band_sweep(freq, s11, gain, band):
-    """Worst S11, least gain and the gain at the centre (dB) of one band's sweep."""
-    low, high = BAND[band]
-    s11_db, gain_db = measure.db(s11), measure.db(gain)
-    return {"s11_max_db": measure.band_max(freq, s11_db, low, high)[0],
-            "gain_min_db": measure.band_min(freq, gain_db, low, high)[0],
-            "gain_centre_db": float(measure.at_frequency(freq, gain_db, CENTRE[band]))}
-
 
 def match(bench, band, sec, gs):
     """S11 minimum (None on a window edge) and the band sweep, in the band's own state."""

@@ -5,7 +5,7 @@
 import skrf
 
 from duet import measure, ngspice, trim
-from duet.blocks import BAND_STATE, WINDOW_POINTS, set_gain
+from duet.blocks import BAND_STATE, CENTRE, WINDOW_POINTS, set_gain
 from duet.ngspice import Ngspice
 
 # Production trim runs at the test floor's supply and temperature; the part
@@ -104,6 +104,19 @@ class Bench:
             "let op_gm = real(op_is/(v(xdut.gate) - v(xdut.src)))",
             'echo "values $&op_gm"'))
         return gm, current, vds
+
+
+# ----------------------------------------------------------------------------
+# Figures of one band's sweep, shared by the rf and curves benches
+# ----------------------------------------------------------------------------
+
+def band_sweep(freq, s11, gain, band):
+    """Worst S11, least gain and the gain at the centre (dB) of one band's sweep."""
+    low, high = BAND[band]
+    s11_db, gain_db = measure.db(s11), measure.db(gain)
+    return {"s11_max_db": measure.band_max(freq, s11_db, low, high)[0],
+            "gain_min_db": measure.band_min(freq, gain_db, low, high)[0],
+            "gain_centre_db": float(measure.at_frequency(freq, gain_db, CENTRE[band]))}
 
 
 # ----------------------------------------------------------------------------

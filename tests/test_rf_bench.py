@@ -152,7 +152,7 @@ def band_trace(band, worst_at, least_at):
 @pytest.mark.parametrize("band", ["low", "high"])
 @pytest.mark.parametrize("worst_at, least_at", [(0, -1), (-1, 0), (5, 30)])
 def test_band_sweep_finds_the_worst_s11_and_least_gain(band, worst_at, least_at):
-    sweep = rf.band_sweep(*band_trace(band, worst_at, least_at), band)
+    sweep = testfloor.band_sweep(*band_trace(band, worst_at, least_at), band)
     assert sweep["s11_max_db"] == pytest.approx(-9)
     assert sweep["gain_min_db"] == pytest.approx(14)
     assert sweep["gain_centre_db"] == pytest.approx(20)
@@ -161,19 +161,19 @@ def test_band_sweep_finds_the_worst_s11_and_least_gain(band, worst_at, least_at)
 def test_band_sweep_reads_the_centre_gain():
     freq, s11, gain = band_trace("low", 0, 0)
     gain[rf.BAND_POINTS // 2] = 3.0
-    assert rf.band_sweep(freq, s11, gain, "low")["gain_centre_db"] == pytest.approx(9.5424, abs=1e-4)
+    assert testfloor.band_sweep(freq, s11, gain, "low")["gain_centre_db"] == pytest.approx(9.5424, abs=1e-4)
 
 
 def test_band_sweep_of_the_other_band_fails():
     with pytest.raises(MeasureError, match="does not span"):
-        rf.band_sweep(*band_trace("low", 0, 0), "high")
+        testfloor.band_sweep(*band_trace("low", 0, 0), "high")
 
 
 def test_band_sweep_without_the_centre_fails():
     freq, s11, gain = band_trace("high", 0, 0)
     keep = np.arange(len(freq)) != rf.BAND_POINTS // 2
     with pytest.raises(MeasureError, match="not a point"):
-        rf.band_sweep(freq[keep], s11[keep], gain[keep], "high")
+        testfloor.band_sweep(freq[keep], s11[keep], gain[keep], "high")
 
 
 def gain_state(id1, low_minimum, high_minimum, low_db, high_db):
