@@ -177,3 +177,8 @@ With the segmented cascode the model bench gave ratio_high 1.45 at ff_cold and 1
 -------------------------------------------------
 
 The first patches of the two mode faults changed only the schematic (bias.sp and cascode.sp). In the sign-off run the faulty power-down gave 1.84 uA, the product's own figure, and the gain-step fault voided the rf bench, which could not find M1's drain in the netlist. Cause: duet_core is drawn, so signoff simulates its extraction from the unchanged GDS, and the patched schematic only broke the layout-to-schematic naming. Fix: each patch makes the slip in the schematic and in the layout script alike, and its [[fault]] entry rebuilds the layout (build = "make layout"). On patched copies the off current is 17.2 uA at tt and the step at 2.45 GHz -3.4 dB (extracted core).
+
+28. Two fault builds that deleted each other's file
+---------------------------------------------------
+
+In a rehearsal of CI at b7b44fe the gain-step fault was not judged: its build (make layout in signoff's copy of the project) stopped in the kit's cell library, which could not delete /tmp/rfnmos_code_pre.py. Cause: the library writes each preprocessed cell module to the temporary folder under a fixed name and deletes it after loading, and signoff builds the two mode faults' layouts at the same time, each in its own copy, so one build deleted the file the other was loading. The CI run at 474b3bd had passed only because the two builds missed each other. Fix: make draws the layout with TMPDIR set to the copy's own build/tmp.
