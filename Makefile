@@ -2,8 +2,8 @@
 # Makefile  benches, tests and sign-off of the Duet LNA
 # ----------------------------------------------------------------------------
 
-CONFIG     := signoff/duet.toml
-CONFIGS    := signoff/duet.toml signoff/duet_core.toml
+CONFIG      := signoff/duet.toml
+CONFIG_CORE := signoff/duet_core.toml
 BENCHES    := rf stability function startup power iip3 bias_loop bias_states powerdown compression
 VENV       := build/venv
 LAYOUT     := build/gds/duet_core.gds
@@ -176,8 +176,16 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# The drawn core's configuration runs beside the main one: its four function
+# runs, DRC and LVS keep only a few cores busy for about five minutes, which
+# the main run's benches fill. Its log is printed after the main run's, so the
+# last line is still its verdict.
 signoff: $(VENV)/ready $(LAYOUT)
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; status=0; \
+	signoff run $(CONFIG_CORE) > build/logs/duet_core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG) || status=1; \
+	wait $$core || status=1; \
+	cat build/logs/duet_core.log; exit $$status
 
 check: test pending signoff
 
