@@ -118,7 +118,7 @@ The revision (a bias that holds gm, the drawn core, sign-off on its extraction, 
      - 44 rf runs, a fault on a trim row and an extracted core could take CI to 25-37 minutes on 8 cores.
      - Costs the 30-minute aim
      - Faults on short benches, and the rf bench timed on the extracted core.
-     - Measured on 8 cores: the rf bench takes about 20 s a run on the extracted core, a whole signoff run of signoff/duet.toml 16 minutes at six jobs (the iip3 bench alone 6 minutes, the circuit fault 85 s), and of signoff/duet_core.toml 3 minutes. The planted faults are on the function row at tt and on LVS.
+     - Measured in a run of .ci/run on a clean clone at b4d0851 on 8 cores: 24.7 minutes in all, of which the spec check of signoff/duet.toml took 18 minutes (55 rf runs of about 60 to 110 s each on the extracted core with both gain states), its four circuit faults 4.4 minutes, and signoff/duet_core.toml ran beside it (6 minutes for its function rows). Three circuit faults are on one-run rows at tt (function_tt, nf_low_budget_tt, powerdown_current_tt) and one on the gain step's row at the five corners; the layout fault is on LVS. Before the gain-step revision the figures were 20 s an rf run and 16 minutes at six jobs.
 
 4. Findings on the revision for independent banks
 -------------------------------------------------

@@ -85,7 +85,7 @@ Every figure below is from the extracted layout of duet_core inside the schemati
 
 The verdict of that run is SIGNOFF OPEN, with three project rows of the gain step open in `signoff/pending`: the two minima's moves between gain states and the compression step. The 5.25 GHz minimum moves up 2 to 4.6% in low gain because the cascode's output swing reaches M1's gate through mid, and low gain cuts that feedback. Four attempts did not hold it within 0.3% at every corner (Design failures, section 19), and S11 stays under -16 dB over both bands in low gain. The compression step is 5.48 dB against 6 dB, since M1's gate swing sets the low-gain compression (section 20). The transient gain is now met on the extraction at ss_hot (16.2 dB), where the function bench used to stop at its first step. The extraction still gives the RF model to the plain bias devices whose gates share a net with an RF device, and the steered cascode cells are simulated without the RF model (Design failures, section 24).
 
-The drawn core's own configuration (`signoff/duet_core.toml`, run at the same commit) gives SIGNOFF PASS: DRC with no violation, LVS matched with 17 ports, the function row at its four corners (16.2 dB at ss_hot at least) and its layout fault caught. The four circuit faults (a DC block a decimal place too small, the transformer's windings swapped, the start-up source left on with EN low, and the steered cells' two gate lines on one phase) are caught by the function_tt, trim_low, powerdown_current_tt and gain_step_low rows in the CI run of the final commit (-16.3 dB, a trimmed 2.45 GHz minimum 4.9% off, 17.2 uA, -3.7 dB). The two mode faults make their slip in the schematic and the layout script alike, because signoff simulates the extraction of the drawn core.
+The drawn core's own configuration (`signoff/duet_core.toml`, run at the same commit) gives SIGNOFF PASS: DRC with no violation, LVS matched with 17 ports, the function row at its four corners (16.2 dB at ss_hot at least) and its layout fault caught. The four circuit faults (a DC block a decimal place too small, the transformer's windings swapped, the start-up source left on with EN low, and the steered cells' two gate lines on one phase) are caught by the function_tt, nf_low_budget_tt, powerdown_current_tt and gain_step_low rows in a run of .ci/run on a clean clone at b4d0851 (-16.3 dB; 4.53 dB against 3.5 dB, since with the windings swapped the trim search ends out of range; 17.2 uA; -3.7 dB at ff_cold). That run took 24.7 minutes on 8 cores. The two mode faults make their slip in the schematic and the layout script alike, because signoff simulates the extraction of the drawn core.
 
 The schematic and the extraction were last compared on the core before the staggered match (datasheet, section 7), and that comparison was not run again.
 
