@@ -24,13 +24,9 @@ all: layout tt
 
 layout: $(LAYOUT)
 
-# The kit's cell library writes and then deletes a preprocessed module in the
-# temporary folder under a fixed name, so two copies of the project drawing at
-# once (signoff's fault builds) removed each other's file. Each copy draws
-# with its own folder.
 $(LAYOUT): layout/duet_core.py
-	@mkdir -p $(dir $@) build/tmp
-	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/duet_core.py $@
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/duet_core.py $@
 
 # ----------------------------------------------------------------------------
 # Typical corner, every bench

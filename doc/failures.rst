@@ -181,4 +181,4 @@ The first patches of the two mode faults changed only the schematic (bias.sp and
 28. Two fault builds that deleted each other's file
 ---------------------------------------------------
 
-In a rehearsal of CI at b7b44fe the gain-step fault was not judged: its build (make layout in signoff's copy of the project) stopped in the kit's cell library, which could not delete /tmp/rfnmos_code_pre.py. Cause: the library writes each preprocessed cell module to the temporary folder under a fixed name and deletes it after loading, and signoff builds the two mode faults' layouts at the same time, each in its own copy, so one build deleted the file the other was loading. The CI run at 474b3bd had passed only because the two builds missed each other. Fix: make draws the layout with TMPDIR set to the copy's own build/tmp.
+In a rehearsal of CI at b7b44fe the gain-step fault was not judged: its build (make layout in signoff's copy of the project) stopped in the kit's cell library, which could not delete /tmp/rfnmos_code_pre.py. Cause: the library writes each preprocessed cell module to the temporary folder under a fixed name and deletes it after loading, and signoff builds the two mode faults' layouts at the same time, each in its own copy, so one build deleted the file the other was loading. The CI run at 474b3bd had passed only because the two builds missed each other. Fix: the layout script loads the kit's library with a temporary folder of its own run (a first fix set TMPDIR in the Makefile, which left the script unsafe when run any other way). Twelve drawings in rounds of four at once passed on this machine with and without the fix, so the race was not reproduced on demand; strace shows the library now writing and deleting its modules in the run's own folder.

@@ -4,12 +4,21 @@
 
 import os
 import sys
+import tempfile
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
 
 import pya                # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# The kit's cell library writes each preprocessed cell module to the temporary
+# folder under a fixed name and deletes it once loaded, so two drawings at once
+# (signoff's fault builds) deleted each other's file. It loads from a folder of
+# this run's own.
+with tempfile.TemporaryDirectory(prefix="duet_core-") as private:
+    tempfile.tempdir = private
+    import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+    tempfile.tempdir = None
 
 # ----------------------------------------------------------------------------
 # Layers and rules
