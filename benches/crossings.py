@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from duet import simlog  # noqa: E402
 from duet.tables import rst_table  # noqa: E402
 
 LOGS = ROOT / "build" / "crossings"
@@ -84,7 +85,6 @@ MODE_FIGURES = [
 BENCH_LINE = re.compile(r"^(%s) (\S+): (.*)$" % "|".join(BENCHES))
 ERROR_LINE = re.compile(r"^SIGNOFF ERROR: (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
-FIGURE = re.compile(r"^(\w+)=(\S+)$")
 
 
 # ----------------------------------------------------------------------------
@@ -94,12 +94,12 @@ FIGURE = re.compile(r"^(\w+)=(\S+)$")
 class Crossing:
     def __init__(self, name):
         self.name = name
-        self.folder = LOGS / name
         self.figures = {}       # bench.figure -> printed text
         self.failures = {}      # bench -> message
         self.rows = {}          # row -> (verdict, text)
 
     def read(self, log):
+        self.folder = log.with_suffix("")      # signoff sim's --out beside its log
         if not log.is_file():
             self.failures = {bench: f"no log {log}" for bench in BENCHES}
             return
@@ -126,28 +126,12 @@ class Crossing:
                 self.failures[bench] = named[0] if named else reason
 
     def read_bench(self, bench, text):
-        # signoff sim cuts a long list short with "and N more"; the rest are
-        # read from the command bench's own log in the run folder
-        cut = re.search(r" and \d+ more$", text)
-        text = text[:cut.start()] if cut else text
-        pairs = [FIGURE.match(item) for item in text.split(", ")]
-        if not all(pairs):
-            self.failures[bench] = text
+        try:
+            figures = simlog.bench_figures(text, self.folder / "spec" / bench / self.name)
+        except simlog.FigureError as error:
+            self.failures[bench] = str(error)
             return
-        for pair in pairs:
-            self.figures[f"{bench}.{pair.group(1)}"] = pair.group(2)
-        if cut:
-            self.read_command_log(bench)
-
-    def read_command_log(self, bench):
-        log = self.folder / "spec" / bench / self.name / "command.log"
-        if not log.is_file():
-            self.failures[bench] = f"figures cut short and no {log}"
-            return
-        for line in log.read_text().splitlines():
-            match = re.match(r"^(\w+) = (\S+)$", line)
-            if match:
-                self.figures[f"{bench}.{match.group(1)}"] = match.group(2)
+        self.figures.update({f"{bench}.{name}": value for name, value in figures.items()})
 
     def bench_figures(self, bench):
         return {key: value for key, value in self.figures.items()

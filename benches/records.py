@@ -5,7 +5,6 @@
 
 import argparse
 import json
-import re
 import shutil
 import sys
 import warnings
@@ -17,6 +16,7 @@ import skrf
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from duet import simlog  # noqa: E402
 from duet.tables import rst_table  # noqa: E402
 
 RUNS = ROOT / "build" / "records"
@@ -29,8 +29,6 @@ TABLE_CODE = 8
 CENTRES = {"2.45": 2.45e9, "5.25": 5.25e9}
 LINEARITY_BANDS = {"low": ("2.45 GHz", 1), "high": ("5.25 GHz", 0)}
 LINEARITY_CORNER = "tt"
-
-FIGURE = re.compile(r"^(\w+)=(\S+)$")
 
 
 def begin(part):
@@ -78,12 +76,11 @@ class Run:
         lines = log.read_text().splitlines()
         for line in lines:
             if line.startswith(f"{bench} {corner}: "):
-                text = line.split(": ", 1)[1]
-                pairs = [FIGURE.match(item) for item in text.split(", ")]
-                if all(pairs):
-                    return {pair.group(1): pair.group(2) for pair in pairs}
-                self.failures.append(f"{bench} at {corner}: {text}")
-                return {}
+                try:
+                    return simlog.bench_figures(line.split(": ", 1)[1], self.run_folder(corner, bench))
+                except simlog.FigureError as error:
+                    self.failures.append(f"{bench} at {corner}: {error}")
+                    return {}
         self.failures.append(f"{bench} at {corner}: no figures printed"
                              + (f" ({lines[-1]})" if lines else ""))
         return {}

@@ -68,3 +68,13 @@ def test_mode_figures_are_tabled_and_rf_gain_step_rows_are_listed(tmp_path):
     assert unprinted[0].split()[-1] == "none"
     step = [line for line in lines if line.startswith("gain step at 2.45 GHz")]
     assert len(step) == 1 and step[0].split()[-1] == "9.10"
+
+
+def test_rf_figures_cut_short_are_read_from_the_run_folder(tmp_path):
+    run = tmp_path / "x_ss_cap_bcs" / "spec" / "rf" / "x_ss_cap_bcs"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("vds1_v = 0.291\ngain_step_low_db = 9.1\n"
+                                     "lowgain_move_low_pct = 0.12\nlowgain_move_high_pct = 3.9\n")
+    crossing = read(tmp_path, LOG.replace("lowgain_move_low_pct=0.12", "lowgain_move_low_pct=0.12 and 1 more"))
+    assert crossing.figures["rf.lowgain_move_high_pct"] == "3.9"
+    assert "rf" not in crossing.failures
