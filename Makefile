@@ -4,13 +4,14 @@
 
 CONFIG      := signoff/duet.toml
 CONFIG_CORE := signoff/duet_core.toml
-BENCHES    := rf stability function startup power iip3 bias_loop bias_states powerdown compression
 VENV       := build/venv
 LAYOUT     := build/gds/duet_core.gds
 PYTHON_EXE ?= /opt/eda/bin/python3
 CROSSINGS  := x_ss_cold_typ x_ff_hot_lowv x_ff_hot_highv x_ss_cap_bcs x_ff_cap_wcs
 RECORDS    := benches/records.toml
 CORNERS    := tt ss_hot ss_cold ff_cold
+CORES      := $(shell nproc)
+TT_OUT     := build/tt
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -32,16 +33,19 @@ $(LAYOUT): layout/duet_core.py
 # Typical corner, every bench
 # ----------------------------------------------------------------------------
 
+# One signoff sim runs every bench at once, a run to a core. Its exit status
+# alone can't stop make, because it is 1 for a pending row too. simtable.py
+# reads the lines and fails on a missed row that is not pending, a failed run
+# or a missing figure.
 tt: $(VENV)/ready $(LAYOUT)
-	@for bench in $(BENCHES); do \
-	  printf "%-12s" $$bench; start=$$(date +%s); \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/$$bench.tt.log 2>&1 \
-	    || { echo "failed after $$(( $$(date +%s) - start )) s"; cat build/$$bench.tt.log; exit 1; }; \
-	  echo "$$(( $$(date +%s) - start )) s"; \
-	done
-	@echo "Figures at tt on the extracted core (signoff sim, no mismatch):"
-	@head -n 2 build/signoff/duet.sim.rf/spec/table.md
-	@for bench in $(BENCHES); do tail -n +3 build/signoff/duet.sim.$$bench/spec/table.md; done
+	@mkdir -p build
+	@echo "signoff sim $(CONFIG) at tt on $(CORES) cores"
+	@start=$$(date +%s); status=0; \
+	  signoff sim $(CONFIG) $$(python3 -m duet.simtable --config $(CONFIG) --list-benches) \
+	    --corner tt --samples 0 -j $(CORES) --out $(TT_OUT) > $(TT_OUT).log 2>&1 || status=$$?; \
+	  echo "$$(( $$(date +%s) - start )) s, figures at tt on the extracted core, no mismatch samples:"; \
+	  python3 -m duet.simtable $(TT_OUT).log --status $$status --out $(TT_OUT) \
+	    --config $(CONFIG) --pending signoff/pending
 
 # ----------------------------------------------------------------------------
 # Crossings, outside CI
