@@ -229,7 +229,10 @@ def main(argv=None):
         print(f"FAILED {failure}")
     if table.failures:
         print(f"signoff sim's own lines are in {args.log}")
-    return 1 if table.failures else 0
+        return 1
+    opened = [row.name for row in table.rows if row.status == "open"]
+    print(f"{len(table.rows)} rows at {args.corner}, open on {args.pending}: {', '.join(opened) or 'none'}")
+    return 0
 
 
 if __name__ == "__main__":

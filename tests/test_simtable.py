@@ -66,6 +66,13 @@ def test_pending_missed_row_is_open_and_stands():
     assert statuses(result)["compression_step"] == "open"
 
 
+def test_pending_pattern_opens_the_row():
+    result = simtable.read((CASES / "pending_missed.log").read_text(), 1, CASES / "spec", CONFIG,
+                           ["compression_*"])
+    assert result.failures == []
+    assert statuses(result)["compression_step"] == "open"
+
+
 def test_missed_stretch_row_stands():
     result = table("stretch_missed.log", 0)
     assert result.failures == []
@@ -130,6 +137,16 @@ def table_of_text(text, status):
 ])
 def test_exit_status_that_disagrees_with_the_lines_fails(case, status, failure):
     assert table(case, status).failures == [failure]
+
+
+def test_command_line_prints_the_table_and_the_open_rows(capsys, monkeypatch):
+    monkeypatch.chdir(CASES)
+    status = simtable.main(["pending_missed.log", "--status", "1", "--out", ".",
+                            "--config", "case.toml", "--pending", "pending"])
+    lines = capsys.readouterr().out.splitlines()
+    assert status == 0
+    assert lines[0].split() == ["Row", "Figure", "Limit", "Status"]
+    assert lines[-1] == "5 rows at tt, open on pending: compression_step"
 
 
 def test_missing_log_fails(tmp_path, capsys, monkeypatch):
