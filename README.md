@@ -104,6 +104,21 @@ make tuning       # the stagger study of the match on the model, outside CI, rec
 make plots        # the datasheet's curves and layout picture, outside CI, into doc/plots/
 ```
 
+`make` builds the core layout and then runs every bench of `signoff/duet.toml` at tt in one `signoff sim` on the extracted core, with as many runs at once as `nproc` gives cores, one ngspice thread a run and no mismatch samples. It then prints one table that holds every row at tt once, under its name in the configuration, with its figure, its limit and one of the states below.
+
+| Status | Meaning | make stops |
+|---|---|---|
+| met | the figure is within the row's limit | no |
+| open | missed, and the row is on `signoff/pending` | no |
+| missed | missed, and the row is not on the pending list | yes |
+| not measured | the bench's run failed or did not print the figure | yes |
+| measured, met or missed (stretch) | a stretch row, printed only | no |
+| not judged, 10 samples | a row with mismatch samples, which `--samples 0` leaves out; the figure is that of the nominal run, and `signoff run` judges the row | no |
+
+Every cause that stops make is printed on a line of its own that starts with FAILED and names the bench or row: a missed row that is not pending, a failed run, a missing figure, or a line of signoff sim's output that could not be read. The exit status of signoff sim is checked against these lines, since it is 1 for a pending row too. The output of signoff sim is kept in `build/tt.log`, and its runs in `build/tt/spec/`.
+
+From a clean clone at 636f387, `make` took 3 min 15 s on this machine's 8 cores, with other jobs holding the load average at 2.7 to 3.5. signoff sim took 167 s of it and the layout about 30 s. At that commit every row at tt is met apart from compression_step, which is open.
+
 `make check` is what CI runs (`.ci/run`). Its last line is the verdict of `signoff run`. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list (`signoff/pending`), which `make check` prints.
 
 ## 4. Files
