@@ -117,7 +117,7 @@ make plots        # the datasheet's curves and layout picture, outside CI, into 
 
 Every cause that stops make is printed on a line of its own that starts with FAILED and names the bench or row: a missed row that is not pending, a failed run, a missing figure, or a line of signoff sim's output that could not be read. The exit status of signoff sim is checked against these lines, since it is 1 for a pending row too. The output of signoff sim is kept in `build/tt.log`, and its runs in `build/tt/spec/`.
 
-From a clean clone at 636f387, `make` took 3 min 15 s on this machine's 8 cores, with other jobs holding the load average at 2.7 to 3.5. signoff sim took 167 s of it and the layout about 30 s. At that commit every row at tt is met apart from compression_step, which is open.
+From a clean clone, `make` took 3 min 15 s at 636f387 and 3 min 23 s at 5a04d98 on this machine's 8 cores. The load average was 3.5 and 1.0 before the two runs, with other jobs running beside the first. signoff sim took 167 s and 171 s of it, and the layout and the Python environment the rest. In both runs every row at tt was met apart from compression_step, which is open.
 
 `make check` is what CI runs (`.ci/run`). Its last line is the verdict of `signoff run`. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list (`signoff/pending`), which `make check` prints.
 
