@@ -96,7 +96,7 @@ def read(text, status, spec_folder, config, pending, corner="tt"):
     Rows with samples are left out by --samples 0, so they are listed with
     their bench's nominal figure and judged in signoff run.
     """
-    config_name, benches, config_rows = config
+    _, benches, config_rows = config
     failures = []
     bench_figures, bench_faults, printed = {}, {}, {}
 
@@ -183,17 +183,19 @@ def read(text, status, spec_folder, config, pending, corner="tt"):
         rows.append(Row(name, _figure(value, unit or ""), limits, verdict + stretch))
 
     # Exit status against the lines
+    reasons = open_rows or [failure for failure in failures
+                            if failure.startswith(("missed row", "failed run", "missing figure"))]
     if status not in (0, 1):
         failures.append(f"signoff sim exited {status}")
-    elif status == 0 and (failures or open_rows):
+    elif status == 0 and reasons:
         failures.append("signoff sim exited 0 beside a missed row or a failed run")
-    elif status == 1 and not (failures or open_rows):
+    elif status == 1 and not reasons:
         failures.append("signoff sim exited 1 and printed no missed row or failed run")
     return Table(rows, failures)
 
 
 def _figure(value, unit):
-    return f"{value} {unit}".strip() if value is not None else "none"
+    return f"{value} {unit}".strip() if value not in (None, "none") else "none"
 
 
 # ----------------------------------------------------------------------------

@@ -103,6 +103,7 @@ def test_garbled_line_fails():
     result = table("garbled.log", 0)
     assert "unread line from signoff sim: row s11_low, met: -16.6887 dB (at most" in result.failures
     assert "s11_low" not in statuses(result)
+    assert len(result.failures) == 1
 
 
 def test_unfinished_output_fails():
