@@ -53,3 +53,27 @@ def test_values_are_read_from_their_own_line():
 def test_values_without_one_clean_line_fail(lines):
     with pytest.raises(ngspice.SimulationError):
         ngspice.parse_values(lines)
+
+
+def test_pin_drive_of_the_header_follows_the_surroundings(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER + ".param rpin=30\n")
+    deck = tmp_path / "corner.sp"
+    ngspice.write_lna_deck(deck, header, tmp_path / "cells.spice", "corner")
+    text = deck.read_text()
+    assert text.index("fixture.sp") < text.rindex(".param rpin=30\n")
+
+
+def test_no_pin_drive_leaves_the_surroundings_own(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    deck = tmp_path / "corner.sp"
+    ngspice.write_lna_deck(deck, header, tmp_path / "cells.spice", "corner")
+    assert "rpin" not in deck.read_text()
+
+
+def test_pin_drive_set_twice_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER + ".param rpin=30\n.param rpin=100\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.write_lna_deck(tmp_path / "corner.sp", header, tmp_path / "cells.spice", "corner")
