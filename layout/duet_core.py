@@ -393,6 +393,7 @@ def cascode(sheet, x, y):
 # ----------------------------------------------------------------------------
 
 OUTSET = 2.6        # dummy bottom plate beyond its MIM, for the TopVia1 tie
+GATE_FEED = 10.0    # rppd in each switch's gate, length
 STRAP  = 2.0        # TopMetal1 band and plate bridges, height
 
 
@@ -463,6 +464,7 @@ def bank(sheet, x, y, unit, groups, pin_y, tap, source_vss=False, bleed=True):
 
     # groups: merged bottom plates, switch, bleed resistor
     feed = sheet.cell("rppd", w=0.5, l=20.0, b="0")
+    gate_feed = sheet.cell("rppd", w=0.5, l=GATE_FEED, b="0")
     tap_length = 0.78
     start = 1
     for units, w, ng, control in groups:
@@ -486,10 +488,18 @@ def bank(sheet, x, y, unit, groups, pin_y, tap, source_vss=False, bleed=True):
         sheet.rect("metal3", centre - 0.25, middle - 0.15, centre + 0.25, y_stack + 1.2)
         sheet.stack("metal3", "metal5", centre - 0.6, y_stack, centre + 0.6, y_stack + 1.2)
 
-        # gate: to the pin row, below the bank or above it
-        x_gate, y_gate = gate.left + 0.3, gate.center().y
-        sheet.rect("via2", x_gate - 0.095, y_gate - 0.095, x_gate + 0.095, y_gate + 0.095)
-        anchors["pins"][control] = sheet.rect("metal3", x_gate - 0.25, pin_y, x_gate + 0.25, y_gate + (0.15 if pin_y < y_gate else -0.15))
+        # gate: through its feed resistor, hung beside the switch, back under the gate to the pin row
+        x_gate, y_gate = x_feed + 1.6, gate.center().y
+        y_body = y_gate - 0.28 - GATE_FEED
+        y_pin = y_body - 0.28
+        sheet.place(gate_feed, at(x_gate, y_body))
+        sheet.rect("metal2", gate.right, gate.bottom, x_gate + 0.5, gate.top)
+        for level in (y_gate, y_pin):
+            sheet.rect("via1", x_gate + 0.155, level - 0.095, x_gate + 0.345, level + 0.095)
+        x_riser = gate.left + 0.3
+        sheet.rect("metal2", x_riser - 0.25, y_pin - 0.15, x_gate + 0.5, y_pin + 0.15)
+        sheet.rect("via2", x_riser - 0.095, y_pin - 0.095, x_riser + 0.095, y_pin + 0.095)
+        anchors["pins"][control] = sheet.rect("metal3", x_riser - 0.25, pin_y, x_riser + 0.25, y_pin + (0.15 if pin_y < y_pin else -0.15))
 
         # substrate tap under the switch
         tap_top = y_switch - 1.2

@@ -15,7 +15,9 @@ XCb7    out    nb     cap_cmim w=9.6u l=9.6u
 XCb8    out    nb     cap_cmim w=9.6u l=9.6u
 
 * switch: 80 um keeps the off-state load near 45 fF, at about 8 ohm on
-XSw     nb     band   vss    vss    sg13_lv_nmos w=80u l=0.13u ng=16
+* gate fed through about 5 kohm of rppd, so that no pin drive loads out
+XSw     nb     bandg  vss    vss    sg13_lv_nmos w=80u l=0.13u ng=16
+XRg     band   bandg  vss    rppd w=0.5u l=10u b=0
 
 * off state: nb is pulled to vdd to reverse-bias the switch junction
 XMp     bandn  band   vdd    vdd    sg13_lv_pmos w=2u l=0.13u ng=1
