@@ -9,13 +9,12 @@
 * band's minimum at least 1.5 times as far as the other band's.
 XCdc    rf_in  pri    cap_cmim w=38.3u l=38.3u
 
-* Lg 4.1 nH, L2 3 nH, k = 0.6
-* The extracted core has less gate capacitance than the schematic's RF
-* model. A longer primary brings the 5.25 GHz minimum back down; more gate
-* capacitance would do so too, but it lowers the input's real part and
-* flattens that minimum.
-Xtx     pri    gate   sec    vss    transformer lp=4.1n ls=3n k=0.6
+* Lg 3.9 nH, L2 3 nH, k = 0.6
+* The short primary tunes the gate loop up and the large C2 tunes the
+* secondary down. That stagger keeps the gate-source bank's move of the
+* 5.25 GHz minimum 1.5 times the secondary bank's at ff, -40 C and bcs MIM.
+Xtx     pri    gate   sec    vss    transformer lp=3.9n ls=3n k=0.6
 
 * C2: fixed part; trim_sec adds about 0.35 pF at mid-scale
-XC2     sec    vss    cap_cmim w=20.55u l=20.55u
+XC2     sec    vss    cap_cmim w=21.16u l=21.16u
 .ends match

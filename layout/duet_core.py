@@ -761,7 +761,7 @@ PORTS = ["gate", "src", "out", "sec", "vdd", "vss", "band", "sec0", "sec1", "sec
 TRIM_GS  = {"unit": 5.0, "groups": [(8, 184.0, 16, "gs3"), (4, 92.0, 8, "gs2"), (2, 46.0, 4, "gs1"), (1, 23.0, 2, "gs0")]}
 TRIM_SEC = {"unit": 4.74, "groups": [(8, 80.0, 16, "sec3"), (4, 40.0, 8, "sec2"), (2, 20.0, 4, "sec1"), (1, 10.0, 2, "sec0")]}
 BAND     = {"unit": 9.6, "groups": [(8, 80.0, 16, "band")]}
-FIXED    = (3.68, 3.5)      # gate-source MIM beside trim_gs, width and height, or None
+FIXED    = (3.68, 7.0)      # gate-source MIM beside trim_gs, width and height, or None
 
 
 def core(sheet):

@@ -5,7 +5,7 @@
 .subckt trim_gs gate src gs0 gs1 gs2 gs3 vdd vss
 
 * fixed part of the gate-source total
-XCfix   gate   src    cap_cmim w=3.68u l=3.5u
+XCfix   gate   src    cap_cmim w=3.68u l=7u
 
 * bit 0: 38 fF units, each with 23 um of switch, keep every bit Q above 30 at 5.25 GHz
 * Each switch's gate is fed through 20 squares of rppd (about 5 kohm). A pin
