@@ -21,7 +21,7 @@ NODES        = {"schematic": "xdut.xcore.xamp.mid", "extracted layout": "xdut.xc
 # Datasheet shift of each S11 minimum per code of (sec, gs), as a fraction of
 # its band centre: the model's mid-scale figures on the extracted core at tt.
 # The trim search takes its first step from mid-scale with them.
-SENSITIVITY  = {"low": (0.0085, 0.0045), "high": (0.0064, 0.0109)}
+SENSITIVITY  = {"low": (0.0085, 0.0042), "high": (0.0062, 0.0120)}
 
 
 # ----------------------------------------------------------------------------
