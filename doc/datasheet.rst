@@ -8,7 +8,7 @@ Duet dual-band LNA
 1. Description
 --------------
 
-Duet is a low-noise amplifier for a Wi-Fi and Bluetooth combo receiver on IHP SG13G2, built from sg13_lv devices at 1.2 V. One input pin, RF_IN, is matched at 2.45 GHz and 5.25 GHz at the same time by a dual-resonant transformer match in series with the gate of an inductively degenerated cascode. The primary (Lg, 4.1 nH) couples with k = 0.6 to a secondary (L2, 3 nH) that is tuned by a MIM capacitor C2. The input reactance then vanishes at two frequencies. The DC block sits in series with the gate loop and tunes it above the secondary, so that the 5.25 GHz match is set mainly by the gate loop and the 2.45 GHz match mainly by the secondary. The output is an LC tank (LL, 2.85 nH) whose band switch adds a MIM bank for the 2.45 GHz band.
+Duet is a low-noise amplifier for a Wi-Fi and Bluetooth combo receiver on IHP SG13G2, built from sg13_lv devices at 1.2 V. One input pin, RF_IN, is matched at 2.45 GHz and 5.25 GHz at the same time by a dual-resonant transformer match in series with the gate of an inductively degenerated cascode. The primary (Lg, 3.9 nH) couples with k = 0.6 to a secondary (L2, 3 nH) that is tuned by a MIM capacitor C2. The input reactance then vanishes at two frequencies. The DC block sits in series with the gate loop and tunes it above the secondary, so that the 5.25 GHz match is set mainly by the gate loop and the 2.45 GHz match mainly by the secondary. The output is an LC tank (LL, 2.85 nH) whose band switch adds a MIM bank for the 2.45 GHz band.
 
 Process, supply and temperature move both matched frequencies by several percent, so two 4-bit binary MIM banks pull them back to the band centres. The secondary bank (sec) acts mainly on the 2.45 GHz match and the gate-source bank (gs) mainly on the 5.25 GHz match. The codes are found once in production at 1.2 V and 27 C and are held at every supply and temperature. The bias holds M1's gm, not its current, to keep the trimmed match in place: a replica loop sets the gm of one of M1's own RF fingers, with copies of the cascode whose drains follow the supply as M1's does.
 
@@ -16,7 +16,7 @@ The block diagram below shows the signal path.
 
 ::
 
-            2.2 pF      Lg 4.1 nH (k = 0.6)                        VDD --LL 2.85 nH--+
+            2.2 pF      Lg 3.9 nH (k = 0.6)                        VDD --LL 2.85 nH--+
   RF_IN --||------[ primary ]------+ gate                                             |
                                    |        +--------------+  out                     +--> RF_OUT
                                trim_gs      | M2  5 cells  |----------+---------------+    (mixer)
@@ -49,7 +49,7 @@ en         static  1 powers the LNA on, 0 powers it down (section 11)
 gain       static  1 selects high gain, 0 low gain, about 9 dB less (section 11)
 =========  ======  ============================================================
 
-Code 0 is the least capacitance, and both matched frequencies fall as either code rises. Control pins are driven to VSS or VDD. The core's own ports (gate, src, out, sec) connect it to the match and the coils, which the integrator provides.
+Code 0 is the least capacitance, and both matched frequencies fall as either code rises. Control pins are driven to VSS or VDD through 1 kohm or less (section 3). The core's own ports (gate, src, out, sec) connect it to the match and the coils, which the integrator provides.
 
 3. Operating conditions
 -----------------------
@@ -62,7 +62,7 @@ Condition                   Value
 Supply                      1.08 to 1.32 V, fed through 0.3 ohm and 1 nH
 Temperature                 -40 to 85 C
 Process corners             tt, ss and ff devices, MIM and rppd from bcs to wcs
-Transformer                 Lg 4.1 nH, L2 3 nH, k = 0.6
+Transformer                 Lg 3.9 nH, L2 3 nH, k = 0.6
 Source and load coils       Ls 0.6 nH, LL 2.85 nH
 RF_IN                       50 ohm source behind 100 fF of pad and ESD capacitance
 RF_OUT                      mixer input, 150 fF in parallel with 2 kohm (AC-coupled)
@@ -73,48 +73,54 @@ Trim                        once, at 1.2 V and 27 C
 4. Electrical characteristics
 -----------------------------
 
-The table below gives every row of the specification, with its typical figure (tt: 1.2 V, 27 C) and its worst over the four sign-off corners, tt, ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs), and the project corner of slow transistors with bcs passives (1.08 V, -40 C). The trim rows also run ten mismatch samples at each corner. Every figure comes from the extracted layout of duet_core inside the schematic top cell, from one run of ``signoff run signoff/duet.toml`` at commit 7cca68c on 2026-12-24, in the default state (EN = 1, GAIN = 1). The mode rows are in section 11.
+The table below gives every row of the specification, with its typical figure (tt: 1.2 V, 27 C) and its worst over the four sign-off corners, tt, ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs), and the project corner of slow transistors with bcs passives (1.08 V, -40 C). The trim rows also run ten mismatch samples at each corner. Every figure comes from the extracted layout of duet_core inside the schematic top cell, from one run of ``signoff run signoff/duet.toml`` at commit c07b8c8 on 2026-12-25, in the default state (EN = 1, GAIN = 1). The mode rows are in section 11.
 
 The limits are the specification's. A stretch row is printed but gates nothing, and the untrimmed errors have no limit.
 
 ===================================================  =========  ===========================  =================
 Figure                                               Typical    Worst, where                 Limit
 ===================================================  =========  ===========================  =================
-S11 over 2.40-2.50 GHz after trim, worst             -16.7 dB   -16.7 dB, tt                 -8 dB at most
-S11 over 5.15-5.35 GHz after trim, worst             -18.8 dB   -17.9 dB, ss_hot             -8 dB at most
-S11 minimum from 2.45 GHz after trim                 0.55 %     0.55 %, tt sample 7          2 % at most
-S11 minimum from 5.25 GHz after trim                 0.53 %     1.10 %, ss_cold sample 9     2 % at most
-S11 minimum from 2.45 GHz at codes 8 (untrimmed)     1.45 %     5.05 %, ss_cold              printed
-S11 minimum from 5.25 GHz at codes 8 (untrimmed)     2.71 %     7.15 %, ss_hot               printed
-Gain into the mixer load, 2.40-2.50 GHz, least       20.5 dB    18.6 dB, ss_hot              10 dB at least
-Gain into the mixer load, 5.15-5.35 GHz, least       26.3 dB    25.4 dB, ss_hot              10 dB at least
-Noise figure over 2.40-2.50 GHz, worst               3.46 dB    3.82 dB, ss_hot              5.0 dB at most
-Noise figure over 5.15-5.35 GHz, worst               3.38 dB    4.12 dB, ss_hot              5.5 dB at most
-In-band gain less supply gain at 2.45 GHz            36.9 dB    36.3 dB, ss/bcs              20 dB at least
+S11 over 2.40-2.50 GHz after trim, worst             -18.7 dB   -16.9 dB, ss/bcs             -8 dB at most
+S11 over 5.15-5.35 GHz after trim, worst             -18.4 dB   -17.5 dB, ss_hot             -8 dB at most
+S11 minimum from 2.45 GHz after trim                 0.35 %     0.71 %, ss_cold sample 4     2 % at most
+S11 minimum from 5.25 GHz after trim                 0.49 %     1.47 %, ss_hot sample 3      2 % at most
+S11 minimum from 2.45 GHz at codes 8 (untrimmed)     1.54 %     5.20 %, ss_cold              printed
+S11 minimum from 5.25 GHz at codes 8 (untrimmed)     2.24 %     6.83 %, ss_hot               printed
+Gain into the mixer load, 2.40-2.50 GHz, least       20.8 dB    18.3 dB, ss_hot              10 dB at least
+Gain into the mixer load, 5.15-5.35 GHz, least       26.8 dB    26.1 dB, ss_hot              10 dB at least
+Noise figure over 2.40-2.50 GHz, worst               3.25 dB    3.94 dB, ss_hot              5.0 dB at most
+Noise figure over 5.15-5.35 GHz, worst               3.35 dB    3.97 dB, ss_hot              5.5 dB at most
+In-band gain less supply gain at 2.45 GHz            37.1 dB    35.9 dB, ss/bcs              20 dB at least
 In-band gain less supply gain at 5.25 GHz            52.4 dB    51.2 dB, ss/bcs              20 dB at least
-Rollett K over 0.1-20 GHz, BAND = 1, least           7.98       6.87, ff_cold                1 at least
-Rollett K over 0.1-20 GHz, BAND = 0, least           5.38       4.92, ff_cold                1 at least
-abs(D) over 0.1-20 GHz, largest                      0.929      0.933, ss_cold               1 at most
-Transient gain of a 2.45 and a 5.25 GHz tone, least  20.8 dB    16.2 dB, ss_hot              10 dB at least
+Rollett K over 0.1-20 GHz, BAND = 1, least           8.06       6.93, ff_cold                1 at least
+Rollett K over 0.1-20 GHz, BAND = 0, least           4.47       4.12, ff_cold                1 at least
+abs(D) over 0.1-20 GHz, largest                      0.928      0.932, ss_cold               1 at most
+Transient gain of a 2.45 and a 5.25 GHz tone, least  20.5 dB    15.5 dB, ss_hot              10 dB at least
 Core current after fast and slow supply ramps        5.97 mA    4.77 mA, ss_cold             1 mA at least
 Start-up, supply at 90% to current within 5%         0.36 us    0.74 us, ss_hot              10 us at most
 Supply power                                         7.84 mW                                 10 mW at most, tt
-Model against transistors, 2.45 GHz minimum          0.05 %     0.06 %, ss_cold              3 % at most
-Model against transistors, 5.25 GHz minimum          0.00 %     0.30 %, ss_hot               3 % at most
-Noise figure at 2.45 GHz (stretch)                   3.09 dB                                 4.0 dB at most
-IIP3 at 2.45 GHz, codes 8 (stretch)                  -0.37 dBm                               -12 dBm at least
-Own-to-other ratio, 2.45 GHz (project row, model)    1.88       1.86, ss_hot                 1.5 at least
-Own-to-other ratio, 5.25 GHz (project row, model)    1.79       1.53, ff_cold                1.5 at least
-Trimmed codes' margin to a bank's end (project row)  5          3, ss_hot sample 2           2 at least
-Trim sweeps a part (project row)                     8          8, tt sample 10              16 at most
-Bias loop phase margin (project row)                 68.5 deg   63.5 deg, ff_cold sample 10  45 deg at least
+Model against transistors, 2.45 GHz minimum          0.05 %     0.05 %, tt                   3 % at most
+Model against transistors, 5.25 GHz minimum          0.07 %     0.25 %, ff_cold              3 % at most
+Noise figure at 2.45 GHz (stretch)                   2.90 dB                                 4.0 dB at most
+IIP3 at 2.45 GHz, codes 8 (stretch)                  -0.11 dBm                               -12 dBm at least
+Own-to-other ratio, 2.45 GHz (project row, model)    2.03       2.02, ss_cold                1.5 at least
+Own-to-other ratio, 5.25 GHz (project row, model)    1.93       1.72, ff_cold                1.5 at least
+Trimmed codes' margin to a bank's end (project row)  6          3, ss_cold sample 3          2 at least
+Trim sweeps a part (project row)                     6          10, ff_cold sample 9         16 at most
+Bias loop phase margin (project row)                 68.2 deg   63.1 deg, ff_cold sample 2   45 deg at least
+Pins through 30 or 100 ohm, NF 2.40-2.50 GHz         3.26 dB    3.94 dB, ss_hot              5.0 dB at most
+Pins through 30 or 100 ohm, NF 5.15-5.35 GHz         3.36 dB    3.97 dB, ss_hot              5.5 dB at most
+Pins through 30 or 100 ohm, minimum from 2.45 GHz    0.02 %     0.29 %, ss_cold              2 % at most
+Pins through 30 or 100 ohm, minimum from 5.25 GHz    0.07 %     0.48 %, ss_hot               2 % at most
 ===================================================  =========  ===========================  =================
 
-In this table ss/bcs is the project corner of slow transistors with bcs passives. The typical figures of the trim rows are the worst of the ten samples at tt. The supply power is 10.6 mW at ff, 85 C and 1.32 V (Crossings, section 3), where the specification sets no limit.
+In this table ss/bcs is the project corner of slow transistors with bcs passives. The typical figures of the trim rows are the worst of the ten samples at tt. The supply power was 10.6 mW at ff, 85 C and 1.32 V on an earlier core (Crossings, section 3), where the specification sets no limit.
 
 The transient gain is met on the extraction at every corner. Earlier cores could not be measured at ss_hot, because the extraction gives the RF device model to plain bias devices and the transient stopped at its first step. The extraction still does so, but with the gain step's cascode the transient runs there.
 
-The noise-figure budgets of the staggered match (project rows, at most 4.3 dB over 2.40-2.50 GHz at every corner and 3.5 dB at tt, and 4.5 dB over 5.15-5.35 GHz) are judged on the nominal runs and hold there. Over the mismatch samples of the trim rows the worst figures are 4.07 dB over 2.40-2.50 GHz (ss_hot, sample 9, whose bias mismatch leaves M1 at 47.0 mS), 3.49 dB at tt, and 4.17 dB over 5.15-5.35 GHz.
+The noise-figure budgets of the staggered match (project rows, at most 4.3 dB over 2.40-2.50 GHz at every corner and 3.5 dB at tt, and 4.5 dB over 5.15-5.35 GHz) are judged on the nominal runs and hold there. Over the mismatch samples of the trim rows the worst figures are 4.25 dB over 2.40-2.50 GHz (ss_hot, sample 4, whose bias mismatch leaves M1 at 46.5 mS), 3.32 dB at tt, and 4.11 dB over 5.15-5.35 GHz.
+
+Each bank switch's gate is fed through about 5 kohm of rppd inside the core, so that the drive of the control pins does not load the match. The pins rows (project rows) trim and measure each part with every control pin driven through 30 ohm and through 100 ohm. The search picks the same codes through those drives as through 1 kohm at every corner except ss/bcs, where it ends one secondary code lower, and at the same codes the noise figures move by 0.01 dB or less.
 
 5. Trim
 -------
@@ -127,11 +133,11 @@ The DC block tunes the gate loop above the secondary, so the secondary bank acts
 =======  =============  ============  ============  =============  =========  ==========
 Corner   2.45 GHz, sec  2.45 GHz, gs  5.25 GHz, gs  5.25 GHz, sec  Ratio low  Ratio high
 =======  =============  ============  ============  =============  =========  ==========
-tt       0.85 %         0.45 %        1.25 %        0.70 %         1.88       1.79
-ss_hot   0.86 %         0.46 %        1.17 %        0.61 %         1.86       1.90
-ss_cold  0.86 %         0.46 %        1.15 %        0.61 %         1.86       1.89
-ff_cold  0.83 %         0.44 %        0.93 %        0.61 %         1.90       1.53
-ss/bcs   0.85 %         0.45 %        0.98 %        0.61 %         1.89       1.61
+tt       0.85 %         0.42 %        1.20 %        0.62 %         2.03       1.93
+ss_hot   0.86 %         0.42 %        1.07 %        0.53 %         2.03       2.02
+ss_cold  0.86 %         0.42 %        1.05 %        0.53 %         2.02       2.00
+ff_cold  0.83 %         0.41 %        0.86 %        0.50 %         2.04       1.72
+ss/bcs   0.85 %         0.42 %        0.91 %        0.50 %         2.02       1.81
 =======  =============  ============  ============  =============  =========  ==========
 
 The banks are binary and their steps are uneven. Each bit carries a fixed share of parasitic capacitance on its switch node, so the step at a carry (7 to 8 most of all) is larger than the step of bit 0, and the steps shrink towards code 15. The figures above span the 7-to-8 carry. The trim map in the Records document (section 4) gives both minima over every code pair.
@@ -139,16 +145,16 @@ The banks are binary and their steps are uneven. Each bit carries a fixed share 
 5.2 Errors before and after trim
 ................................
 
-At mid-scale codes (8 and 8) the S11 minima lie up to 5.05% from 2.45 GHz and 7.15% from 5.25 GHz over the corners, most of it from the MIM corner. After trim every minimum lies within 0.55% (2.45 GHz) and 1.10% (5.25 GHz) of its centre, over every corner and mismatch sample, against 2%. The codes that the search picks at the test floor, over the ten mismatch samples and the nominal part of each corner, are given below.
+At mid-scale codes (8 and 8) the S11 minima lie up to 5.20% from 2.45 GHz and 6.83% from 5.25 GHz over the corners, most of it from the MIM corner. After trim every minimum lies within 0.71% (2.45 GHz) and 1.47% (5.25 GHz) of its centre, over every corner and mismatch sample, against 2%. The codes that the search picks at the test floor, over the ten mismatch samples and the nominal part of each corner, are given below.
 
 =======  ==============  ===========  ======
 Corner   Secondary code  Gate-source  Sweeps
 =======  ==============  ===========  ======
-tt       6 to 8          5 to 8       6 to 8
-ss_hot   3 to 5          4 to 6       6 to 8
-ss_cold  3 to 5          4 to 6       6 to 8
-ff_cold  11 to 12        7 to 9       6 to 8
-ss/bcs   10 to 11        8 to 11      8 to 8
+tt       6 to 7          6 to 8       6 to 6
+ss_hot   3 to 5          4 to 7       6 to 8
+ss_cold  3 to 5          4 to 7       6 to 8
+ff_cold  10 to 11        8 to 11      6 to 10
+ss/bcs   10 to 11        9 to 11      6 to 8
 =======  ==============  ===========  ======
 
 ss_hot and ss_cold share their codes because the trim is made at the same process, supply and temperature. Every part keeps at least three codes to either end of both banks.
@@ -158,7 +164,7 @@ ss_hot and ss_cold share their codes because the trim is made at the same proces
 
 The production trim procedure is ``duet.trim.search``. It needs S11 sweeps of the part at the code pairs it asks for, at 1.2 V and 27 C, each band in its own band state: 2.15 to 2.85 GHz with BAND = 1 and 4.6 to 6.1 GHz with BAND = 0, with steps of 0.2% of frequency or finer. The sweeps are Touchstone files (.s1p, or .s2p, of which S11 is read) as a network analyser writes them, in any frequency unit and format.
 
-The search sweeps both bands at mid-scale and steps straight to the pair that the bank sensitivities of section 5.1 (at tt) predict. It then fits each band's minimum as a plane in both codes from the sweeps taken, sweeps the pair that the planes predict best, and keeps the best pair measured once the planes settle. If a band cannot be bracketed, one bank is stepped towards the stranded centre with the other re-trimmed. It took 6 to 8 sweeps a part in the sign-off run. The example below drives it from an analyser.
+The search sweeps both bands at mid-scale and steps straight to the pair that the bank sensitivities of section 5.1 (at tt) predict. It then fits each band's minimum as a plane in both codes from the sweeps taken, sweeps the pair that the planes predict best, and keeps the best pair measured once the planes settle. If a band cannot be bracketed, one bank is stepped towards the stranded centre with the other re-trimmed. It took 6 to 10 sweeps a part in the sign-off run. The example below drives it from an analyser.
 
 ::
 
@@ -177,7 +183,7 @@ The search fails with ``trim.TrimError`` on a truncated, coarse or garbled sweep
 6. Match model
 --------------
 
-A Python model (``duet.model``) predicts both matched frequencies and the noise figure. It solves the quartic of the lossless input reactance for its two roots, and refines each root to the S11 minimum of the whole lumped input network (pad, DC block, coils with their losses, C2, and the core) by the benches' parabola rule. The core enters as the admittance matrix G + jwC of its four ports (gate, src, out and sec), from block simulations of whichever core netlist signoff supplies at each corner and band state, so the gate-source capacitance, gm and the Miller path through the loaded out node are all included. The quartic's roots alone lie within 0.1% of the 2.45 GHz minimum but 11 to 12% below the 5.25 GHz minimum, because the pad, the DC block, the losses and the gate's capacitance to ground move it.
+A Python model (``duet.model``) predicts both matched frequencies and the noise figure. It solves the quartic of the lossless input reactance for its two roots, and refines each root to the S11 minimum of the whole lumped input network (pad, DC block, coils with their losses, C2, and the core) by the benches' parabola rule. The core enters as the admittance matrix G + jwC of its four ports (gate, src, out and sec), from block simulations of whichever core netlist signoff supplies at each corner and band state, so the gate-source capacitance, gm and the Miller path through the loaded out node are all included. The quartic's roots alone lie 7 to 9% below the 2.45 GHz minimum and 16 to 19% below the 5.25 GHz minimum, because the pad, the DC block, the losses and the gate's capacitance to ground move them.
 
 The model bench compares the model with the transistors' own S11 minima at mid-scale codes. Its figures, on the extracted layout from the run named in section 4, are given below.
 
@@ -185,14 +191,14 @@ The model bench compares the model with the transistors' own S11 minima at mid-s
 Corner   2.45 GHz min  model       error   5.25 GHz min  model       error   NF 2.45 GHz     NF 5.25 GHz
          transistors                       transistors                       model / trans.  model / trans.
 =======  ============  ==========  ======  ============  ==========  ======  ==============  ==============
-tt       2.4144 GHz    2.4131 GHz  0.05 %  5.1075 GHz    5.1074 GHz  0.00 %  3.02 / 3.22 dB  3.92 / 3.56 dB
-ss_hot   2.3306 GHz    2.3296 GHz  0.04 %  4.8746 GHz    4.8600 GHz  0.30 %  4.56 / 4.86 dB  4.97 / 4.55 dB
-ss_cold  2.3263 GHz    2.3250 GHz  0.06 %  4.8971 GHz    4.8867 GHz  0.21 %  3.36 / 3.56 dB  3.66 / 3.26 dB
-ff_cold  2.5086 GHz    2.5079 GHz  0.03 %  5.3380 GHz    5.3505 GHz  0.24 %  1.96 / 2.11 dB  2.97 / 2.69 dB
-ss/bcs   2.5093 GHz    2.5088 GHz  0.02 %  5.3414 GHz    5.3513 GHz  0.19 %  1.98 / 2.17 dB  3.04 / 2.79 dB
+tt       2.4122 GHz    2.4111 GHz  0.05 %  5.1325 GHz    5.1359 GHz  0.07 %  3.15 / 3.34 dB  3.82 / 3.44 dB
+ss_hot   2.3266 GHz    2.3259 GHz  0.03 %  4.8915 GHz    4.8797 GHz  0.24 %  4.86 / 5.15 dB  4.85 / 4.42 dB
+ss_cold  2.3226 GHz    2.3216 GHz  0.04 %  4.9176 GHz    4.9104 GHz  0.15 %  3.61 / 3.80 dB  3.56 / 3.16 dB
+ff_cold  2.5085 GHz    2.5079 GHz  0.02 %  5.3660 GHz    5.3796 GHz  0.25 %  2.01 / 2.15 dB  2.88 / 2.58 dB
+ss/bcs   2.5086 GHz    2.5082 GHz  0.02 %  5.3675 GHz    5.3782 GHz  0.20 %  2.03 / 2.21 dB  2.95 / 2.67 dB
 =======  ============  ==========  ======  ============  ==========  ======  ==============  ==============
 
-The limit is 3%. The noise figures are those at the band centres, at mid-scale codes, where the corners' untrimmed minima lie up to 7% away, so they are higher than the trimmed figures of section 4.
+The limit is 3%. The noise figures are those at the band centres, at mid-scale codes, where the corners' untrimmed minima lie up to 6.8% away, so they are higher than the trimmed figures of section 4.
 
 The noise figure from the model leaves out the cascode device, the bias and the mixer's noise, and takes the core's drain noise at the band centre.
 
@@ -214,7 +220,7 @@ S11 at the high minimum    -27.9 dB             -18.6 dB
 8. Layout
 ---------
 
-duet_core is drawn by one KLayout script from the kit's SG13_dev cells and measures 276 by 511 um (141,200 um2). The RF path runs in a line from the gate port, placed beside M1, through M1 and M2 to the out port. The gate-source bank sits beside M1, the secondary bank at the sec port, the band switch at out, and the bias beside M1, with the decoupling filling the rest. M2's column beside M1 holds the two fixed cells and the three steered pairs, whose gate lines leave to the right for their drivers and their two 1.9 pF MIMs, laid over the drivers above the band bank. The enable devices sit in the bias rows. The core passes the kit's DRC with no violation and matches its schematic in LVS (``signoff run signoff/duet_core.toml`` at commit 7cca68c on 2026-12-24, which also caught the planted layout fault, an open bank unit, by LVS).
+duet_core is drawn by one KLayout script from the kit's SG13_dev cells and measures 276 by 511 um (141,200 um2). The RF path runs in a line from the gate port, placed beside M1, through M1 and M2 to the out port. The gate-source bank sits beside M1, the secondary bank at the sec port, the band switch at out, and the bias beside M1, with the decoupling filling the rest. M2's column beside M1 holds the two fixed cells and the three steered pairs, whose gate lines leave to the right for their drivers and their two 1.9 pF MIMs, laid over the drivers above the band bank. The enable devices sit in the bias rows. Each bank switch's gate resistor lies beside the switch, with the pin's riser under the gate. The core passes the kit's DRC with no violation and matches its schematic in LVS (``signoff run signoff/duet_core.toml`` at commit c07b8c8 on 2026-12-25, which also caught the planted layout fault, an open bank unit, by LVS).
 
 .. image:: plots/layout.png
    :width: 50%
@@ -222,14 +228,14 @@ duet_core is drawn by one KLayout script from the kit's SG13_dev cells and measu
 9. Curves
 ---------
 
-The plots below come from ``make plots`` (``signoff sim benches/plots.toml curves --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/plots``, run on 2026-12-24 at commit 7cca68c), on the extracted layout at the codes that the trim procedure picks at each corner. The S11 and gain plots give high gain as solid lines and low gain, at the same codes, as dashed lines. Each plot names its run in its footer.
+The plots below come from ``make plots`` (``signoff sim benches/plots.toml curves --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/plots``, run on 2026-12-25 at commit c07b8c8), on the extracted layout at the codes that the trim procedure picks at each corner. The S11 and gain plots give high gain as solid lines and low gain, at the same codes, as dashed lines. Each plot names its run in its footer.
 
 .. image:: plots/s11.png
 .. image:: plots/gain.png
 .. image:: plots/noise.png
 .. image:: plots/rollett_k.png
 
-The least Rollett factor over 0.1 to 20 GHz is 4.92 (ff_cold, BAND = 0, high gain, code 15, near 10 GHz). The stability bench sweeps on to 50 GHz in both gain states (section 11.2). The trim map below was made on the core before the modes (fixed gate-source MIM of 51 fF) and was not run again.
+The least Rollett factor over 0.1 to 20 GHz is 4.12 (ff_cold, BAND = 0, high gain, code 15, near 10.7 GHz). The stability bench sweeps on to 50 GHz in both gain states (section 11.2). The trim map below was made on the core before the modes (fixed gate-source MIM of 51 fF) and was not run again.
 
 The trim map below comes from ``make trim-map`` (``signoff sim benches/trim_map.toml trim_map --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/trim_map``, run on 2026-12-23). It gives both minima that the model predicts over every code pair at each corner's own supply and temperature, with the model's error at five code pairs against the transistors (1.57% at most, at the code extreme sec 15, gs 0). Its figures are in the Records document, section 4.
 
@@ -238,7 +244,7 @@ The trim map below comes from ``make trim-map`` (``signoff sim benches/trim_map.
 10. Long records
 ----------------
 
-S-parameter files from 0.1 to 20 GHz for each corner, band state, gain state and codes 0, 8 and 15 are written by ``make sparams``, and the compression point and intercept of both bands by ``make linearity``. Their figures and the runs that made them are in the Records document, sections 2 and 3. The S-parameters were made on this core (commit 7cca68c). The linearity record was made on the core before the staggered match (10 pF DC block) and was not run again. On that core, at tt with the trimmed codes, the 1 dB input compression point was -13.7 dBm at 2.45 GHz and -18.7 dBm at 5.25 GHz, and IIP3 was -1.79 dBm and -7.09 dBm. The compression bench of the sign-off run gives -11.5 dBm at 2.45 GHz and codes 8 on this core (section 11.2).
+S-parameter files from 0.1 to 20 GHz for each corner, band state, gain state and codes 0, 8 and 15 are written by ``make sparams``, and the compression point and intercept of both bands by ``make linearity``. Their figures and the runs that made them are in the Records document, sections 2 and 3. The S-parameters were made on the core before the bank switches' gate resistors and the restaggered match (commit 7cca68c) and were not run again. The linearity record was made on the core before the staggered match (10 pF DC block) and was not run again. On that core, at tt with the trimmed codes, the 1 dB input compression point was -13.7 dBm at 2.45 GHz and -18.7 dBm at 5.25 GHz, and IIP3 was -1.79 dBm and -7.09 dBm. The compression bench of the sign-off run gives -11.2 dBm at 2.45 GHz and codes 8 on this core (section 11.2).
 
 11. Modes
 ---------
@@ -264,8 +270,8 @@ Figure                       Typical   Worst, where      Limit (project rows)
 Supply current with EN = 0   1.84 uA   6.57 uA, ff_cold  5 uA at tt, 20 uA
 Off time                     0.044 us  0.054 us, ss_hot  1 us at most
 Wake-up time                 0.37 us   0.47 us, ss_cold  1 us at most
-S11 at 2.45 GHz with EN = 0  -16.6 dB  -8.4 dB, ss/bcs   printed
-S11 at 5.25 GHz with EN = 0  -5.1 dB   -4.7 dB, ss_cold  printed
+S11 at 2.45 GHz with EN = 0  -18.6 dB  -8.6 dB, ff_cold  printed
+S11 at 5.25 GHz with EN = 0  -4.8 dB   -4.4 dB, ss_cold  printed
 ===========================  ========  ================  ====================
 
 The supply current with EN = 0 is nearly all gate current of the decoupling's damping leg, 3800 um by 1 um of thin-oxide nMOS that stays across the supply. The leakage count below gives each path that stays on, from transient device currents on the schematic (codes 8, BAND = 1, 1.5 to 2 us after EN falls), in nA.
@@ -293,22 +299,22 @@ GAIN = 0 swaps the gates of the three steered cascode cells and their twins, so 
 ================================================  ========  ========================  ====================
 Figure                                            Typical   Worst, where              Limit (project rows)
 ================================================  ========  ========================  ====================
-Gain step at 2.45 GHz                             8.28 dB   8.12 dB, ss_cold          8 to 10 dB
-Gain step at 5.25 GHz                             8.60 dB   8.33 dB, ss_hot           8 to 10 dB
-Low-gain gain, 2.40-2.50 GHz, least               12.4 dB   10.6 dB, ss_hot           10 dB at least
-Low-gain gain, 5.15-5.35 GHz, least               18.1 dB   17.4 dB, ss_hot           10 dB at least
-Low-gain S11, 2.40-2.50 GHz, worst                -16.6 dB  -16.6 dB, tt              -8 dB at most
-Low-gain S11, 5.15-5.35 GHz, worst                -19.7 dB  -19.4 dB, ff_cold         -8 dB at most
-2.45 GHz minimum's move between gain states       0.40 %    0.47 %, ss_cold sample 2  0.3 % at most, open
-5.25 GHz minimum's move between gain states       3.85 %    4.56 %, ff_cold sample 2  0.3 % at most, open
+Gain step at 2.45 GHz                             8.31 dB   8.12 dB, ss_cold          8 to 10 dB
+Gain step at 5.25 GHz                             8.79 dB   8.44 dB, ss_hot           8 to 10 dB
+Low-gain gain, 2.40-2.50 GHz, least               12.7 dB   10.2 dB, ss_hot           10 dB at least
+Low-gain gain, 5.15-5.35 GHz, least               18.2 dB   17.9 dB, ss_hot           10 dB at least
+Low-gain S11, 2.40-2.50 GHz, worst                -17.5 dB  -16.4 dB, ff_cold         -8 dB at most
+Low-gain S11, 5.15-5.35 GHz, worst                -19.9 dB  -19.8 dB, ff_cold         -8 dB at most
+2.45 GHz minimum's move between gain states       0.33 %    0.41 %, ss_hot sample 9   0.3 % at most, open
+5.25 GHz minimum's move between gain states       4.14 %    4.97 %, ff_cold sample 3  0.3 % at most, open
 M1's current change between gain states           0.035 %   0.041 %, ss_hot           1 % at most
 Vds1 in high gain                                 0.487 V   0.312 V, ss/bcs           0.3 V at least
-Rollett K, 0.1-50 GHz, both gain and band states  5.38      4.92, ff_cold             1 at least
-abs(D), 0.1-50 GHz, both gain and band states     0.978     0.979, ss/bcs             1 at most
-Input 1 dB compression, low gain less high gain   5.48 dB                             6 dB at least, open
+Rollett K, 0.1-50 GHz, both gain and band states  4.47      4.12, ff_cold             1 at least
+abs(D), 0.1-50 GHz, both gain and band states     0.978     0.979, ff_cold            1 at most
+Input 1 dB compression, low gain less high gain   5.39 dB                             6 dB at least, open
 ================================================  ========  ========================  ====================
 
-The typical figures of the move rows are the worst of the ten samples at tt. Two budgets are not met and stay open in the pending file. The 5.25 GHz minimum moves up 2 to 4.6% in low gain, because a cascode cell's intrinsic gain is only about 23: the out swing sets much of mid's swing, M1's gate-drain capacitance carries it to the gate, and low gain cuts the out swing by about 9 dB. S11 still stays under -16 dB over both bands in low gain, because the 5.25 GHz dip deepens as it moves. The input compression point rises 5.48 dB from high to low gain (-11.5 and -6.0 dBm at tt), since in low gain M1's own gate swing limits it. Design failures, sections 19 and 20, record the attempts. The model, fed with the core's port matrices in both gain states, predicts the moves as 0.16 to 0.35% (2.45 GHz) and 2.2 to 4.2% (5.25 GHz) over the corners at codes 8.
+The typical figures of the move rows are the worst of the ten samples at tt. Two budgets are not met and stay open in the pending file. The 5.25 GHz minimum moves up 2.3 to 5.0% in low gain, because a cascode cell's intrinsic gain is only about 23: the out swing sets much of mid's swing, M1's gate-drain capacitance carries it to the gate, and low gain cuts the out swing by about 9 dB. S11 still stays under -16 dB over both bands in low gain, because the 5.25 GHz dip deepens as it moves. The input compression point rises 5.39 dB from high to low gain (-11.2 and -5.8 dBm at tt), since in low gain M1's own gate swing limits it. Design failures, sections 19 and 20, record the attempts. The model, fed with the core's port matrices in both gain states, predicts the moves as 0.12 to 0.26% (2.45 GHz) and 2.4 to 4.9% (5.25 GHz) over the corners at codes 8.
 
 The steered cells are drawn as RF cells and simulated with the kit's plain device model (Design failures, section 24). The coils' models are fitted at the band centres only, so the stability figures above 20 GHz speak for the core.
 

@@ -189,3 +189,23 @@ The reading notes of this revision are listed below with what was done.
 - The K dip above 20 GHz was traced on the last landing's extraction to 34.7 fF from out to mid, most of it inside M2's cells, which the schematic lacks. With the segmented cascode and each gate line on its own MIM, the stability_k_50 and stability_delta_50 rows (0.1 to 50 GHz, both gain and band states, codes 0, 8 and 15) hold at every corner.
 - An RF cell that is off (the steered twins in either state) made ngspice take about four times the time steps, and the function bench timed out at ss_cold. The steered cells are drawn as RF cells but extracted and simulated without the RF model (Design failures, section 24).
 - The planted faults of the modes are a start-up source left on with EN low (caught by powerdown_current_tt) and the two steered gate lines on one phase (caught by gain_step_low).
+
+6. Findings after sign-off
+--------------------------
+
+The finding below was made on the signed-off core, with the control pins driven as the datasheet allows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Pins driven through 30-100 ohm: 5.68 dB at 5.25 GHz (ss_hot), minimum 15% off after trim.
+     - Breaks nf_high, trim_high
+     - 5 kohm rppd in each bank switch's gate, match restaggered.
+     - Rows pins_* at 30 and 100 ohm, every corner.

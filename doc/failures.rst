@@ -182,3 +182,10 @@ The first patches of the two mode faults changed only the schematic (bias.sp and
 ---------------------------------------------------
 
 In a rehearsal of CI at b7b44fe the gain-step fault was not judged: its build (make layout in signoff's copy of the project) stopped in the kit's cell library, which could not delete /tmp/rfnmos_code_pre.py. Cause: the library writes each preprocessed cell module to the temporary folder under a fixed name and deletes it after loading, and signoff builds the two mode faults' layouts at the same time, each in its own copy, so one build deleted the file the other was loading. The CI run at 474b3bd had passed only because the two builds missed each other. Fix: the layout script loads the kit's library with a temporary folder of its own run (a first fix set TMPDIR in the Makefile, which left the script unsafe when run any other way). Twelve drawings in rounds of four at once passed on this machine with and without the fix, so the race was not reproduced on demand; strace shows the library now writing and deleting its modules in the run's own folder.
+
+29. Bank switches loaded through a strong pin driver
+----------------------------------------------------
+
+With every control pin driven through 30 or 100 ohm instead of 1 kohm, the worst noise figure over 5.15-5.35 GHz reached 5.68 dB at ss_hot against 5.5 dB, the 5.25 GHz minimum stayed 15.4% off after trim at ff_cold and ss/bcs, and at ss/bcs through 100 ohm the search ended out of range (rf bench with each part trimmed through the same drive, extracted core, no samples). Cause: each bank switch's gate was its pin. In trim_gs an on switch's channel sits at M1's source, so the switch's gate capacitance (184 um in bit 3) hung from the source to ground through whatever drove the pin. Through 1 kohm the gate followed the source at 5 GHz, and through tens of ohms it became a lossy shunt that moved the 5.25 GHz minimum beyond the bank's reach and added the driver's noise at the source. Fix: each switch of trim_gs, trim_sec and the band switch has 20 squares of rppd (about 5 kohm) in its gate inside the core. In the sign-off run at c07b8c8 the search then picks the same codes through 30 ohm, 100 ohm and 1 kohm at every corner but ss/bcs, where it ends one secondary code lower through the two strong drives, and at the same codes the noise figures move by 0.01 dB or less.
+
+The gate resistors also took away the share of gate capacitance that each gate-source code used to add from source to ground, so the model bench's ratio_high fell from 1.53 to 1.39 at ff_cold (1.46 at ss/bcs). Four changes were tried on the extracted core before the fix, each without samples. Gate-source units of 5.25 um with their switches 10% wider gave 1.44 and lowered ratio_low to 1.60, and the same units with the old switches gave 1.45 and 1.58. Switches 25% narrower gave 1.43. A DC block of 1.9 pF gave 1.44 and 1.6 pF gave 1.48, and both raised the typical noise figure over 2.40-2.50 GHz over its 3.5 dB budget (3.56 and 3.71 dB). The tuning study's model, run on block simulations of the core with the gate resistors, then showed that the stagger at ff_cold follows the primary and C2 more than the banks. Fix: Lg of 3.9 nH (from 4.1 nH), C2's fixed MIM 6% larger (21.16 um) and the fixed gate-source MIM at 39 fF (3.68 by 7 um, from 19 fF), which keeps the gate-source codes near where they were. The ratios are then at least 2.02 and 1.72 over the five corners (model bench, sign-off run at c07b8c8), and the trimmed codes of the nominal parts and their mismatch samples lie within 3 to 11 (secondary) and 4 to 11 (gate-source).

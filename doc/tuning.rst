@@ -10,7 +10,7 @@ Tuning study
 
 Each trim bank must move its own band's S11 minimum at least 1.5 times as far per code as the other band's: the secondary bank for 2.45 GHz and the gate-source bank for 5.25 GHz. This holds when the two resonators of the match are staggered. The gate loop is the DC block, Lg + Ls and the gate-source total in series, and the secondary is L2 with C2 and its bank. On the signed-off core both sat near 3.1 GHz, and one secondary code moved the 5.25 GHz minimum almost as far as one gate-source code (ratio 1.13 at tt, 0.94 at ff_cold).
 
-The DC block sits in series with the gate loop, so a smaller DC block tunes the gate loop up without any change to M1 or the coils. The built match uses 2.2 pF. Lg stays 4.1 nH, Ls 0.6 nH, L2 3 nH and k 0.6, and every coil keeps Q = 10. C2, the fixed gate-source MIM and both banks' units were then sized for range, with mid-scale in the middle of the corners' codes (Design failures, sections 14 to 16).
+The DC block sits in series with the gate loop, so a smaller DC block tunes the gate loop up without any change to M1 or the coils. The built match uses 2.2 pF. Ls stays 0.6 nH, L2 3 nH and k 0.6, and every coil keeps Q = 10. C2, the fixed gate-source MIM and both banks' units were then sized for range, with mid-scale in the middle of the corners' codes (Design failures, sections 14 to 16).
 
 The ratios are taken by the model bench at mid-scale, one code either side of code 8, each band in its own band state. They are rows of the project's configuration at every corner (ratio_low and ratio_high), with the trimmed codes' margin (trim_code_margin, at least 2) and the search's sweeps (trim_sweeps, at most 16) at every corner and ten mismatch samples.
 
@@ -41,17 +41,17 @@ A shorter primary (Lg 3.6 nH with more gate-source capacitance) raises the 2.45 
 3. Built match
 --------------
 
-The built values are given in the table below.
+The study's candidates of section 2 were formed on the core whose bank switches were driven straight from their pins. Once each switch had a gate resistor of its own, the 5.25 GHz ratio at ff_cold fell to 1.39, and the primary, C2 and the fixed gate-source MIM were set again on the same model, from block simulations of the extracted core with those resistors (Design failures, section 29). The built values are given in the table below.
 
 =============================  ======================  ======================
 Element                        Signed-off core         Built
 =============================  ======================  ======================
 DC block                       10 pF (81.6 um)         2.2 pF (38.3 um)
-C2, fixed part                 0.62 pF (20.3 um)       0.63 pF (20.55 um)
-Fixed gate-source MIM          56 fF (3.68 x 10.1 um)  51 fF (3.68 x 9.25 um)
+C2, fixed part                 0.62 pF (20.3 um)       0.67 pF (21.16 um)
+Fixed gate-source MIM          56 fF (3.68 x 10.1 um)  39 fF (3.68 x 7 um)
 Gate-source unit and switch    18 fF, 11 um            38 fF, 23 um
 Secondary unit and switch      27 fF, 8 um             34 fF, 10 um
-Lg, Ls, L2, k                  4.1, 0.6, 3 nH, 0.6     unchanged
+Lg, Ls, L2, k                  4.1, 0.6, 3 nH, 0.6     3.9, 0.6, 3 nH, 0.6
 =============================  ======================  ======================
 
 The figures of the built match on the extracted core are in the datasheet (Duet dual-band LNA, sections 4 and 5), from the sign-off run that it names.

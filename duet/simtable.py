@@ -12,9 +12,10 @@ from pathlib import Path
 
 from duet import simlog
 
-BENCH_LINE = re.compile(r"^(\w+) (\w+)( mismatch)?: (.*)$")
+BENCH_LINE = re.compile(r"^(\w+) (\w+)((?: \w+=[^\s:]+)*)( mismatch)?: (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), ([a-z ]+): (.*)$")
-JUDGED = re.compile(r"^(\S+)(?: (\S+))? \(([^()]+)\) at (\w+)$")
+JUDGED = re.compile(r"^(\S+)(?: (\S+))? \(([^()]+)\) at (\w+)((?: \w+=\S+?)*)"
+                    r"(?:; (\d+) values from \S+ to \S+?(?:, \d+ outside)?)?$")
 CLOSING = "Not a sign-off."
 STATUSES = ("met", "missed", "measured", "not measured")
 
@@ -86,6 +87,19 @@ def judged_at(row, corner):
     return corner in row.get("corners", [corner])
 
 
+def combinations(row):
+    """Number of runs that a row's at table asks for at one corner."""
+    count = 1
+    for values in row.get("at", {}).values():
+        count *= len(values) if isinstance(values, list) else 1
+    return count
+
+
+def run_folder(corner, params):
+    """signoff sim's folder of a run at a corner with the parameters of an at table."""
+    return "_".join([corner] + [part for param in params.split() for part in param.split("=")])
+
+
 # ----------------------------------------------------------------------------
 # Output of signoff sim
 # ----------------------------------------------------------------------------
@@ -99,6 +113,8 @@ def read(text, status, spec_folder, config, pending, corner="tt"):
     _, benches, config_rows = config
     failures = []
     bench_figures, bench_faults, printed = {}, {}, {}
+    at_runs = set()
+    at_benches = {row["figure"].split(".", 1)[0] for row in config_rows if row.get("at")}
 
     # Lines
     lines = text.splitlines()
@@ -111,10 +127,21 @@ def read(text, status, spec_folder, config, pending, corner="tt"):
             failures.append(f"row {row_match.group(1)} was printed twice")
         elif row_match:
             printed[row_match.group(1)] = row_match.group(2, 3)
+        elif bench_match and bench_match.group(3):
+            # a run of a row's at table, judged by that row's own line
+            bench, where, params, mismatch, listed = bench_match.groups()
+            if bench not in at_benches or where != corner or mismatch or (bench, params) in at_runs:
+                failures.append(f"unexpected run from signoff sim: {line}")
+                continue
+            at_runs.add((bench, params))
+            try:
+                simlog.bench_figures(listed, spec_folder / bench / run_folder(corner, params))
+            except simlog.FigureError as error:
+                failures.append(f"failed run: bench {bench} at {corner}{params}: {error}")
         elif bench_match and bench_match.group(1) in bench_figures:
             failures.append(f"bench {bench_match.group(1)} was printed twice")
         elif bench_match and bench_match.group(1) in benches:
-            bench, where, mismatch, listed = bench_match.groups()
+            bench, where, _, mismatch, listed = bench_match.groups()
             if where != corner or mismatch:
                 failures.append(f"unexpected run from signoff sim: {line}")
                 continue
@@ -170,17 +197,21 @@ def read(text, status, spec_folder, config, pending, corner="tt"):
         if verdict.endswith("on the schematic"):
             failures.append(f"row {name} was judged on the schematic, not the extracted core")
             continue
-        if verdict not in STATUSES or not judged or judged.group(4) != corner:
+        runs = combinations(row)
+        if (verdict not in STATUSES or not judged or judged.group(4) != corner
+                or bool(judged.group(5)) != bool(row.get("at"))
+                or int(judged.group(6) or 1) != runs):
             failures.append(f"unread line from signoff sim: row {name}, {verdict}: {said}")
             continue
-        value, unit, limits, _ = judged.groups()
+        value, unit, limits, _, params, _ = judged.groups()
         if verdict == "missed" and not stretch:
             if any(fnmatch.fnmatchcase(name, pattern) for pattern in pending):
                 verdict = "open"
                 open_rows.append(name)
             else:
                 failures.append(f"missed row: {name}, {said}, is not on the pending list")
-        rows.append(Row(name, _figure(value, unit or ""), limits, verdict + stretch))
+        figure = _figure(value, unit or "") + (f", {params.strip()}" if params else "")
+        rows.append(Row(name, figure, limits, verdict + stretch))
 
     # Exit status against the lines
     reasons = open_rows or [failure for failure in failures

@@ -156,3 +156,44 @@ def test_missing_log_fails(tmp_path, capsys, monkeypatch):
                             "--config", str(CASES / "case.toml"), "--pending", str(CASES / "pending")])
     assert status == 1
     assert f"FAILED no log {tmp_path / 'tt.log'}" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Rows over an at table
+# ----------------------------------------------------------------------------
+
+AT_CONFIG = simtable.load_config(CASES / "at.toml", CASES)
+
+
+def at_table(case, status):
+    return simtable.read((CASES / case).read_text(), status, CASES / "spec", AT_CONFIG, PENDING)
+
+
+def test_at_row_shows_its_worst_run():
+    result = at_table("at_met.log", 0)
+    assert result.failures == []
+    row = next(row for row in result.rows if row.name == "pins_nf_high")
+    assert (row.figure, row.status) == ("3.3576 dB, rpin=30", "met")
+
+
+def test_at_row_missed_and_not_pending_fails():
+    result = at_table("at_missed.log", 1)
+    assert [failure for failure in result.failures if failure.startswith("missed row")] == [
+        "missed row: pins_nf_high, 5.6793 dB (at most 5.5) at tt rpin=100; 2 values from "
+        "5.6171 to 5.6793, 2 outside, is not on the pending list"]
+
+
+def test_at_row_without_its_runs_is_unread():
+    result = at_table("at_unread.log", 0)
+    assert any(failure.startswith("unread line from signoff sim: row pins_nf_high")
+               for failure in result.failures)
+
+
+def test_at_run_of_a_bench_without_at_rows_is_unexpected():
+    result = at_table("at_unexpected.log", 0)
+    assert result.failures == ["unexpected run from signoff sim: compression tt rpin=30: p1db_step_db=6.2"]
+
+
+def test_run_folder_names_each_parameter():
+    assert simtable.run_folder("tt", " rpin=30") == "tt_rpin_30"
+    assert simtable.combinations({"at": {"rpin": [30, 100], "vdd": 1.2}}) == 2
