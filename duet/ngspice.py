@@ -87,27 +87,27 @@ def corner_header(header, vdd=None, temp=None):
 
 
 def pin_drive(header_text):
-    """The control pins' drive (.param rpin) that a row sets in the header, or None."""
+    """Line that states the header's control-pin drive again, for after the surroundings.
+
+    The surroundings set rpin to 1 kohm and ngspice takes the last .param of a
+    name, so a drive that a row sets in the header must follow them. Empty
+    where the header sets none.
+    """
     found = re.findall(r"^\.param\s+rpin\s*=\s*(\S+)\s*$", header_text, re.M)
     if len(found) > 1:
         raise SimulationError(f"header sets rpin {len(found)} times")
-    return found[0] if found else None
+    return f".param rpin={found[0]}\n" if found else ""
 
 
 def write_lna_deck(path, header, netlist, title, vdd=None, temp=None):
-    """The LNA in its bench surroundings behind a 50 ohm port, codes 8 and 8.
-
-    A pin drive set in the header is stated again after the surroundings,
-    whose own 1 kohm would otherwise win.
-    """
+    """The LNA in its bench surroundings behind a 50 ohm port, codes 8 and 8."""
     text = corner_header(header, vdd, temp)
-    rpin = pin_drive(text)
     Path(path).write_text(
         f"* {title}\n" + text + "\n"
         f".include {netlist}\n"
         f".include {ROOT / 'circuit' / 'duet_lna.sp'}\n"
         f".include {ROOT / 'benches' / 'fixture.sp'}\n"
-        + (f".param rpin={rpin}\n" if rpin else "") +
+        + pin_drive(text) +
         ".param band=1 sec=8 gs=8 en=1 gain=1\n"
         "Vin     src    0      dc 0 ac 1\n"
         "Rin     src    rf_in  50 noisy=0\n"

@@ -4,7 +4,7 @@
 
 import pytest
 
-from duet import ngspice
+from duet import blocks, ngspice
 
 HEADER = """* ss_cold
 .lib models.lib mos_ss
@@ -77,3 +77,12 @@ def test_pin_drive_set_twice_fails(tmp_path):
     header.write_text(HEADER + ".param rpin=30\n.param rpin=100\n")
     with pytest.raises(ngspice.SimulationError):
         ngspice.write_lna_deck(tmp_path / "corner.sp", header, tmp_path / "cells.spice", "corner")
+
+
+def test_block_deck_keeps_the_header_s_pin_drive(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER + ".param rpin=100\n")
+    deck = tmp_path / "block.sp"
+    blocks.write_block_deck(deck, header, tmp_path / "cells.spice", blocks.design_values())
+    text = deck.read_text()
+    assert text.index("surroundings.sp") < text.rindex(".param rpin=100\n")
