@@ -77,6 +77,8 @@ The table below gives every row of the specification, with its typical figure (t
 
 The limits are the specification's. A stretch row is printed but gates nothing, and the untrimmed errors have no limit.
 
+The Rollett K and abs(D) rows are of the two-port with the pad at RF_IN and the mixer load at RF_OUT inside it (section 3), between 50 ohm ports, from the stability bench. They are not the amplifier's own two-port, so another load at RF_OUT (another mixer input, a bond wire or a probe) changes them, and the sign-off run does not give K for it.
+
 ===================================================  =========  ===========================  =================
 Figure                                               Typical    Worst, where                 Limit
 ===================================================  =========  ===========================  =================
@@ -235,7 +237,7 @@ The plots below come from ``make plots`` (``signoff sim benches/plots.toml curve
 .. image:: plots/noise.png
 .. image:: plots/rollett_k.png
 
-The least Rollett factor over 0.1 to 20 GHz is 4.12 (ff_cold, BAND = 0, high gain, code 15, near 10.7 GHz). The stability bench sweeps on to 50 GHz in both gain states (section 11.2). The trim map below was made on the core before the modes (fixed gate-source MIM of 51 fF) and was not run again.
+The Rollett K plot is of the two-port with the pad at RF_IN and the mixer load at RF_OUT inside it, as in section 4. Its least factor over 0.1 to 20 GHz is 4.12 (ff_cold, BAND = 0, high gain, code 15, near 10.7 GHz). The stability bench sweeps on to 50 GHz in both gain states (section 11.2). The trim map below was made on the core before the modes (fixed gate-source MIM of 51 fF) and was not run again.
 
 The trim map below comes from ``make trim-map`` (``signoff sim benches/trim_map.toml trim_map --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/trim_map``, run on 2026-12-23). It gives both minima that the model predicts over every code pair at each corner's own supply and temperature, with the model's error at five code pairs against the transistors (1.57% at most, at the code extreme sec 15, gs 0). Its figures are in the Records document, section 4.
 
@@ -294,7 +296,7 @@ No resistor carries a current of its own with EN = 0 (the largest drop, across t
 11.2 Gain step
 ..............
 
-GAIN = 0 swaps the gates of the three steered cascode cells and their twins, so three fifths of M1's signal current go to VDD. M1 sees five cells on its drain in both states, so its current moves 0.04% between them. Low gain is measured at the codes trimmed in high gain, with no second trim, at each corner's own supply and temperature. The figures below are from the rf, stability and compression benches of the sign-off run of section 4, on the extracted core.
+GAIN = 0 swaps the gates of the three steered cascode cells and their twins, so three fifths of M1's signal current go to VDD. M1 sees five cells on its drain in both states, so its current moves 0.04% between them. Low gain is measured at the codes trimmed in high gain, with no second trim, at each corner's own supply and temperature. The figures below are from the rf, stability and compression benches of the sign-off run of section 4, on the extracted core. The Rollett K and abs(D) rows are of the two-port with the pad at RF_IN and the mixer load at RF_OUT inside it.
 
 ================================================  ========  ========================  ====================
 Figure                                            Typical   Worst, where              Limit (project rows)

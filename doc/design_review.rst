@@ -193,7 +193,7 @@ The reading notes of this revision are listed below with what was done.
 6. Findings after sign-off
 --------------------------
 
-The finding below was made on the signed-off core, with the control pins driven as the datasheet allows.
+The findings below were made on the signed-off core: P1 with the control pins driven as the datasheet allows, P2 on the datasheet's stability figures.
 
 .. list-table::
    :header-rows: 1
@@ -209,3 +209,8 @@ The finding below was made on the signed-off core, with the control pins driven 
      - Breaks nf_high, trim_high
      - 5 kohm rppd in each bank switch's gate, match restaggered.
      - Rows pins_* at 30 and 100 ohm, every corner.
+   * - P2
+     - K and abs(D) quoted without naming their two-port (pad and mixer load inside).
+     - Misleads on margin; no row missed
+     - Datasheet sections 4, 9, 11.2 and README name it.
+     - Stability rows, unchanged.

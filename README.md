@@ -56,7 +56,7 @@ Every figure below is from the extracted layout of duet_core inside the schemati
 | Noise figure at 2.45 GHz | 2.90 dB |  | 4.0 dB (stretch, tt) |
 | Gain less supply-to-output gain, 2.45 GHz | 37.1 dB | 35.9 dB (ss/bcs) | 20 dB |
 | Gain less supply-to-output gain, 5.25 GHz | 52.4 dB | 51.2 dB (ss/bcs) | 20 dB |
-| Rollett K, least over 0.1-20 GHz, BAND = 0 | 4.47 | 4.12 (ff_cold) | 1 |
+| Rollett K of the two-port with the pad at RF_IN and the mixer load at RF_OUT inside it, least over 0.1-20 GHz, BAND = 0 | 4.47 | 4.12 (ff_cold) | 1 |
 | Transient gain of a 2.45 and a 5.25 GHz tone, least | 20.5 dB | 15.5 dB (ss_hot) | 10 dB |
 | Core current after supply ramps | 5.97 mA | 4.77 mA (ss_cold) | 1 mA |
 | Start-up time, supply at 90% to core current within 5% | 0.36 us | 0.74 us (ss_hot) | 10 us |
@@ -82,7 +82,7 @@ Every figure below is from the extracted layout of duet_core inside the schemati
 | 5.25 GHz minimum's move between gain states | 4.14 % | 4.97 % (ff_cold sample 3) | 0.3 % (project row, open) |
 | M1's current change between gain states | 0.035 % | 0.041 % (ss_hot) | 1 % (project row) |
 | Vds1 in high gain | 0.487 V | 0.312 V (ss/bcs) | 0.3 V (project row) |
-| Rollett K, least over 0.1-50 GHz, every gain and band state | 4.47 | 4.12 (ff_cold) | 1 (project row) |
+| Rollett K of the two-port with the pad at RF_IN and the mixer load at RF_OUT inside it, least over 0.1-50 GHz, every gain and band state | 4.47 | 4.12 (ff_cold) | 1 (project row) |
 | Input 1 dB compression, low less high gain | 5.39 dB |  | 6 dB (project row, open) |
 
 The verdict of that run is SIGNOFF OPEN, with three project rows of the gain step open in `signoff/pending`: the two minima's moves between gain states and the compression step. The 5.25 GHz minimum moves up 2.3 to 5.0% in low gain because the cascode's output swing reaches M1's gate through mid, and low gain cuts that feedback. Four attempts did not hold it within 0.3% at every corner (Design failures, section 19), and S11 stays under -16 dB over both bands in low gain. The compression step is 5.39 dB against 6 dB, since M1's gate swing sets the low-gain compression (section 20). The extraction still gives the RF model to the plain bias devices whose gates share a net with an RF device, and the steered cascode cells are simulated without the RF model (Design failures, section 24).
