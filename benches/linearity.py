@@ -52,13 +52,8 @@ SLOPE_LIMITS = (2.7, 3.3)
 
 def write_tone_deck(path, header, netlist, band, sec, gs):
     """The LNA in its bench surroundings, driven by two sine sources in series."""
-    text = ngspice.corner_header(header)
     Path(path).write_text(
-        f"* duet linearity bench, {band} band\n" + text + "\n"
-        f".include {netlist}\n"
-        f".include {ROOT / 'circuit' / 'duet_lna.sp'}\n"
-        f".include {ROOT / 'benches' / 'fixture.sp'}\n"
-        + ngspice.pin_drive(text) +
+        f"* duet linearity bench, {band} band\n" + ngspice.lna_in_surroundings(header, netlist) +
         f".param band={BAND_STATE[band]} sec={sec} gs={gs} en=1 gain=1\n"
         "Vtone1  src    tone2  dc 0 sin(0 0 1e9)\n"
         "Vtone2  tone2  0      dc 0 sin(0 0 1e9)\n"

@@ -5,7 +5,9 @@
 * The deck that includes this file drives node rf_in through its own 50 ohm
 * port and sets the parameters band, sec and gs (codes 0 to 15), en and gain.
 * A deck that drives the control pins harder sets rpin after the include,
-* since ngspice takes the last .param of a name.
+* since ngspice takes the last .param of a name. signoff puts its header
+* before a plain deck, so only a command bench's decks can do so
+* (duet/ngspice.py, lna_in_surroundings); a plain deck runs at 1 kohm.
 
 * supply
 Vsup    sup    0      {vdd}

@@ -112,13 +112,9 @@ def write_block_deck(path, header, netlist, design):
     their own, so that their values follow the corner.
     """
     (block_w, block_l), (c2_w, c2_l) = design["block_size"], design["c2_size"]
-    text = ngspice.corner_header(header)
     Path(path).write_text(
-        "* duet model bench, core at its ports\n" + text + "\n"
-        f".include {netlist}\n"
-        f".include {ROOT / 'circuit' / 'duet_lna.sp'}\n"
-        f".include {ROOT / 'benches' / 'surroundings.sp'}\n"
-        + ngspice.pin_drive(text) +
+        "* duet model bench, core at its ports\n"
+        + ngspice.lna_in_surroundings(header, netlist, surroundings="surroundings.sp") +
         f".param band=1 sec={MID_SCALE} gs={MID_SCALE} en=1 gain=1\n"
         # The op of a code change once fell into the bias loop's dead state at
         # ss, -40 C with bcs passives (M1 off, gm -0.2 mS); a node set on vbias

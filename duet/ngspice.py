@@ -87,27 +87,32 @@ def corner_header(header, vdd=None, temp=None):
 
 
 def pin_drive(header_text):
-    """Line that states the header's control-pin drive again, for after the surroundings.
-
-    The surroundings set rpin to 1 kohm and ngspice takes the last .param of a
-    name, so a drive that a row sets in the header must follow them. Empty
-    where the header sets none.
-    """
+    """Line that states the header's control-pin drive again, or nothing."""
     found = re.findall(r"^\.param\s+rpin\s*=\s*(\S+)\s*$", header_text, re.M)
     if len(found) > 1:
         raise SimulationError(f"header sets rpin {len(found)} times")
     return f".param rpin={found[0]}\n" if found else ""
 
 
+def lna_in_surroundings(header, netlist, surroundings="fixture.sp", vdd=None, temp=None):
+    """Corner header, cells, top and bench surroundings, the start of every LNA deck.
+
+    The surroundings set rpin to 1 kohm and ngspice takes the last .param of a
+    name, so a control-pin drive that a row sets in the header is stated again
+    after them. A plain deck cannot do this: signoff puts its header first.
+    """
+    text = corner_header(header, vdd, temp)
+    return (text + "\n"
+            f".include {netlist}\n"
+            f".include {ROOT / 'circuit' / 'duet_lna.sp'}\n"
+            f".include {ROOT / 'benches' / surroundings}\n"
+            + pin_drive(text))
+
+
 def write_lna_deck(path, header, netlist, title, vdd=None, temp=None):
     """The LNA in its bench surroundings behind a 50 ohm port, codes 8 and 8."""
-    text = corner_header(header, vdd, temp)
     Path(path).write_text(
-        f"* {title}\n" + text + "\n"
-        f".include {netlist}\n"
-        f".include {ROOT / 'circuit' / 'duet_lna.sp'}\n"
-        f".include {ROOT / 'benches' / 'fixture.sp'}\n"
-        + pin_drive(text) +
+        f"* {title}\n" + lna_in_surroundings(header, netlist, vdd=vdd, temp=temp) +
         ".param band=1 sec=8 gs=8 en=1 gain=1\n"
         "Vin     src    0      dc 0 ac 1\n"
         "Rin     src    rf_in  50 noisy=0\n"
@@ -118,10 +123,7 @@ def write_two_port_deck(path, header, netlist, title):
     """The LNA between two 50 ohm ports as the stability bench has them: RF_IN
     behind the pad, RF_OUT through a DC block with the mixer load in place."""
     Path(path).write_text(
-        f"* {title}\n" + corner_header(header) + "\n"
-        f".include {netlist}\n"
-        f".include {ROOT / 'circuit' / 'duet_lna.sp'}\n"
-        f".include {ROOT / 'benches' / 'fixture.sp'}\n"
+        f"* {title}\n" + lna_in_surroundings(header, netlist) +
         ".param band=1 sec=8 gs=8 en=1 gain=1\n"
         "Vp1     rf_in  0      dc 0 ac 1 portnum 1 z0 50\n"
         "Vp2     p2     0      dc 0 ac 1 portnum 2 z0 50\n"

@@ -2,9 +2,14 @@
 # test_ngspice.py  bench decks and printed values
 # ----------------------------------------------------------------------------
 
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from duet import blocks, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
 
 HEADER = """* ss_cold
 .lib models.lib mos_ss
@@ -86,3 +91,38 @@ def test_block_deck_keeps_the_header_s_pin_drive(tmp_path):
     blocks.write_block_deck(deck, header, tmp_path / "cells.spice", blocks.design_values())
     text = deck.read_text()
     assert text.index("surroundings.sp") < text.rindex(".param rpin=100\n")
+
+
+def test_two_port_deck_keeps_the_header_s_pin_drive(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER + ".param rpin=30\n")
+    deck = tmp_path / "port.sp"
+    ngspice.write_two_port_deck(deck, header, tmp_path / "cells.spice", "two-port")
+    text = deck.read_text()
+    assert text.index("fixture.sp") < text.rindex(".param rpin=30\n")
+
+
+def configuration(path):
+    """Benches by name and spec rows of a configuration, with its includes."""
+    data = tomllib.loads(path.read_text())
+    benches, rows = {}, list(data.get("spec", []))
+    included = data.get("include", [])
+    for child in [included] if isinstance(included, str) else included:
+        more_benches, more_rows = configuration(ROOT / child)
+        benches.update(more_benches)
+        rows += more_rows
+    benches.update({bench["name"]: bench for bench in data.get("bench", [])})
+    return benches, rows
+
+
+@pytest.mark.parametrize("path", sorted([*ROOT.glob("signoff/*.toml"), *ROOT.glob("benches/*.toml")]),
+                         ids=lambda path: path.name)
+def test_rows_that_drive_the_pins_run_on_command_benches(path):
+    # signoff puts its header before a plain deck's text, so the surroundings'
+    # own rpin would override an at table's and the row would run at 1 kohm.
+    # A command bench's decks restate it (ngspice.lna_in_surroundings).
+    benches, rows = configuration(path)
+    for row in rows:
+        if "rpin" in row.get("at", {}):
+            bench = benches[row["figure"].split(".", 1)[0]]
+            assert "command" in bench, f"row {row['name']} sets rpin on the plain deck {bench['deck']}"
