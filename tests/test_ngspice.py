@@ -60,13 +60,21 @@ def test_values_without_one_clean_line_fail(lines):
         ngspice.parse_values(lines)
 
 
-def test_pin_drive_of_the_header_follows_the_surroundings(tmp_path):
+WRITERS = {
+    "lna": lambda deck, header, cells: ngspice.write_lna_deck(deck, header, cells, "corner"),
+    "two-port": lambda deck, header, cells: ngspice.write_two_port_deck(deck, header, cells, "port"),
+    "block": lambda deck, header, cells: blocks.write_block_deck(deck, header, cells, blocks.design_values()),
+}
+
+
+@pytest.mark.parametrize("writer", WRITERS)
+def test_pin_drive_of_the_header_follows_the_surroundings(tmp_path, writer):
     header = tmp_path / "header.spice"
     header.write_text(HEADER + ".param rpin=30\n")
-    deck = tmp_path / "corner.sp"
-    ngspice.write_lna_deck(deck, header, tmp_path / "cells.spice", "corner")
+    deck = tmp_path / "deck.sp"
+    WRITERS[writer](deck, header, tmp_path / "cells.spice")
     text = deck.read_text()
-    assert text.index("fixture.sp") < text.rindex(".param rpin=30\n")
+    assert text.index("surroundings.sp" if writer == "block" else "fixture.sp") < text.rindex(".param rpin=30\n")
 
 
 def test_no_pin_drive_leaves_the_surroundings_own(tmp_path):
@@ -82,24 +90,6 @@ def test_pin_drive_set_twice_fails(tmp_path):
     header.write_text(HEADER + ".param rpin=30\n.param rpin=100\n")
     with pytest.raises(ngspice.SimulationError):
         ngspice.write_lna_deck(tmp_path / "corner.sp", header, tmp_path / "cells.spice", "corner")
-
-
-def test_block_deck_keeps_the_header_s_pin_drive(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(HEADER + ".param rpin=100\n")
-    deck = tmp_path / "block.sp"
-    blocks.write_block_deck(deck, header, tmp_path / "cells.spice", blocks.design_values())
-    text = deck.read_text()
-    assert text.index("surroundings.sp") < text.rindex(".param rpin=100\n")
-
-
-def test_two_port_deck_keeps_the_header_s_pin_drive(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(HEADER + ".param rpin=30\n")
-    deck = tmp_path / "port.sp"
-    ngspice.write_two_port_deck(deck, header, tmp_path / "cells.spice", "two-port")
-    text = deck.read_text()
-    assert text.index("fixture.sp") < text.rindex(".param rpin=30\n")
 
 
 def configuration(path):
